@@ -1,0 +1,48 @@
+# Petlux build, simulation and sign-off
+
+SIGNOFF_CONFIG := signoff/petlux.toml
+TYPICAL := tt_1v80_27C
+LOGIC := build/logic
+
+.PHONY: all logic logic-test run test signoff pending clean
+
+all: logic
+
+# logic for d_cosim
+logic: $(LOGIC)/petlux_ctrl.vvp
+
+$(LOGIC)/petlux_ctrl.vvp: rtl/petlux_ctrl.sv
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -s petlux_ctrl -o $@ $<
+
+# logic testbenches, printed as figures for the logic bench
+logic-test: $(LOGIC)/tb_petlux_ctrl.vvp $(LOGIC)/tb_reset.vvp
+	vvp -n $(LOGIC)/tb_petlux_ctrl.vvp
+	vvp -n $(LOGIC)/tb_reset.vvp
+
+$(LOGIC)/tb_petlux_ctrl.vvp: rtl/petlux_ctrl.sv tests/logic/tb_petlux_ctrl.sv
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -o $@ $^
+
+$(LOGIC)/tb_reset.vvp: rtl/petlux_ctrl.sv tests/logic/tb_reset.sv
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -o $@ $^
+
+# whole converter at the typical corner
+run: logic
+	signoff sim $(SIGNOFF_CONFIG) monotonic --corner $(TYPICAL)
+	signoff sim $(SIGNOFF_CONFIG) system --corner $(TYPICAL)
+
+signoff: logic
+	signoff run $(SIGNOFF_CONFIG)
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: logic
+	$(MAKE) --no-print-directory logic-test
+	signoff run $(SIGNOFF_CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

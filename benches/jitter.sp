@@ -1,0 +1,104 @@
+* Petlux period jitter estimate at 1 uA from .noise
+.include $ROOT/cells/petlux_integ.spice
+.include $ROOT/cells/petlux_det.spice
+
+* ngspice has no periodic noise analysis and its devices are silent in transient, so the
+* jitter is estimated from the detector's input-referred noise at the trip and the reset
+* noise sqrt(kT/C) of the integration node. Every period has one reset and one trip, which
+* are independent, so sigma_T/T = sqrt(vn_det^2 + kT/C_int)/dV.
+
+* KLU gives wrong .noise results, so the deck keeps the Sparse solver.
+.option sparse
+
+vsupply vdd 0 {vdd}
+
+* IN is forced offset volts below VDD, the same source carries the AC and noise input
+vforce vdd in dc 0
+
+* integration node, reset switch off
+xinteg in rstb vdd 0 petlux_integ
+vrstb rstb 0 {vdd}
+cdiode in 0 30f
+
+* bias from the frame's IBIAS reference
+bibias 0 ibias i={5u*max(tanh((1.8-v(ibias))/0.05), 0)}
+ribias ibias 0 10meg
+cibias ibias 0 0.5p
+xbias ibias pd nb vdd 0 petlux_bias
+cwnb nb 0 5f
+
+* detector, awake and not cleared
+xdet in trig nb pd rst vdd 0 petlux_det
+vpd pd 0 0
+vrst rst 0 0
+
+* TRIG load
+* A copy of the one-shot's set gate (xsetpa, xsetna) stands in for the one-shot, whose latch
+* has no DC solution with TRIG high.
+xloadp trigb trig vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xloadn trigb trig 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwtrig trig 0 1f
+
+* simulator temperature in degrees C, for kT
+btemp celsius 0 v=temper
+
+.control
+set num_threads=1
+save in vdd trig xdet.x celsius vforce#branch
+
+* trip point and swing
+dc vforce 0 1 0.5m
+let vsup = v(vdd)[0]
+let half = vsup/2
+let n = length(v(trig))
+let last = n - 1
+let trig_up = v(trig) gt half
+let trig_edges = trig_up[1,last] ne trig_up[0,last-1]
+let trig_count = floor(mean(trig_edges)*length(trig_edges) + 0.5)
+if (trig_count = 1) and (trig_up[last] = 1)
+  meas dc vtrip find v(in) when v(trig)=$&half
+  let dv = vsup - vtrip
+  let tripped = 1
+else
+  let tripped = 0
+end
+
+if tripped
+  let tkelvin = v(celsius)[0] + 273.15
+  let kt = 1.380649e-23*tkelvin
+  set offset = "$&dv"
+  set kt_joule = "$&kt"
+
+  * Node capacitance at VDD with the switch off, where the reset noise is sampled. The AC
+  * current of the forcing source is j*w*C_int.
+  alter vforce ac = 1
+  ac lin 1 1meg 1meg
+  let cint = abs(imag(i(vforce)))/(2*pi*1meg)
+  set cint_farad = "$&cint"
+
+  if cint gt 0
+    * detector noise at the trip, from X referred to IN
+    * The save list is cleared first because .noise refuses to run under one. The input-referred
+    * density hardly falls above the pole at X (tens of MHz), so the band up to 10 GHz overstates
+    * vn_det and the estimate errs high.
+    alter vforce dc = $offset
+    delete all
+    noise v(xdet.x) vforce dec 20 1k 10g
+    setplot noise2
+    let vn_det = inoise_total
+    let vn_reset = sqrt($kt_joule/$cint_farad)
+    let jitter = sqrt(vn_det^2 + vn_reset^2)/$offset
+    let period_jitter_pct = 100*jitter
+    let vn_det_mv = 1000*vn_det
+    let vn_reset_mv = 1000*vn_reset
+    let cint_ff = 1e15*$cint_farad
+    if (vn_det gt 0) and (vn_reset gt 0)
+      echo "period_jitter_pct = $&period_jitter_pct"
+      echo "vn_det_mv = $&vn_det_mv"
+      echo "vn_reset_mv = $&vn_reset_mv"
+      echo "cint_ff = $&cint_ff"
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,49 @@
+* Petlux zero-input leakage at the integration node, loop idle
+.include $ROOT/cells/petlux_integ.spice
+.include $ROOT/cells/petlux_det.spice
+
+* ngspice puts gmin across every junction. The default 1e-12 S adds about 1 pA per volt on
+* each, more than the devices leak below ff, so we lower it to a value that adds a few aA.
+.option gmin=1e-18
+
+vsupply vdd 0 {vdd}
+
+* node forced offset volts below VDD, the source current is the leakage
+vforce vdd ipd dc 0
+
+* integration node, reset switch off, photodiode dark
+xinteg ipd rstb vdd 0 petlux_integ
+vrstb rstb 0 {vdd}
+cdiode ipd 0 30f
+
+* bias from the frame's IBIAS reference
+bibias 0 ibias i={5u*max(tanh((1.8-v(ibias))/0.05), 0)}
+ribias ibias 0 10meg
+cibias ibias 0 0.5p
+xbias ibias pd nb vdd 0 petlux_bias
+cwnb nb 0 5f
+
+* detector, awake and not cleared
+xdet ipd trig nb pd rst vdd 0 petlux_det
+vpd pd 0 0
+vrst rst 0 0
+
+* TRIG load, a copy of the one-shot's set gate (xsetpa, xsetna)
+xloadp trigb trig vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xloadn trigb trig 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwtrig trig 0 1f
+
+.control
+set num_threads=1
+save ipd vdd vforce#branch
+dc vforce 0 0.8 5m
+
+* the sweep must reach the bottom of the swing
+let n = length(v(ipd))
+let swing = v(vdd)[n-1] - v(ipd)[n-1]
+if (n = 161) and (abs(swing - 0.8) lt 1m)
+  let ileak_pa = vecmax(abs(i(vforce)))*1e12
+  echo "ileak_pa = $&ileak_pa"
+end
+.endc
+.end

@@ -1,0 +1,110 @@
+* Petlux reset of the integration node in the running loop at 1 uA
+.include $ROOT/cells/petlux.spice
+.include $ROOT/benches/frame.inc
+
+vsupply vddsrc 0 {vdd}
+iph ipd 0 1u
+vpd pdsrc 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
+
+* settled reference
+* A copy of the integration node with its switch held on by a bench source carries the same
+* photocurrent from the same VDD pin. It shows where the node would end after an endless
+* pulse. We compare the two as the one-shot's Q falls through 90 %, which starts the RSTB
+* edge. RSTB itself is no marker: Q kicks it below ground first, and both edges couple tens
+* of mV into the node, so the gap at Q is the settling that the pulse left unfinished.
+xrefinteg refipd refrstb vdd 0 petlux_integ
+vrefrstb refrstb 0 0
+irefph refipd 0 1u
+irefdark refipd 0 50f
+crefdiode refipd 0 30f
+
+* trip reference
+* A separate detector with its own bias is swept at DC while the loop sits in power-down.
+* Its TRIG drives a copy of the one-shot's set gate.
+vtripforce vdd tripin dc 0
+xtripinteg tripin triprstb vdd 0 petlux_integ
+vtriprstb triprstb 0 {vdd}
+ctripdiode tripin 0 30f
+btripibias 0 tripibias i={5u*max(tanh((1.8-v(tripibias))/0.05), 0)}
+rtripibias tripibias 0 10meg
+ctripibias tripibias 0 0.5p
+xtripbias tripibias trippd tripnb vdd 0 petlux_bias
+xtripdet tripin triptrig tripnb trippd triprst vdd 0 petlux_det
+vtrippd trippd 0 0
+vtriprst triprst 0 0
+xtriploadp triptrigb triptrig vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtriploadn triptrigb triptrig 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.control
+set num_threads=1
+save ipd vdd refipd xdut.rst xdut.xcore.rstb xdut.xcore.xoneshot.q tripin triptrig
+
+* DC trip of the separate detector
+dc vtripforce 0 1 0.5m
+let vsup = v(vdd)[0]
+let half = vsup/2
+let last = length(v(triptrig)) - 1
+let trig_up = v(triptrig) gt half
+let trig_edges = trig_up[1,last] ne trig_up[0,last-1]
+let trig_count = floor(mean(trig_edges)*length(trig_edges) + 0.5)
+let tripped = (trig_count = 1) and (trig_up[last] = 1)
+set trip_found = "$&tripped"
+if tripped
+  meas dc vtrip find v(tripin) when v(triptrig)=$&half
+  set trip_volts = "$&vtrip"
+end
+
+* loop from PD falling at 50 ns
+tran 10p 600n
+let vsup = v(vdd)[0]
+let half = vsup/2
+let high = 0.9*vsup
+let last = length(time) - 1
+let t = time[1,last]
+let rst_up = v(xdut.rst) gt half
+let rst_rises = rst_up[1,last] and not(rst_up[0,last-1])
+let rst_falls = rst_up[0,last-1] and not(rst_up[1,last])
+let rises = floor(mean(rst_rises)*length(rst_rises) + 0.5)
+let falls = floor(mean(rst_falls)*length(rst_falls) + 0.5)
+
+* fifth pulse, with the ramp after it up to the sixth
+if (rises ge 6) and (falls ge 5)
+  meas tran tprev when v(xdut.rst)=$&half fall=4
+  meas tran ton when v(xdut.rst)=$&half rise=5
+  meas tran toff when v(xdut.rst)=$&half fall=5
+  meas tran tend when v(xdut.xcore.xoneshot.q)=$&high fall=1 from=$&ton
+  meas tran trelease when v(xdut.xcore.rstb)=$&half rise=1 from=$&tend
+  let trst_ns = (toff - ton)*1e9
+  echo "trst_ns = $&trst_ns"
+
+  * ramp start, extrapolated back from 2 and 4 ns after RSTB rises
+  let early = trelease + 2n
+  let late = trelease + 4n
+  meas tran vearly find v(ipd) at=$&early
+  meas tran vlate find v(ipd) at=$&late
+  meas tran vddrelease find v(vdd) at=$&trelease
+  let vstart_v = 2*vearly - vlate
+  let pedestal_mv = (vstart_v - vddrelease)*1000
+  echo "vstart_v = $&vstart_v"
+  echo "pedestal_mv = $&pedestal_mv"
+
+  * settling against the reference
+  meas tran vnode find v(ipd) at=$&tend
+  meas tran vsettled find v(refipd) at=$&tend
+  let settle_mv = abs(vnode - vsettled)*1000
+  echo "settle_mv = $&settle_mv"
+
+  * detector delay, from the one trip crossing since the fourth pulse
+  if $trip_found
+    let below = v(ipd) lt $trip_volts
+    let entries = below[1,last] and not(below[0,last-1]) and (t gt tprev) and (t lt ton)
+    let crossings = floor(mean(entries)*length(entries) + 0.5)
+    if crossings = 1
+      meas tran tcross when v(ipd)=$trip_volts fall=1 from=$&tprev
+      let tdet_ns = (ton - tcross)*1e9
+      echo "tdet_ns = $&tdet_ns"
+    end
+  end
+end
+.endc
+.end

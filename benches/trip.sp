@@ -1,0 +1,72 @@
+* Petlux detector trip point from a forced DC sweep
+.include $ROOT/cells/petlux_integ.spice
+.include $ROOT/cells/petlux_det.spice
+
+vsupply vdd 0 {vdd}
+
+* IN is forced offset volts below VDD, so the sweep follows {vdd} without a number in .control
+vforce vdd in dc 0
+
+* integration node, reset switch off
+xinteg in rstb vdd 0 petlux_integ
+vrstb rstb 0 {vdd}
+cdiode in 0 30f
+
+* bias from the frame's IBIAS reference
+bibias 0 ibias i={5u*max(tanh((1.8-v(ibias))/0.05), 0)}
+ribias ibias 0 10meg
+cibias ibias 0 0.5p
+xbias ibias pd nb vdd 0 petlux_bias
+cwnb nb 0 5f
+
+* detector, awake and not cleared
+xdet in trig nb pd rst vdd 0 petlux_det
+vpd pd 0 0
+vrst rst 0 0
+
+* TRIG load
+* A copy of the one-shot's set gate (xsetpa, xsetna) stands in for the one-shot, whose latch
+* has no DC solution with TRIG high.
+xloadp trigb trig vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xloadn trigb trig 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwtrig trig 0 1f
+
+.control
+set num_threads=1
+save in vdd trig xdet.x
+dc vforce 0 1 0.5m
+
+let vsup = v(vdd)[0]
+let half = vsup/2
+let n = length(v(trig))
+let last = n - 1
+
+* each output must cross half the supply exactly once, upwards
+let trig_up = v(trig) gt half
+let x_up = v(xdet.x) gt half
+let trig_edges = trig_up[1,last] ne trig_up[0,last-1]
+let x_edges = x_up[1,last] ne x_up[0,last-1]
+let trig_count = floor(mean(trig_edges)*length(trig_edges) + 0.5)
+let x_count = floor(mean(x_edges)*length(x_edges) + 0.5)
+let trig_ok = (trig_count = 1) and (trig_up[last] = 1)
+let x_ok = (x_count = 1) and (x_up[last] = 1)
+
+* X gain against IN, from the sweep
+let gain_x = abs(deriv(v(xdet.x)))
+
+if trig_ok
+  meas dc vtrip find v(in) when v(trig)=$&half
+  meas dc gain_trip find gain_x when v(trig)=$&half
+  let vtrip_v = vtrip
+  let dv_v = vsup - vtrip
+  echo "vtrip_v = $&vtrip_v"
+  echo "dv_v = $&dv_v"
+  echo "gain = $&gain_trip"
+end
+if x_ok
+  meas dc vtripx find v(in) when v(xdet.x)=$&half
+  let vtrip_x_v = vtripx
+  echo "vtrip_x_v = $&vtrip_x_v"
+end
+.endc
+.end

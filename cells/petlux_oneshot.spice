@@ -1,0 +1,46 @@
+* Petlux reset one-shot: set-reset latch timed by a res_high_po and MIM delay
+
+.subckt petlux_oneshot TRIG PD RST RSTB VDD VSS
+
+* latch, reset dominant
+* Every PMOS here and in the detector is at L 0.25 u. At L 0.15 u each micron leaks about 30 nA
+* at ff and 70 C, which alone broke the power-down current.
+* Q = (TRIG or Q) and not DONE. TRIG is a level, so a TRIG still high when DONE clears fires
+* the next pulse at once, and no state exists with the node below the trip and no reset.
+xsetpa SETP TRIG VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsetpb SETB Q SETP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsetna SETB TRIG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsetnb SETB Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqpa QP SETB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqpb Q DONE QP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqna Q SETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xqnb Q DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* timing ramp
+* D is held at VDD between pulses and discharges through the resistor while Q is high.
+* The wide restore PMOS recharges D in well under a nanosecond, so the width does not
+* shrink at high rates.
+xrestore D Q VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdischarge RBOT Q VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RC of about 1.3 ns: 0.69 RC plus the gate delays gives about 1.6 ns at tt
+xrtime D RBOT VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xctime D VSS sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
+
+* end detect, threshold near VDD/2 so the width follows the RC and not the supply
+xdonep DONE D VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdonen DONE D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* RST buffer, drives the detector clear, the RSTB gate and the output buffer
+xbufap QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xbufan QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbufbp RST QB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbufbn RST QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* RSTB = not Q and not PD, drives the 4 u reset switch and its dummy driver (about 20 fF)
+* Taken from Q ahead of the RST buffer, which saves 0.3 ns of dead time at ss.
+xrstpa RSTBP Q VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xrstpb RSTB PD RSTBP VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xrstna RSTB Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrstnb RSTB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends petlux_oneshot

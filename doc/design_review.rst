@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before the first circuit was drawn, and a second reading of the plan
+added two more cases. Each entry below is a case that failed on the plan as written. The table
+gives the fix that the design took and the run that shows it. Figures named in the last column
+come from the schematic benches in ``signoff/petlux.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 38 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The reset switch drops channel charge and gate feedthrough on the node when it opens,
+       so each ramp started 30 to 70 mV above VDD and every charge packet was 5 to 16% larger
+       than C_int times the trip swing.
+     - high
+     - A half-size dummy on the node is turned on one gate delay after the switch opens and
+       takes the charge back. What is left is part of V_start, which the model measures at
+       each corner.
+     - ``reset`` bench (``reset.pedestal_mv``), ``rate_1u``, the model rows
+   * - The dead-time budget was set at the typical corner, but compression binds at ff with low
+       capacitance, where C_int dV is smallest.
+     - high
+     - Dead time is budgeted and printed per corner (``transfer.t_dead_ns``), and the rate budget
+       is set at ss with high capacitance.
+     - ``compression_1u`` at ff, ``rate_1u`` at ss
+   * - A standard pfet_01v8 detector input trips near 1 V below VDD at ss, which leaves about
+       10.6 MHz at 1 uA. No PMOS has a zero-TC point near the intended bias.
+     - high
+     - The input is a pfet_01v8_lvt of 10/0.5 um in weak inversion at about 10 uA, and its trip
+       is measured by a forced sweep at every corner.
+     - ``trip`` bench (``trip.dv_v``), ``rate_1u`` at ss
+   * - An edge-triggered one-shot stalls with the node at 0 V after an overload or at power-up,
+       because TRIG never falls again.
+     - high
+     - The one-shot is a reset-dominant latch set by the level of TRIG, and the detector output
+       is cleared for the length of every reset pulse, so TRIG is re-evaluated after each one.
+     - ``startup``, ``overload`` (``overload.rate_err_pct``), ``monotonic`` up to 10 uA
+   * - With PD high the held switch carries the photocurrent from VDD, so a power-down current
+       taken with light reads 1 to 10 uA.
+     - high
+     - ``powerdown.ivdd_na`` is taken in a dark phase only. The light phases count pulses.
+     - ``pd_current``, ``pd_no_pulse``
+   * - The first COUNT after wake-up was taken against the reset value and held the pulses of the
+       settle time (28 instead of 23 at tt, 1 uA, 50 MHz).
+     - high
+     - The Gray count is sampled at the start of the first window too, and READY rises at the
+       end of that window.
+     - ``system`` bench (``function_tt``, ``function``), logic testbench first-window check
+   * - The bias was promised within 1% at 100 ns, but at ff the second trip comes 60 to 70 ns
+       after PD falls, and a 4% error in NB moves the first period by about 3.5%.
+     - medium
+     - The footer current must be within 2% of its final value 50 ns after PD falls. The bias
+       input is a common-gate PMOS that is also the power switch, so the IBIAS pin settles
+       through its 1/gm rather than through the diode.
+     - ``bias`` bench (``bias.settle_ns``), ``wake_first_period``
+   * - The leakage-to-rate figure was 50 times too small and had the wrong sign. Leakage charges
+       the node towards VDD, so each pA lowers the rate by about 20 Hz (30 Hz at ff).
+     - low
+     - The model takes the leakage averaged over the integration swing, not the row's largest
+       magnitude.
+     - ``leak_int``, model row at 1 nA (not built yet)
+   * - The one-shot fires again if TRIG is still high when its pulse ends. A TRIG that falls
+       later than the pulse (mismatch, slow corner, short RC) gives two pulses per packet, and
+       rate, compression and the count all still pass with a doubled reading.
+     - high
+     - The detector node is pulled low by RST for the whole pulse, so TRIG falls within a few
+       hundred ps of the pulse start at every corner. The rate and transfer benches count the
+       trip crossings at IPD and print the pulses that had none.
+     - ``fullscale.extra_pulses`` and ``transfer.extra_pulses`` on every mismatch sample
+   * - Nothing resets the logic when the supply rises with PD low, so READY can come up high
+       with a random COUNT.
+     - medium
+     - PD must be pulsed once VDD is valid before COUNT, OVF or READY are used. The pin table
+       states it. PULSE does not depend on it.
+     - pin table in the README; ``logic_reset`` checks the outputs after a PD pulse

@@ -1,0 +1,56 @@
+Design failures
+===============
+
+Short notes on what broke during design, why, and what was changed. Each one was found in a
+schematic bench run.
+
+ngspice stepped over the reset pulses
+-------------------------------------
+
+At 1 nA the rate came out 20 to 40% off and changed from period to period, and the node rose to
+2.16 V after some resets. ngspice's default truncation-error control took steps of several ns
+across the 2 ns reset pulse inside a 50 us ramp, so the charge that the switch delivered was
+wrong. With ``trtol=1`` the periods at 1 nA agree to 0.1% and the rate follows the photocurrent
+from 1 nA to 1 uA. The option is set for every run in ``signoff/petlux.toml``.
+
+Minimum-length PMOS leakage broke the power-down current
+---------------------------------------------------------
+
+The first cut drew 183 nA from VDD in power-down at ff, 1.98 V and 70 C, against a limit of
+100 nA. A pfet_01v8 at L 0.15 um leaks about 30 nA per micron there, and every logic gate of the
+one-shot and detector had one such device off. All PMOS in those blocks moved to L 0.25 um
+(about 3 pA per micron), with widths scaled by 1.5 to keep their drive. The power-down current
+fell to 0.17 nA.
+
+The lvt input leaked through the held detector node
+---------------------------------------------------
+
+In power-down the detector input sits at VDD and its node X is held low, so the 10 um
+pfet_01v8_lvt saw the whole supply at zero gate drive and leaked about 80 nA at ff and 70 C.
+A pfet_01v8 header between VDD and the lvt source, turned off by PD, removes that path.
+
+A plain diode bias settled too slowly
+-------------------------------------
+
+With the IBIAS pin's 0.5 pF on the diode node, the footer current took 44 to 49 ns at tt to come
+within 2% after PD fell, against 50 ns at every corner. The pin now feeds the diode through a
+PMOS in common gate, which is also the power switch, so the pin settles through that device's
+1/gm and rests about 0.4 V higher. Settling is now 24 to 28 ns at all three corners.
+
+The full-scale bench ended before its last pulse at ss
+------------------------------------------------------
+
+At ss the 26th pulse came after the end of the 1.6 us run, so the measure failed and the row
+had no figure. The rate is now taken over 16 periods from the 4th pulse in a 2 us run, which
+holds down to 9 MHz.
+
+Dead time at ff against rate at ss
+----------------------------------
+
+Compression at ff with low capacitance and the rate at ss with high capacitance pull C_int in
+opposite directions, because the trip swing is 0.35 V at ff and 0.73 V at ss. With a 46 fF
+integration capacitor the rate at ss was 12.6 MHz, with little margin over 12 MHz. Raising the
+footer current to 20 uA or widening the lvt made the ss rate worse, and a shorter lvt doubled
+the compression at ff. The one-shot capacitor went from 100 fF to 55 fF, RSTB is now taken from
+the latch ahead of the RST buffer, and the integration capacitor went to 40 fF. That gives
+about 13.5 MHz at ss and 12.5% compression at ff on the nominal schematic.
