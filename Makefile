@@ -4,7 +4,7 @@ SIGNOFF_CONFIG := signoff/petlux.toml
 TYPICAL := tt_1v80_27C
 LOGIC := build/logic
 
-.PHONY: all logic logic-test run test signoff pending clean
+.PHONY: all logic logic-test cosim-smoke run test signoff pending clean
 
 all: logic
 
@@ -28,6 +28,16 @@ $(LOGIC)/tb_reset.vvp: rtl/petlux_ctrl.sv tests/logic/tb_reset.sv
 	mkdir -p $(LOGIC)
 	iverilog -g2012 -o $@ $^
 
+# d_cosim plumbing, run where the vvp lies
+# ngspice lowers the case of the sim_args path, so the deck names the vvp relative to its own
+# folder rather than through the project path.
+cosim-smoke: $(LOGIC)/petlux_ctrl.vvp
+	sed 's|$$ROOT/build/logic/||' benches/ctrl_cosim.inc > $(LOGIC)/ctrl_cosim.inc
+	sed 's|$$ROOT/benches/||' tests/logic/cosim_smoke.sp > $(LOGIC)/cosim_smoke.sp
+	cd $(LOGIC) && ngspice -b cosim_smoke.sp > cosim_smoke.log 2>&1 || { cat cosim_smoke.log; exit 1; }
+	grep -E '^(count|expected|error_lsb) = ' $(LOGIC)/cosim_smoke.log
+	grep -q '^error_lsb = 0$$' $(LOGIC)/cosim_smoke.log
+
 # whole converter at the typical corner
 run: logic
 	signoff sim $(SIGNOFF_CONFIG) monotonic --corner $(TYPICAL)
@@ -42,6 +52,7 @@ pending:
 
 test: logic
 	$(MAKE) --no-print-directory logic-test
+	$(MAKE) --no-print-directory cosim-smoke
 	signoff run $(SIGNOFF_CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -11,12 +11,8 @@ vsupply vddsrc 0 {vdd}
 rsupply vddsrc vdd 1
 
 * IBIAS reference
-* An off-chip 5 uA source whose output saturates at 1.8 V, with 10 MOhm output resistance and
-* 0.5 pF of pad and wire. The exponential term is the clamp at the compliance: it takes the
-* current to zero within about 0.1 V of 1.8 V, where the pin then rests during power-down.
-bref 0 ibias i={5u*max(1 - exp((v(ibias) - 1.8)/0.02), 0)}
-rref ibias 0 10meg
-cref ibias 0 0.5p
+.include $ROOT/benches/ibias_source.inc
+xibias ibias 0 ibias_source
 
 * PD through 1 kOhm, high for 1 us
 vpd pdsrc 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0)

@@ -16,10 +16,9 @@ xinteg ipd rstb vdd 0 petlux_integ
 vrstb rstb 0 {vdd}
 cdiode ipd 0 30f
 
-* bias from the frame's IBIAS reference
-bibias 0 ibias i={5u*max(tanh((1.8-v(ibias))/0.05), 0)}
-ribias ibias 0 10meg
-cibias ibias 0 0.5p
+* bias from the bench IBIAS source
+.include $ROOT/benches/ibias_source.inc
+xibias ibias 0 ibias_source
 xbias ibias pd nb vdd 0 petlux_bias
 cwnb nb 0 5f
 

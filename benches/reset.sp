@@ -25,9 +25,7 @@ vtripforce vdd tripin dc 0
 xtripinteg tripin triprstb vdd 0 petlux_integ
 vtriprstb triprstb 0 {vdd}
 ctripdiode tripin 0 30f
-btripibias 0 tripibias i={5u*max(tanh((1.8-v(tripibias))/0.05), 0)}
-rtripibias tripibias 0 10meg
-ctripibias tripibias 0 0.5p
+xtripibias tripibias 0 ibias_source
 xtripbias tripibias trippd tripnb vdd 0 petlux_bias
 xtripdet tripin triptrig tripnb trippd triprst vdd 0 petlux_det
 vtrippd trippd 0 0

@@ -7,10 +7,10 @@ schematic bench run.
 ngspice stepped over the reset pulses
 -------------------------------------
 
-At 1 nA the rate came out 20 to 40% off and changed from period to period, and the node rose to
-2.16 V after some resets. ngspice's default truncation-error control took steps of several ns
-across the 2 ns reset pulse inside a 50 us ramp, so the charge that the switch delivered was
-wrong. With ``trtol=1`` the periods at 1 nA agree to 0.1% and the rate follows the photocurrent
+At 1 nA the period came out 10% short or up to 75% long and changed from period to period,
+and the node rose to 2.16 V after some resets. ngspice's default truncation-error control took
+steps of several ns across the 2 ns reset pulse inside a 50 us ramp, so the charge that the
+switch delivered was wrong. With ``trtol=1`` the periods at 1 nA agree to 0.1% and the rate follows the photocurrent
 from 1 nA to 1 uA. The option is set for every run in ``signoff/petlux.toml``.
 
 Minimum-length PMOS leakage broke the power-down current
@@ -20,7 +20,7 @@ The first cut drew 183 nA from VDD in power-down at ff, 1.98 V and 70 C, against
 100 nA. A pfet_01v8 at L 0.15 um leaks about 30 nA per micron there, and every logic gate of the
 one-shot and detector had one such device off. All PMOS in those blocks moved to L 0.25 um
 (about 3 pA per micron), with widths scaled by 1.5 to keep their drive. The power-down current
-fell to 0.17 nA.
+fell below 1 nA.
 
 The lvt input leaked through the held detector node
 ---------------------------------------------------
@@ -43,6 +43,22 @@ The full-scale bench ended before its last pulse at ss
 At ss the 26th pulse came after the end of the 1.6 us run, so the measure failed and the row
 had no figure. The rate is now taken over 16 periods from the 4th pulse in a 2 us run, which
 holds down to 9 MHz.
+
+The half-size dummy over-cancelled the pedestal
+-----------------------------------------------
+
+With a dummy of exactly half the switch (2 um against 4 um), the ramp started 6.5 to 10.8 mV
+below VDD, and at ff it missed the 10 mV pedestal budget. The switch sends a little more than
+half of its channel charge into VDD, so the dummy took back too much. At 1.7 um the pedestal is
+within 0.9 mV at all three corners. Without any dummy it is about 56 mV at tt.
+
+Wake-up and overload benches ran out of time at ss
+--------------------------------------------------
+
+The first sign-off run gave no wake or overload figures at ss, because the pulses that the
+settled period and the recovery window needed came after the end of the run at 13.5 MHz. PD now
+falls at 1 us instead of 2 us in the wake bench, and the overload bench runs to 3.4 us with
+each of its three windows checked to lie inside its own phase.
 
 Dead time at ff against rate at ss
 ----------------------------------
