@@ -70,3 +70,10 @@ footer current to 20 uA or widening the lvt made the ss rate worse, and a shorte
 the compression at ff. The one-shot capacitor went from 100 fF to 55 fF, RSTB is now taken from
 the latch ahead of the RST buffer, and the integration capacitor went to 40 fF. That gives
 about 13.5 MHz at ss and 12.5% compression at ff on the nominal schematic.
+
+The detector delay, from the node crossing its DC trip to RST rising, is 3.8 ns at tt, 4.6 ns at
+ss and 3.5 ns at ff in the ``reset`` bench, well over the first budgets of 2.5, 3.4 and 2.0 ns.
+Most of it is the lag of the high-impedance node X, whose gain is only about 21, together with
+the Miller kick of its swing back onto the input. The reset pulse is 1.7, 2.5 and 1.2 ns. The
+compression and rate rows are met with these figures, so the budgets were moved rather than the
+detector rebuilt in this cut.

@@ -2,8 +2,8 @@
 
 Petlux is a SKY130 hard macro that turns the photocurrent of an on-die tap photodiode into a
 pulse rate and a 16-bit window count, for optical-power monitoring in transceiver chips. It
-covers 1 nA to 1 uA with a full-scale rate above 12 MHz, and it wakes from power-down in about
-100 ns, so it can follow a link's power-saving states.
+covers 1 nA to 1 uA with a full-scale rate above 12 MHz, and it gives its second pulse 70 to
+150 ns after leaving power-down, so it can follow a link's power-saving states.
 
 The converter is an inverter-based current-to-frequency converter. The photocurrent discharges
 the integration node from VDD. When the node reaches the trip point of a current-starved
@@ -13,7 +13,7 @@ VDD. Each pulse removes a charge packet of C_int times the trip swing, so the ra
     f = I / (C_int * dV + I * t_dead)
 
 where the dead time t_dead is the detector delay plus the reset width. At 1 uA the dead time
-compresses the rate by 7 to 13%, which the model corrects.
+compresses the rate by 9 to 13%. The behavioural model that corrects it is not built yet.
 
 ```
    IPD ---+------------------------------+
@@ -30,7 +30,39 @@ compresses the rate by 7 to 13%, which the model corrects.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/petlux.toml`, run by `.ci/run` on a clean
+clone of commit 87d7b3b (931 s on 8 cores). Every analog figure is from the schematic with
+junction areas and estimated wire loads, because the core is not drawn yet. Rows with mismatch ran 10
+fixed-seed samples at each corner. Corners are tt 1.8 V 27 C, ss 1.62 V 0 C with high res and
+cap, and ff 1.98 V 70 C with low res and cap.
+
+| Row | Limit | Worst | Where | Typical | Status |
+|---|---|---|---|---|---|
+| rate_1u, pulse rate at 1 uA | at least 12 MHz | 13.45 MHz | ss, sample 4 | 18.2 to 18.7 MHz | met (schematic) |
+| compression_1u, at 1 uA against the 10 nA slope | at most 15% | 12.72% | ff, sample 8 | 9.3 to 9.7% | met (schematic) |
+| leak_int, integration node leakage | at most 50 pA | 0.62 pA | ff | 0.005 pA | met (schematic) |
+| wake_second_pulse, after PD falls at 1 uA | at most 1000 ns | 146 ns | ss | 108 ns | met (schematic) |
+| wake_first_period, against the settled period | at most 2% | 0.011% | ff | 0.0004% | met (schematic) |
+| pd_current, dark, PD high | at most 100 nA | 0.60 nA | ff | 0.04 nA | met (schematic) |
+| pd_no_pulse, at 1 uA and 10 uA with PD high | 0 pulses | 0 | all | 0 | met (schematic) |
+| active_current at 100 nA | at most 30 uA | 3.30 uA | tt | 3.30 uA | met (schematic) |
+| function_tt and function, window count error | at most 1 LSB | 0 LSB | all | 0 LSB | met (schematic with logic in Icarus) |
+| monotonic, least ratio of successive rates, 1 nA to 10 uA | at least 1 | 2.33 | ff | 2.47 | met (schematic) |
+| startup, second pulse after the supply ramp | at most 5 us | 0.74 us | ss | 0.63 us | met (schematic) |
+| logic_bench, self-checking testbench | 0 failures | 0 | | 0 of 114616 checks | met (RTL) |
+| logic_reset, unknown outputs after reset | 0 | 0 | | 0 | met (RTL) |
+| jitter, estimated from .noise (stretch) | below 1% | 0.70% | ff | 0.45% | met, estimate (schematic) |
+| model_1n, model_100n, model_1u | within 3% | | | | pending, model not built |
+| linearity (stretch) | within 0.5% | | | | pending, model not built |
+| flow_routed, slack_slow, slack_fast | 0 violations, 0 ns | | | | pending, no flow run yet |
+
+The project's own rows, all met on the schematic: no pulse without its own trip crossing at
+1 uA and 10 nA on every mismatch sample, recovery at 1 uA within 0.001% after 100 uA, PULSE
+still toggling at 300 MHz or more at 100 uA, trip swing 0.35 V (ff) to 0.68 V (ss), ramp
+pedestal within 0.9 mV, reset settled to 0.44 mV, footer current settled in 28 ns, PULSE
+edges of 0.29 ns or less. Both planted faults are caught: the dummy driven by RSTB moves the
+pedestal to 71 to 138 mV, and the first-window sample left out of the logic gives 577 failed
+checks. What is not met or not built is listed in `signoff/pending`.
 
 ## Use
 
