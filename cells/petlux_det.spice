@@ -7,7 +7,7 @@
 * W 10 u keeps it in weak inversion at 10 uA, L 0.5 u for matching and gain
 xinput X IN HEAD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Power-down header. The lvt input alone leaks about 80 nA at ff and 70 C with its gate at VDD.
-* W 4 u drops a few mV at 10 uA, which only moves the trip point by as much.
+* W 4 u drops 10 to 20 mV at 10 uA, which is part of the measured trip swing.
 xheader HEAD PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * footer, twice the bias unit (W 2 u L 1 u) for I_st of about 10 uA
 xfooter X NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -20,8 +20,8 @@ xclear X RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xhold X PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * squaring inverter
-* Skewed low (strong NMOS, long PMOS) so X needs little swing, which shortens t_det. The long
-* PMOS also limits the crowbar current while X creeps through at 1 nA.
+* Skewed low (strong NMOS, long PMOS) so X trips it below mid-supply, which shortens t_det. The
+* long PMOS also limits the crowbar current while X creeps through at 1 nA.
 xsqp XB X VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsqn XB X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

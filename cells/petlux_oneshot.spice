@@ -2,9 +2,10 @@
 
 .subckt petlux_oneshot TRIG PD RST RSTB VDD VSS
 
+* The logic PMOS here and in the detector are at L 0.25 u or longer. At L 0.15 u each micron
+* leaks about 30 nA at ff and 70 C, which alone broke the power-down current.
+
 * latch, reset dominant
-* Every PMOS here and in the detector is at L 0.25 u. At L 0.15 u each micron leaks about 30 nA
-* at ff and 70 C, which alone broke the power-down current.
 * Q = (TRIG or Q) and not DONE. TRIG is a level, so a TRIG still high when DONE clears fires
 * the next pulse at once, and no state exists with the node below the trip and no reset.
 xsetpa SETP TRIG VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -18,11 +19,11 @@ xqnb Q DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 
 * timing ramp
 * D is held at VDD between pulses and discharges through the resistor while Q is high.
-* The wide restore PMOS recharges D in well under a nanosecond, so the width does not
-* shrink at high rates.
+* The restore PMOS recharges D in well under a nanosecond, so the width does not shrink at
+* high rates.
 xrestore D Q VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdischarge RBOT Q VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* RC of about 1.3 ns: 0.69 RC plus the gate delays gives about 1.6 ns at tt
+* RC of about 1.1 ns, which with the gate delays gives 1.7 ns at tt, 2.5 ns at ss, 1.2 ns at ff
 xrtime D RBOT VSS sky130_fd_pr__res_high_po w=0.35 l=20
 xctime D VSS sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
 
