@@ -15,7 +15,10 @@ let half = v(vdd)[0]/2
 meas tran ta when v(pulse)=half rise=2
 meas tran tb when v(pulse)=half rise=4
 meas tran isupply avg i(vsupply) from=ta to=tb
+meas tran ireference avg i(vibias) from=ta to=tb
 let ivdd_ua = -isupply*1e6
+let ibias_ua = ireference*1e6
 echo "ivdd_ua = $&ivdd_ua"
+echo "ibias_ua = $&ibias_ua"
 .endc
 .end

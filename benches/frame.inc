@@ -7,7 +7,9 @@ rsupply vddsrc vdd 1
 
 * IBIAS reference
 .include $ROOT/benches/ibias_source.inc
-xibias ibias 0 ibias_source
+* the 0 V source reads the reference current into the pin
+xibias ibiassrc 0 ibias_source
+vibias ibiassrc ibias 0
 
 * photodiode: 50 fA dark current and 30 fF junction
 idark ipd 0 50f

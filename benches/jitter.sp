@@ -1,11 +1,13 @@
 * Petlux period jitter estimate at 1 uA from .noise
 .include $ROOT/cells/petlux_integ.spice
 .include $ROOT/cells/petlux_det.spice
+.include $ROOT/cells/petlux_oneshot.spice
 
 * ngspice has no periodic noise analysis and its devices are silent in transient, so the
 * jitter is estimated from the detector's input-referred noise at the trip and the reset
 * noise sqrt(kT/C) of the integration node. Every period has one reset and one trip, which
-* are independent, so sigma_T/T = sqrt(vn_det^2 + kT/C_int)/dV.
+* are independent, so sigma_T/T = sqrt(vn_det^2 + kT/C_int)/dV. The photocurrent's own shot
+* noise, 1/sqrt(N) for the N electrons of a packet, belongs to the input and is printed apart.
 
 * KLU gives wrong .noise results, so the deck keeps the Sparse solver.
 .option sparse
@@ -32,11 +34,8 @@ vpd pd 0 0
 vrst rst 0 0
 
 * TRIG load
-* A copy of the one-shot's set gate (xsetpa, xsetna) stands in for the one-shot, whose latch
-* has no DC solution with TRIG high.
-xloadp trigb trig vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xloadn trigb trig 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwtrig trig 0 1f
+.include $ROOT/benches/trig_load.inc
+xload trig vdd 0 trig_load
 
 * simulator temperature in degrees C, for kT
 btemp celsius 0 v=temper
@@ -75,15 +74,25 @@ if tripped
   let cint = abs(imag(i(vforce)))/(2*pi*1meg)
   set cint_farad = "$&cint"
 
-  if cint gt 0
+  * detector bandwidth at the trip
+  * The input-referred density hardly falls above the pole at X, and noise above it never
+  * reaches the trip, so the noise is integrated up to the -3 dB frequency of X against IN.
+  alter vforce dc = $offset
+  ac dec 20 1k 10g
+  let gain = abs(v(xdet.x))
+  let gain_dc = gain[0]
+  let gain_3db = gain_dc/sqrt(2)
+  meas ac fdet when vm(xdet.x)=$&gain_3db fall=1
+  let fdet_mhz = fdet/1e6
+  set band = "$&fdet"
+  set band_mhz = "$&fdet_mhz"
+
+  if ($cint_farad gt 0) and (fdet gt 1e3)
     * detector noise at the trip, from X referred to IN
-    * The save list is cleared first because .noise refuses to run under one. The input-referred
-    * density hardly falls above the pole at X (tens of MHz), so the band up to 10 GHz overstates
-    * vn_det and the estimate errs high.
-    alter vforce dc = $offset
+    * The save list is cleared first because .noise refuses to run under one. The plot left
+    * current holds the integrated totals (its number depends on the analyses before it).
     delete all
-    noise v(xdet.x) vforce dec 20 1k 10g
-    setplot noise2
+    noise v(xdet.x) vforce dec 20 1k $band
     let vn_det = inoise_total
     let vn_reset = sqrt($kt_joule/$cint_farad)
     let jitter = sqrt(vn_det^2 + vn_reset^2)/$offset
@@ -91,8 +100,12 @@ if tripped
     let vn_det_mv = 1000*vn_det
     let vn_reset_mv = 1000*vn_reset
     let cint_ff = 1e15*$cint_farad
+    let electrons = $cint_farad*$offset/1.602177e-19
+    let input_shot_pct = 100/sqrt(electrons)
     if (vn_det gt 0) and (vn_reset gt 0)
       echo "period_jitter_pct = $&period_jitter_pct"
+      echo "input_shot_pct = $&input_shot_pct"
+      echo "det_band_mhz = $band_mhz"
       echo "vn_det_mv = $&vn_det_mv"
       echo "vn_reset_mv = $&vn_reset_mv"
       echo "cint_ff = $&cint_ff"

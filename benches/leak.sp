@@ -1,6 +1,7 @@
 * Petlux zero-input leakage at the integration node, loop idle
 .include $ROOT/cells/petlux_integ.spice
 .include $ROOT/cells/petlux_det.spice
+.include $ROOT/cells/petlux_oneshot.spice
 
 * ngspice puts gmin across every junction. The default 1e-12 S adds about 1 pA per volt on
 * each, more than the devices leak below ff, so we lower it to a value that adds a few aA.
@@ -27,10 +28,9 @@ xdet ipd trig nb pd rst vdd 0 petlux_det
 vpd pd 0 0
 vrst rst 0 0
 
-* TRIG load, a copy of the one-shot's set gate (xsetpa, xsetna)
-xloadp trigb trig vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xloadn trigb trig 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwtrig trig 0 1f
+* TRIG load
+.include $ROOT/benches/trig_load.inc
+xload trig vdd 0 trig_load
 
 .control
 set num_threads=1

@@ -22,11 +22,17 @@ let t = time[1,n-1]
 let rise = not(above[0,n-2]) and above[1,n-1] and (t lt 3u)
 let pulses = floor(mean(rise)*length(rise) + 0.5)
 
+* internal resets while PD is high, one more if RST starts high
+let rst_up = v(xdut.rst) gt half
+let rst_rise = not(rst_up[0,n-2]) and rst_up[1,n-1] and (t lt 3u)
+let rst_pulses = rst_up[0] + floor(mean(rst_rise)*length(rst_rise) + 0.5)
+
 * the loop must run once PD falls, or the count above proves nothing
 meas tran tawake when v(pulse)=half rise=1 td=3u
 if tawake > 3u
   echo "ivdd_na = $&ivdd_na"
   echo "pulses = $&pulses"
+  echo "rst_pulses = $&rst_pulses"
 end
 .endc
 .end

@@ -1,6 +1,7 @@
 * Petlux reset of the integration node in the running loop at 1 uA
 .include $ROOT/cells/petlux.spice
 .include $ROOT/benches/frame.inc
+.include $ROOT/benches/trig_load.inc
 
 vsupply vddsrc 0 {vdd}
 iph ipd 0 1u
@@ -20,7 +21,7 @@ crefdiode refipd 0 30f
 
 * trip reference
 * A separate detector with its own bias is swept at DC while the loop sits in power-down.
-* Its TRIG drives a copy of the one-shot's set gate.
+* Its TRIG drives a one-shot held cleared.
 vtripforce vdd tripin dc 0
 xtripinteg tripin triprstb vdd 0 petlux_integ
 vtriprstb triprstb 0 {vdd}
@@ -30,8 +31,7 @@ xtripbias tripibias trippd tripnb vdd 0 petlux_bias
 xtripdet tripin triptrig tripnb trippd triprst vdd 0 petlux_det
 vtrippd trippd 0 0
 vtriprst triprst 0 0
-xtriploadp triptrigb triptrig vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xtriploadn triptrigb triptrig 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtripload triptrig vdd 0 trig_load
 
 .control
 set num_threads=1

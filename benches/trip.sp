@@ -1,6 +1,7 @@
 * Petlux detector trip point from a forced DC sweep
 .include $ROOT/cells/petlux_integ.spice
 .include $ROOT/cells/petlux_det.spice
+.include $ROOT/cells/petlux_oneshot.spice
 
 vsupply vdd 0 {vdd}
 
@@ -24,11 +25,8 @@ vpd pd 0 0
 vrst rst 0 0
 
 * TRIG load
-* A copy of the one-shot's set gate (xsetpa, xsetna) stands in for the one-shot, whose latch
-* has no DC solution with TRIG high.
-xloadp trigb trig vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xloadn trigb trig 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwtrig trig 0 1f
+.include $ROOT/benches/trig_load.inc
+xload trig vdd 0 trig_load
 
 .control
 set num_threads=1

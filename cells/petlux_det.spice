@@ -5,12 +5,14 @@
 * input stage
 * lvt in weak inversion puts the trip one |Vgs| below VDD (about 0.5 V at tt, 10 uA)
 * W 10 u keeps it in weak inversion at 10 uA, L 0.5 u for matching and gain
-xinput X IN HEAD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Drawn as two fingers round one drain, so its junction adds half as much to X. X sets most
+* of the detector delay, which scales with the charge on X.
+xinput X IN HEAD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * Power-down header. The lvt input alone leaks about 80 nA at ff and 70 C with its gate at VDD.
 * W 4 u drops 10 to 20 mV at 10 uA, which is part of the measured trip swing.
 xheader HEAD PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* footer, twice the bias unit (W 2 u L 1 u) for I_st of about 10 uA
-xfooter X NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* footer, twice the bias unit (W 1 u L 0.5 u) for I_st of about 10 uA, small for a light X
+xfooter X NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * X is pulled low for the whole reset pulse, so TRIG falls inside the pulse and each packet
 * gives exactly one pulse. If the node is still below the trip when RST ends, X rises again

@@ -12,10 +12,15 @@ xsetpa SETP TRIG VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 
 xsetpb SETB Q SETP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsetna SETB TRIG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsetnb SETB Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqpa QP SETB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xqpb Q DONE QP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Q = not (SETB or DONE or PD). PD clears the latch, which could otherwise come up set in
+* power-down and fire one internal reset. SETB sits next to Q, so the stack above it is
+* already charged when the set arrives.
+xqpc QPD PD VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xqpb QP DONE QPD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqpa Q SETB QP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xqna Q SETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xqnb Q DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xqnc Q PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * timing ramp
 * D is held at VDD between pulses and discharges through the resistor while Q is high.
@@ -23,8 +28,8 @@ xqnb Q DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 * high rates.
 xrestore D Q VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdischarge RBOT Q VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* RC of about 1.1 ns, which with the gate delays gives 1.7 ns at tt, 2.5 ns at ss, 1.2 ns at ff
-xrtime D RBOT VSS sky130_fd_pr__res_high_po w=0.35 l=20
+* RC of about 0.95 ns, which with the gate delays gives 2.2 ns at ss and 1.1 ns at ff
+xrtime D RBOT VSS sky130_fd_pr__res_high_po w=0.35 l=17
 xctime D VSS sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
 
 * end detect, threshold near VDD/2 so the width follows the RC and not the supply
