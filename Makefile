@@ -1,10 +1,12 @@
 # Petlux build, simulation and sign-off
 
 SIGNOFF_CONFIG := signoff/petlux.toml
+CORE_CONFIG := signoff/petlux_core.toml
 TYPICAL := tt_1v80_27C
 LOGIC := build/logic
+PYTHON_EXE ?= python3
 
-.PHONY: all logic logic-test cosim-smoke run test signoff pending clean
+.PHONY: all logic logic-test cosim-smoke layout run test signoff crossings pending clean
 
 all: logic
 
@@ -38,22 +40,36 @@ cosim-smoke: $(LOGIC)/petlux_ctrl.vvp
 	grep -E '^(count|expected|error_lsb) = ' $(LOGIC)/cosim_smoke.log
 	grep -q '^error_lsb = 0$$' $(LOGIC)/cosim_smoke.log
 
+# drawn converter core, from the script's device table
+layout: build/layout/petlux_core.gds
+
+build/layout/petlux_core.gds: layout/petlux_core.py
+	$(PYTHON_EXE) layout/petlux_core.py
+
 # whole converter at the typical corner
-run: logic
+run: logic layout
 	signoff sim $(SIGNOFF_CONFIG) monotonic --corner $(TYPICAL)
 	signoff sim $(SIGNOFF_CONFIG) system --corner $(TYPICAL)
 
-signoff: logic
+signoff: logic layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(SIGNOFF_CONFIG)
+
+# blocks and loop at the range crossings, kept out of CI
+crossings:
+	signoff run crossings/petlux_crossings.toml
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: logic
+test: logic layout
 	$(MAKE) --no-print-directory logic-test
 	$(MAKE) --no-print-directory cosim-smoke
-	signoff run $(SIGNOFF_CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	status=0; \
+	signoff run $(CORE_CONFIG) || status=1; \
+	signoff run $(SIGNOFF_CONFIG) || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

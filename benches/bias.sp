@@ -21,8 +21,8 @@ rpd pdsrc pd 1k
 xdut ibias pd nb vdd 0 petlux_bias
 cwire nb 0 5f
 
-* replica footer, drain held at vdd/2 through an ammeter
-xreplica sense nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* replica of the detector footer (xfooter), drain held at vdd/2 through an ammeter
+xreplica sense nb 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 vsense drain sense 0
 vdrain drain 0 {vdd/2}
 

@@ -3,6 +3,11 @@
 .include $ROOT/benches/frame.inc
 .include $ROOT/benches/trig_load.inc
 
+* The reference blocks stay schematic while the loop's core may be extracted.
+.include $ROOT/cells/petlux_integ.spice
+.include $ROOT/cells/petlux_det.spice
+.include $ROOT/cells/petlux_oneshot.spice
+
 vsupply vddsrc 0 {vdd}
 iph ipd 0 1u
 vpd pdsrc 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
@@ -35,7 +40,7 @@ xtripload triptrig vdd 0 trig_load
 
 .control
 set num_threads=1
-save ipd vdd refipd xdut.rst xdut.xcore.rstb xdut.xcore.xoneshot.q tripin triptrig
+save ipd vdd refipd xdut.rst xdut.xcore.rstb xdut.xcore.q tripin triptrig
 
 * DC trip of the separate detector
 dc vtripforce 0 1 0.5m
@@ -70,7 +75,7 @@ if (rises ge 6) and (falls ge 5)
   meas tran tprev when v(xdut.rst)=$&half fall=4
   meas tran ton when v(xdut.rst)=$&half rise=5
   meas tran toff when v(xdut.rst)=$&half fall=5
-  meas tran tend when v(xdut.xcore.xoneshot.q)=$&high fall=1 from=$&ton
+  meas tran tend when v(xdut.xcore.q)=$&high fall=1 from=$&ton
   meas tran trelease when v(xdut.xcore.rstb)=$&half rise=1 from=$&tend
   let trst_ns = (toff - ton)*1e9
   echo "trst_ns = $&trst_ns"

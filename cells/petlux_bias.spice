@@ -3,8 +3,8 @@
 .subckt petlux_bias IBIAS PD NB VDD VSS
 
 * reference diode
-* W 1 u L 0.5 u is the mirror unit, so the W 2 u footer runs at twice IBIAS
-xdiode NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W 1 u L 1 u is the mirror unit, so the W 3 u footer runs at three times IBIAS
+xdiode NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * common-gate input and power switch
 * The pin feeds the diode through a PMOS whose gate is PD, so IBIAS settles through

@@ -3,11 +3,7 @@
 .subckt petlux_core IPD NB PD RST VDD VSS
 xinteg IPD RSTB VDD VSS petlux_integ
 xdet IPD TRIG NB PD RST VDD VSS petlux_det
-xoneshot TRIG PD RST RSTB VDD VSS petlux_oneshot
-
-* estimated wire loads until the core is drawn
-cwipd IPD VSS 2f
-cwtrig TRIG VSS 1f
-cwrst RST VSS 2f
-cwrstb RSTB VSS 2f
+* Q comes up to this level so that benches probe it by one name in the schematic and in the
+* extracted core
+xoneshot TRIG PD RST RSTB Q VDD VSS petlux_oneshot
 .ends petlux_core

@@ -1,6 +1,6 @@
 * Petlux reset one-shot: set-reset latch timed by a res_high_po and MIM delay
 
-.subckt petlux_oneshot TRIG PD RST RSTB VDD VSS
+.subckt petlux_oneshot TRIG PD RST RSTB Q VDD VSS
 
 * The logic PMOS here and in the detector are at L 0.25 u or longer. At L 0.15 u each micron
 * leaks about 30 nA at ff and 70 C, which alone broke the power-down current.
@@ -28,9 +28,9 @@ xqnc Q PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 * high rates.
 xrestore D Q VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdischarge RBOT Q VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* RC of about 0.95 ns, which with the gate delays gives 2.2 ns at ss and 1.1 ns at ff
+* RC of about 0.9 ns, which with the gate delays gives 2.2 ns at ss and 1.1 ns at ff
 xrtime D RBOT VSS sky130_fd_pr__res_high_po w=0.35 l=17
-xctime D VSS sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
+xctime D VSS sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 
 * end detect, threshold near VDD/2 so the width follows the RC and not the supply
 xdonep DONE D VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
