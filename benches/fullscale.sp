@@ -1,4 +1,8 @@
 * Petlux full-scale pulse rate at 1 uA
+* The bias and buffer are named here for the core's own configuration, which lists the core
+* alone. Where they are listed cells, signoff supplies them instead.
+.include $ROOT/cells/petlux_bias.spice
+.include $ROOT/cells/petlux_obuf.spice
 .include $ROOT/cells/petlux.spice
 .include $ROOT/benches/frame.inc
 
