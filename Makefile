@@ -6,7 +6,7 @@ TYPICAL := tt_1v80_27C
 LOGIC := build/logic
 PYTHON_EXE ?= python3
 
-.PHONY: all logic logic-test cosim-smoke layout run test signoff crossings pending clean
+.PHONY: all logic logic-test cosim-smoke layout layout-plot run test signoff crossings pending clean
 
 all: logic
 
@@ -45,6 +45,10 @@ layout: build/layout/petlux_core.gds
 
 build/layout/petlux_core.gds: layout/petlux_core.py
 	$(PYTHON_EXE) layout/petlux_core.py
+
+# picture of the drawn core for the documents
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py
 
 # whole converter at the typical corner
 run: logic layout

@@ -3,7 +3,7 @@
 .subckt petlux_integ IPD RSTB VDD VSS
 
 * reset switch
-* W 4 u L 0.25 u settles the node to 0.4 mV inside the 1.5 ns pulse of ss with low res and
+* W 4 u L 0.25 u settles the node to 0.5 mV inside the 1.4 ns pulse of ss with low res and
 * cap at 1.62 V, the shortest pulse against the weakest switch. At L 0.35 u it was 4 mV there.
 * The node still leaks under 1 pA at ff and 70 C.
 xswitch IPD RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -78,3 +78,15 @@ come from the schematic benches in ``signoff/petlux.toml``.
      - PD must be pulsed once VDD is valid before COUNT, OVF or READY are used. The pin table
        states it. PULSE does not depend on it.
      - pin table in the README; ``logic_reset`` checks the outputs after a PD pulse
+   * - The one-shot latch has two stable states at the power-down operating point, so it can
+       come up set and fire one internal reset while PD is high.
+     - low
+     - PD clears the latch through a third device in its NOR. The latch's Q is a port of the
+       one-shot, so benches probe it by one name on the schematic and the extracted core.
+     - ``powerdown.rst_pulses`` (project row ``pd_no_reset``) at every corner
+   * - The reset pulse is set by a poly resistor and a MIM, while the switch that it must
+       settle is a transistor. Slow transistors with low res and cap, or fast ones at 1.62 V
+       and 70 C, leave the node 1.7 to 4.2 mV short of VDD when the switch opens.
+     - medium
+     - The switch is L 0.25 um, which settles both cases under 0.5 mV.
+     - ``make crossings`` (``doc/crossings.rst``), project row ``reset_settle_low_supply``

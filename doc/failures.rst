@@ -77,3 +77,70 @@ Most of it is the lag of the high-impedance node X, whose gain is only about 21,
 the Miller kick of its swing back onto the input. The reset pulse is 1.7, 2.5 and 1.2 ns. The
 compression and rate rows are met with these figures, so the budgets were moved rather than the
 detector rebuilt in this cut.
+
+The detector node X held most of the dead time
+----------------------------------------------
+
+A timing run of the loop at ss split the 7.1 ns from the trip crossing to the end of the
+reset into 3.5 ns for X to reach the squaring inverter, 1 ns of logic and 2.5 ns of pulse. X
+charges with the difference between the lvt input current, which grows exponentially along
+the ramp, and the footer current, so its delay scales with the charge on X. Scaling the
+footer current and the input together (20 uA, W 20 um) made it worse, because the wider input
+adds its gate to the integration node and its drain to X. A shorter lvt (L 0.35 um) doubled
+the compression at ff through its smaller trip swing. The input is now drawn with X on two
+inner drains and the footer is smaller, which took the dead time at ss to 6.0 ns on the
+schematic with the same trip swing.
+
+Compression at ff on the first extracted core
+---------------------------------------------
+
+The first extraction of the core gave 13.36 MHz at ss and 14.54% compression at ff on the
+worst of 10 samples, against 14.06 MHz and 11.42% on the schematic. The integration node
+gained 6.6 fF of wiring and the logic nets 3 to 9 fF each, which together added about 1 ns of
+dead time at ff. Shrinking the integration MIM could not pay for it, because the rate at ss
+has no more room. The footer current went from 10 to 15 uA instead. That adds a similar few
+tens of mV to the trip swing at every corner, which is a larger share of the 0.35 V at ff than
+of the 0.69 V at ss, so the charge packet grows most where compression binds. With the
+footer and bias diode at L 1 um for matching and the MIM at 3.75 um, the extracted core gives
+13.35 MHz at ss and 12.65% at ff on the worst sample. The swing at ss is 0.75 V against the
+project's 0.8 V row, which is why the current stops at 15 uA.
+
+Reset settling at the range crossings
+-------------------------------------
+
+With the reset switch at L 0.35 um the node settled to 4.2 mV at ss with low res and cap, and to
+1.7 mV at ff, 70 C and 1.62 V, against 1 mV. Both corners pair the shortest one-shot pulse with
+the least gate drive on the switch. The switch is now L 0.25 um, which settles them to 0.4 and
+0.2 mV and still leaks under 1 pA at ff and 70 C. The dummy followed the switch to L 0.25 um.
+
+The drawn core broke the benches that reached inside it
+-------------------------------------------------------
+
+Once the core had its layout key, the reset bench stopped with an unknown petlux_integ, because
+the extracted core is flat and the sub-blocks were only defined through the core's schematic
+list. The benches that hold the sub-blocks directly now include their files. The one-shot's Q,
+which the reset bench uses as its marker, became xoneshot_q in the extracted netlist and
+xoneshot.q in the schematic, so Q is now a port of the one-shot and a net of the core, with one
+name in both. The estimated wire loads in the core failed LVS and were removed.
+
+The circuit fault stopped reaching the simulated core
+-----------------------------------------------------
+
+The dummy-polarity fault patched the schematic alone, so once the benches simulated the
+extracted core it left the figure untouched. The patch now makes the same slip in the layout
+script as well and rebuilds the layout, and the pedestal moves to 81 to 108 mV.
+
+Stale copies in the benches
+---------------------------
+
+After the footer was resized, the bias bench read 17.6 uA, because its replica footer was still
+the old W 4 um L 1 um device. The replica now carries the footer's name in its comment. The
+TRIG load of the detector benches, which was a copy of the one-shot's set gate in four decks,
+is now the one-shot itself held cleared by its own PD, so it cannot fall out of step.
+
+The jitter bench read the wrong noise plot
+------------------------------------------
+
+With an AC sweep added ahead of ``.noise`` to find the detector's bandwidth, the integrated
+noise landed in plot noise3 instead of noise2, and the bench lost its figure. It now reads the
+plot that ``.noise`` leaves current.
