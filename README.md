@@ -7,7 +7,7 @@ covers 1 nA to 1 uA with a full-scale rate above 12 MHz, and it gives its second
 
 The converter is an inverter-based current-to-frequency converter. The photocurrent discharges
 the integration node from VDD. When the node reaches the trip point of a current-starved
-pfet_01v8_lvt inverter, an RC one-shot fires a pulse of about 1.7 ns that resets the node to
+pfet_01v8_lvt inverter, an RC one-shot fires a pulse of about 1.5 ns that resets the node to
 VDD. Each pulse removes a charge packet of C_int times the trip swing, so the rate is
 
     f = I / (C_int * dV + I * t_dead)
@@ -69,7 +69,10 @@ checks. What is not met or not built is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make run` | Simulates the whole converter at the typical corner and prints the rate from 1 nA to 10 uA and the window count of the circuit with its logic. |
-| `make test` | Builds the logic, runs the logic testbenches, then `signoff run signoff/petlux.toml`, and prints `signoff/pending`. |
+| `make layout` | Draws the converter core with `layout/petlux_core.py` into `build/layout/petlux_core.gds`. |
+| `make test` | Builds the logic and the layout, runs the logic testbenches, then `signoff run` on `signoff/petlux_core.toml` and `signoff/petlux.toml`, and prints `signoff/pending`. |
+| `make crossings` | Runs the blocks' shortest benches at the crossings of the supply, temperature and process ranges (`crossings/petlux_crossings.toml`, about 17 minutes, kept out of CI). The record is in `doc/crossings.rst`. |
+| `make layout-plot` | Writes the picture of the drawn core, `doc/petlux_core_layout.png`. |
 
 `.ci/run` installs what these need and calls `make test`.
 
@@ -97,12 +100,13 @@ specified dark.
 
 | Block | File | Function |
 |---|---|---|
-| petlux_integ | `cells/petlux_integ.spice` | pfet_01v8 reset switch (4/0.35 um), half-size dummy, 40 fF cap_mim_m3_1 |
-| petlux_det | `cells/petlux_det.spice` | pfet_01v8_lvt input (10/0.5 um) against a 10 uA footer, cleared by RST, gated by PD |
-| petlux_oneshot | `cells/petlux_oneshot.spice` | reset-dominant latch set by the level of TRIG, timed by res_high_po and cap_mim_m3_1 |
+| petlux_integ | `cells/petlux_integ.spice` | pfet_01v8 reset switch (4/0.25 um), charge-cancelling dummy, 3.75 x 3.75 um cap_mim_m3_1 |
+| petlux_det | `cells/petlux_det.spice` | pfet_01v8_lvt input (10/0.5 um, four fingers) against a 15 uA footer, cleared by RST, gated by PD |
+| petlux_oneshot | `cells/petlux_oneshot.spice` | reset-dominant latch set by the level of TRIG and cleared by PD, timed by res_high_po and cap_mim_m3_1 |
 | petlux_bias | `cells/petlux_bias.spice` | power-gated mirror from IBIAS, common-gate input |
 | petlux_obuf | `cells/petlux_obuf.spice` | PULSE driver for 100 fF, held low by PD |
-| petlux_core, petlux | `cells/petlux_core.spice`, `cells/petlux.spice` | the levels above, with estimated wire loads |
+| petlux_core | `cells/petlux_core.spice`, `layout/petlux_core.py` | integ, det and oneshot, drawn and extracted |
+| petlux | `cells/petlux.spice` | core, bias and buffer, with estimated wire loads between them |
 | petlux_ctrl | `rtl/petlux_ctrl.sv` | window counter and wake sequencing |
 
 The benches are plain ngspice decks in `benches/`. Every whole-circuit deck includes
@@ -114,7 +118,7 @@ dark current and 30 fF, a 5 uA IBIAS source with 1.8 V compliance, 10 MOhm and 0
 ## Tools
 
 The project needs these tools on the PATH: `signoff`, ngspice 45 (with XSPICE d_cosim and its
-Icarus code model), Icarus Verilog, yosys, GNU make and Python 3 with the packages in
-`requirements.txt`. The kit is sky130A under `$PDK_ROOT`. `signoff` is the project's sign-off:
+Icarus code model), Icarus Verilog, yosys, KLayout, Magic, netgen, GNU make and Python 3 with the
+packages in `requirements.txt` (the layout script uses the klayout module). The kit is sky130A under `$PDK_ROOT`. `signoff` is the project's sign-off:
 only a last line of SIGNOFF PASS is signed off, and rows not yet met are listed in
 `signoff/pending`.
