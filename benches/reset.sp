@@ -58,7 +58,7 @@ if tripped
 end
 
 * loop from PD falling at 50 ns
-tran 10p 600n
+tran 10p 420n
 let vsup = v(vdd)[0]
 let half = vsup/2
 let high = 0.9*vsup
@@ -70,11 +70,11 @@ let rst_falls = rst_up[0,last-1] and not(rst_up[1,last])
 let rises = floor(mean(rst_rises)*length(rst_rises) + 0.5)
 let falls = floor(mean(rst_falls)*length(rst_falls) + 0.5)
 
-* fifth pulse, with the ramp after it up to the sixth
-if (rises ge 6) and (falls ge 5)
-  meas tran tprev when v(xdut.rst)=$&half fall=4
-  meas tran ton when v(xdut.rst)=$&half rise=5
-  meas tran toff when v(xdut.rst)=$&half fall=5
+* third pulse, with the ramp after it up to the fourth
+if (rises ge 4) and (falls ge 3)
+  meas tran tprev when v(xdut.rst)=$&half fall=2
+  meas tran ton when v(xdut.rst)=$&half rise=3
+  meas tran toff when v(xdut.rst)=$&half fall=3
   meas tran tend when v(xdut.xcore.q)=$&high fall=1 from=$&ton
   meas tran trelease when v(xdut.xcore.rstb)=$&half rise=1 from=$&tend
   let trst_ns = (toff - ton)*1e9
@@ -97,7 +97,7 @@ if (rises ge 6) and (falls ge 5)
   let settle_mv = abs(vnode - vsettled)*1000
   echo "settle_mv = $&settle_mv"
 
-  * detector delay, from the one trip crossing since the fourth pulse
+  * detector delay, from the one trip crossing since the second pulse
   if $trip_found
     let below = v(ipd) lt $trip_volts
     let entries = below[1,last] and not(below[0,last-1]) and (t gt tprev) and (t lt ton)

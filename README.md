@@ -64,6 +64,34 @@ edges of 0.29 ns or less. Both planted faults are caught: the dummy driven by RS
 pedestal to 71 to 138 mV, and the first-window sample left out of the logic gives 577 failed
 checks. What is not met or not built is listed in `signoff/pending`.
 
+## Layout
+
+The core is drawn by `layout/petlux_core.py`, a short klayout.db script that places every device
+of the three blocks itself. The PMOS sit in one row inside an n-well under the VDD rail, the NMOS
+in a row above the VSS rail, and six met2 tracks between the rows carry the inner nets. The
+integration MIM is at the left end. Its top plate (IPD) comes out on met4 to the IPD track above
+the PMOS row, which reaches the reset switch, its dummy and the detector input and has no
+switching net beside it. The switch and the dummy stand side by side in the same orientation,
+and the top channel track under them is a VSS shield between their IPD drains and the RSTB and
+RSTD tracks. The lvt input has four fingers with X on the two inner drains, so X stays light. The
+one-shot's timing MIM is at the right end, with its res_high_po below the VSS rail under the
+one-shot, about 9 um from the detector input. The ports and the probed nets RSTB, TRIG, Q and X
+are labelled on metal in the top cell.
+
+![petlux_core layout](doc/petlux_core_layout.png)
+
+| Figure | Value |
+|---|---|
+| Area | 578.8 um^2 (45.44 x 12.74 um) |
+| Wiring capacitance, all nets | 81.5 fF |
+| Wiring on IPD, X and the timing node D | 6.7, 4.7 and 6.2 fF |
+| DRC (KLayout deck and Magic) | 0 errors |
+| LVS (Magic and netgen) | match |
+
+The area, the total wiring capacitance, DRC and LVS come from `signoff run
+signoff/petlux_core.toml` in CI run A (below). The per-net wiring is read from the extracted
+netlist of the same layout. The picture is written by `make layout-plot` from the same GDS.
+
 ## Use
 
 | Command | What it does |
