@@ -20,8 +20,8 @@ xdrvp RSTD RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.365 as=0.365 
 xdrvn RSTD RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * integration capacitor
-* 4 x 4 um brings the node to 86 fF at tt with the 30 fF photodiode, the detector gate, the
-* switch and the dummy. That balances the rate at ss with high cap against the compression
+* 3.75 x 3.75 um brings the node to 81 fF at tt with the 30 fF photodiode, the detector gate,
+* the switch and the dummy, before the wiring of the drawn core. That balances the rate at ss with high cap against the compression
 * at ff with low cap.
 xcint IPD VSS sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75
 
