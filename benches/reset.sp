@@ -43,7 +43,9 @@ set num_threads=1
 save ipd vdd refipd xdut.rst xdut.xcore.rstb xdut.xcore.q tripin triptrig
 
 * DC trip of the separate detector
-dc vtripforce 0 1 0.5m
+* The sweep covers only the swings met at the corners and crossings (0.40 to 0.75 V), because
+* every point of it needs gmin stepping in the sign-off runs.
+dc vtripforce 0.25 0.9 1m
 let vsup = v(vdd)[0]
 let half = vsup/2
 let last = length(v(triptrig)) - 1
