@@ -128,7 +128,7 @@ The circuit fault stopped reaching the simulated core
 
 The dummy-polarity fault patched the schematic alone, so once the benches simulated the
 extracted core it left the figure untouched. The patch now makes the same slip in the layout
-script as well and rebuilds the layout, and the pedestal moves to 81 to 108 mV.
+script as well and rebuilds the layout, and the pedestal moves to 60 to 108 mV.
 
 Stale copies in the benches
 ---------------------------

@@ -30,39 +30,54 @@ compresses the rate by 9 to 13%. The behavioural model that corrects it is not b
 
 ## Results
 
-The figures below come from `signoff run signoff/petlux.toml`, run by `.ci/run` on a clean
-clone of commit 87d7b3b (931 s on 8 cores). Every analog figure is from the schematic with
-junction areas and estimated wire loads, because the core is not drawn yet. Rows with mismatch ran 10
-fixed-seed samples at each corner. Corners are tt 1.8 V 27 C, ss 1.62 V 0 C with high res and
-cap, and ff 1.98 V 70 C with low res and cap.
+The figures below come from CI run A: `.ci/run` on a clean clone of commit ec6eb3e, which runs
+`signoff run` on `signoff/petlux_core.toml` and `signoff/petlux.toml` on 8 cores. Its model
+configuration took 1451 s for the rows, and the faults rerun the reset bench after that. The
+converter core is drawn, so every bench that holds it simulates its extracted netlist (Magic,
+capacitance only), with the bias and output buffer as schematics and estimated wire loads between
+the blocks. Benches that hold a block alone (leak, trip, jitter, bias, obuf) stay on the
+schematic. Rows with mismatch ran 10 fixed-seed samples at each corner. Corners are tt 1.8 V
+27 C, ss 1.62 V 0 C with high res and cap, and ff 1.98 V 70 C with low res and cap.
 
-| Row | Limit | Worst | Where | Typical | Status |
-|---|---|---|---|---|---|
-| rate_1u, pulse rate at 1 uA | at least 12 MHz | 13.45 MHz | ss, sample 4 | 18.2 to 18.7 MHz | met (schematic) |
-| compression_1u, at 1 uA against the 10 nA slope | at most 15% | 12.72% | ff, sample 8 | 9.3 to 9.7% | met (schematic) |
-| leak_int, integration node leakage | at most 50 pA | 0.62 pA | ff | 0.005 pA | met (schematic) |
-| wake_second_pulse, after PD falls at 1 uA | at most 1000 ns | 146 ns | ss | 108 ns | met (schematic) |
-| wake_first_period, against the settled period | at most 2% | 0.011% | ff | 0.0004% | met (schematic) |
-| pd_current, dark, PD high | at most 100 nA | 0.60 nA | ff | 0.04 nA | met (schematic) |
-| pd_no_pulse, at 1 uA and 10 uA with PD high | 0 pulses | 0 | all | 0 | met (schematic) |
-| active_current at 100 nA | at most 30 uA | 3.30 uA | tt | 3.30 uA | met (schematic) |
-| function_tt and function, window count error | at most 1 LSB | 0 LSB | all | 0 LSB | met (schematic with logic in Icarus) |
-| monotonic, least ratio of successive rates, 1 nA to 10 uA | at least 1 | 2.33 | ff | 2.47 | met (schematic) |
-| startup, second pulse after the supply ramp | at most 5 us | 0.74 us | ss | 0.63 us | met (schematic) |
-| logic_bench, self-checking testbench | 0 failures | 0 | | 0 of 114616 checks | met (RTL) |
-| logic_reset, unknown outputs after reset | 0 | 0 | | 0 | met (RTL) |
-| jitter, estimated from .noise (stretch) | below 1% | 0.70% | ff | 0.45% | met, estimate (schematic) |
-| model_1n, model_100n, model_1u | within 3% | | | | pending, model not built |
-| linearity (stretch) | within 0.5% | | | | pending, model not built |
-| flow_routed, slack_slow, slack_fast | 0 violations, 0 ns | | | | pending, no flow run yet |
+| Row | Limit | Worst | Where | Typical (tt) | Source | Status |
+|---|---|---|---|---|---|---|
+| rate_1u, pulse rate at 1 uA | at least 12 MHz | 13.35 MHz | ss, sample 8 | 17.9 to 18.4 MHz | extracted core | met, 11% margin |
+| compression_1u, at 1 uA against the 10 nA slope | at most 15% | 12.65% | ff, sample 7 | 9.4 to 10.1% | extracted core | met, 2.35 points margin |
+| leak_int, integration node leakage | at most 50 pA | 0.89 pA | ff | 0.006 pA | schematic | met |
+| wake_second_pulse, after PD falls at 1 uA | at most 1000 ns | 146 ns | ss | 109 ns | extracted core | met |
+| wake_first_period, against the settled period | at most 2% | 0.0003% | ff | 0.0002% | extracted core | met |
+| pd_current, dark, PD high | at most 100 nA | 0.21 nA | ff | 0.05 nA | extracted core | met |
+| pd_no_pulse, at 1 uA and 10 uA with PD high | 0 pulses | 0 | all | 0 | extracted core | met |
+| active_current at 100 nA | at most 30 uA | 5.00 uA | tt | 5.00 uA | extracted core | met |
+| function_tt and function, window count error | at most 1 LSB | 0 LSB | all | 0 LSB | extracted core, logic in Icarus | met |
+| monotonic, least ratio of successive rates, 1 nA to 10 uA | at least 1 | 2.29 | ff | 2.42 | extracted core | met |
+| startup, second pulse after the supply ramp | at most 5 us | 0.76 us | ss | 0.64 us | extracted core | met |
+| logic_bench, self-checking testbench | 0 failures | 0 | | 0 of 114616 checks | RTL | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | 0 | RTL | met |
+| jitter, estimated from .noise (stretch) | below 1% | 0.12% | ff | 0.08% | schematic, estimate | met |
+| model_1n, model_100n, model_1u | within 3% | | | | | pending, model not built |
+| linearity (stretch) | within 0.5% | | | | | pending, model not built |
+| flow_routed, slack_slow, slack_fast | 0 violations, 0 ns | | | | | pending, no flow run yet |
 
-The project's own rows, all met on the schematic: no pulse without its own trip crossing at
-1 uA and 10 nA on every mismatch sample, recovery at 1 uA within 0.001% after 100 uA, PULSE
-still toggling at 300 MHz or more at 100 uA, trip swing 0.35 V (ff) to 0.68 V (ss), ramp
-pedestal within 0.9 mV, reset settled to 0.44 mV, footer current settled in 28 ns, PULSE
-edges of 0.29 ns or less. Both planted faults are caught: the dummy driven by RSTB moves the
-pedestal to 71 to 138 mV, and the first-window sample left out of the logic gives 577 failed
-checks. What is not met or not built is listed in `signoff/pending`.
+The rate at ss and the compression at ff move against each other through the integration
+capacitor, so both were checked for margin on the extracted core: the aim was 10% on the rate
+and 2 points on compression. The macro also sinks the 5 uA IBIAS reference while awake
+(4.89 uA over the same periods as the active current at tt). The jitter estimate integrates the
+detector's input-referred noise up to the detector's own -3 dB bandwidth at the trip (50 MHz at
+tt), adds the kT/C reset noise of the 81 fF node, and is 0.08% at tt. The photocurrent's own
+shot noise, 1/sqrt(N) for the N electrons of a packet, is 0.18% of a period at tt (0.16 to
+0.23% over the corners). It belongs to the input and is not part of the estimate.
+
+The project's own rows, all met: no pulse without its own trip crossing at 1 uA and 10 nA on
+every mismatch sample, no internal reset while PD is high, recovery at 1 uA within 0.001% after
+100 uA, PULSE still toggling at 215 MHz or more at 100 uA, trip swing 0.40 V (ff) to 0.75 V (ss),
+ramp pedestal within 2.1 mV, reset settled to 0.17 mV (0.22 mV at ff with 1.62 V), footer current settled in 31 ns or less, PULSE edges of 0.29 ns or less.
+The loop rows are on the extracted core, the trip, bias and buffer rows on the schematic. The
+three planted faults are caught: the dummy driven by RSTB moves the pedestal to 60 to 108 mV, the
+integration node routed beside RSTB without its shield moves it to 13 to 16 mV, and the first-window
+sample left out of the logic fails the logic testbench. The fault figures are from an earlier
+full CI run on commit 198d23d, whose reset bench measured the fifth pulse instead of the third.
+What is not met or not built is listed in `signoff/pending`.
 
 ## Layout
 
@@ -89,7 +104,7 @@ are labelled on metal in the top cell.
 | LVS (Magic and netgen) | match |
 
 The area, the total wiring capacitance, DRC and LVS come from `signoff run
-signoff/petlux_core.toml` in CI run A (below). The per-net wiring is read from the extracted
+signoff/petlux_core.toml` in CI run A (above). The per-net wiring is read from the extracted
 netlist of the same layout. The picture is written by `make layout-plot` from the same GDS.
 
 ## Use
@@ -141,7 +156,8 @@ The benches are plain ngspice decks in `benches/`. Every whole-circuit deck incl
 `benches/frame.inc`, which holds the bench models of the outside world: the photodiode's 50 fA
 dark current and 30 fF, a 5 uA IBIAS source with 1.8 V compliance, 10 MOhm and 0.5 pF, PD through
 1 kOhm, 100 fF on PULSE and 1 Ohm in the supply. The design review is in
-`doc/design_review.rst` and the failures met during design in `doc/failures.rst`.
+`doc/design_review.rst`, the failures met during design in `doc/failures.rst`, and the runs at
+the crossings of the supply, temperature and process ranges in `doc/crossings.rst`.
 
 ## Tools
 
