@@ -144,3 +144,16 @@ The jitter bench read the wrong noise plot
 With an AC sweep added ahead of ``.noise`` to find the detector's bandwidth, the integrated
 noise landed in plot noise3 instead of noise2, and the bench lost its figure. It now reads the
 plot that ``.noise`` leaves current.
+
+The reset bench's trip sweep dominated the CI time
+--------------------------------------------------
+
+On the extracted core the reset bench took 8 to 9 minutes at ss and ff in the sign-off runs,
+against under a minute at tt run by hand. Its log showed dynamic gmin stepping at every point of
+the 2001-point DC sweep of the separate trip detector, which the sign-off runs need and a plain
+ngspice run of the same deck did not. The faults rerun this bench at every corner, so a full CI
+run on commit ec6eb3e took more than 30 minutes. The sweep now covers 0.25 to 0.9 V below VDD in
+1 mV steps (651 points), which holds every trip swing met at the corners and crossings (0.40 to
+0.75 V), and the bench measures the third pulse instead of the fifth. The reset bench at ss then
+took 3.4 minutes with the same pedestal and settling figures. No full CI run was made after
+this change.
