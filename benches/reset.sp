@@ -1,12 +1,9 @@
 * Petlux reset of the integration node in the running loop at 1 uA
 .include $ROOT/cells/petlux.spice
 .include $ROOT/benches/frame.inc
-.include $ROOT/benches/trig_load.inc
 
-* The reference blocks stay schematic while the loop's core may be extracted.
+* The reference integration node stays schematic while the loop's core may be extracted.
 .include $ROOT/cells/petlux_integ.spice
-.include $ROOT/cells/petlux_det.spice
-.include $ROOT/cells/petlux_oneshot.spice
 
 vsupply vddsrc 0 {vdd}
 iph ipd 0 1u
@@ -24,40 +21,9 @@ irefph refipd 0 1u
 irefdark refipd 0 50f
 crefdiode refipd 0 30f
 
-* trip reference
-* A separate detector with its own bias is swept at DC while the loop sits in power-down.
-* Its TRIG drives a one-shot held cleared.
-vtripforce vdd tripin dc 0
-xtripinteg tripin triprstb vdd 0 petlux_integ
-vtriprstb triprstb 0 {vdd}
-ctripdiode tripin 0 30f
-xtripibias tripibias 0 ibias_source
-xtripbias tripibias trippd tripnb vdd 0 petlux_bias
-xtripdet tripin triptrig tripnb trippd triprst vdd 0 petlux_det
-vtrippd trippd 0 0
-vtriprst triprst 0 0
-xtripload triptrig vdd 0 trig_load
-
 .control
 set num_threads=1
-save ipd vdd refipd xdut.rst xdut.xcore.rstb xdut.xcore.q tripin triptrig
-
-* DC trip of the separate detector
-* The sweep covers only the swings met at the corners and crossings (0.40 to 0.75 V), because
-* every point of it needs gmin stepping in the sign-off runs.
-dc vtripforce 0.25 0.9 1m
-let vsup = v(vdd)[0]
-let half = vsup/2
-let last = length(v(triptrig)) - 1
-let trig_up = v(triptrig) gt half
-let trig_edges = trig_up[1,last] ne trig_up[0,last-1]
-let trig_count = floor(mean(trig_edges)*length(trig_edges) + 0.5)
-let tripped = (trig_count = 1) and (trig_up[last] = 1)
-set trip_found = "$&tripped"
-if tripped
-  meas dc vtrip find v(tripin) when v(triptrig)=$&half
-  set trip_volts = "$&vtrip"
-end
+save ipd vdd refipd xdut.rst xdut.xcore.rstb xdut.xcore.q
 
 * loop from PD falling at 50 ns
 tran 10p 420n
@@ -65,7 +31,6 @@ let vsup = v(vdd)[0]
 let half = vsup/2
 let high = 0.9*vsup
 let last = length(time) - 1
-let t = time[1,last]
 let rst_up = v(xdut.rst) gt half
 let rst_rises = rst_up[1,last] and not(rst_up[0,last-1])
 let rst_falls = rst_up[0,last-1] and not(rst_up[1,last])
@@ -74,7 +39,6 @@ let falls = floor(mean(rst_falls)*length(rst_falls) + 0.5)
 
 * third pulse, with the ramp after it up to the fourth
 if (rises ge 4) and (falls ge 3)
-  meas tran tprev when v(xdut.rst)=$&half fall=2
   meas tran ton when v(xdut.rst)=$&half rise=3
   meas tran toff when v(xdut.rst)=$&half fall=3
   meas tran tend when v(xdut.xcore.q)=$&high fall=1 from=$&ton
@@ -98,18 +62,6 @@ if (rises ge 4) and (falls ge 3)
   meas tran vsettled find v(refipd) at=$&tend
   let settle_mv = abs(vnode - vsettled)*1000
   echo "settle_mv = $&settle_mv"
-
-  * detector delay, from the one trip crossing since the second pulse
-  if $trip_found
-    let below = v(ipd) lt $trip_volts
-    let entries = below[1,last] and not(below[0,last-1]) and (t gt tprev) and (t lt ton)
-    let crossings = floor(mean(entries)*length(entries) + 0.5)
-    if crossings = 1
-      meas tran tcross when v(ipd)=$trip_volts fall=1 from=$&tprev
-      let tdet_ns = (ton - tcross)*1e9
-      echo "tdet_ns = $&tdet_ns"
-    end
-  end
 end
 .endc
 .end

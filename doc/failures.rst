@@ -155,5 +155,8 @@ ngspice run of the same deck did not. The faults rerun this bench at every corne
 run on commit ec6eb3e took more than 30 minutes. The sweep now covers 0.25 to 0.9 V below VDD in
 1 mV steps (651 points), which holds every trip swing met at the corners and crossings (0.40 to
 0.75 V), and the bench measures the third pulse instead of the fifth. The reset bench at ss then
-took 3.4 minutes with the same pedestal and settling figures. No full CI run was made after
-this change.
+took 3.4 minutes with the same pedestal and settling figures, but a full CI run on commit
+377f4ee still took 1943 s. The separate trip detector is now gone from the bench: its only
+figure, the detector delay tdet_ns, fed no row, and the trip itself is the trip bench's. The
+reset bench at ss then took 27 s (signoff sim signoff/petlux.toml reset --corner ss_1v62_0C),
+with pedestal -0.80 mV and settling 0.14 mV.
