@@ -30,9 +30,9 @@ compresses the rate by 9 to 13%. The behavioural model that corrects it is not b
 
 ## Results
 
-The figures below come from CI run A: `.ci/run` on a clean clone of commit ec6eb3e, which runs
-`signoff run` on `signoff/petlux_core.toml` and `signoff/petlux.toml` on 8 cores. Its model
-configuration took 1451 s for the rows, and the faults rerun the reset bench after that. The
+The figures below come from CI run A: `.ci/run` on a clean clone of commit c9d8912, which runs
+`signoff run` on `signoff/petlux_core.toml` and `signoff/petlux.toml` on 8 cores. It exited 0 in
+1386 s, of which the model configuration took 1198 s for its rows and 67 s for the faults. The
 converter core is drawn, so every bench that holds it simulates its extracted netlist (Magic,
 capacitance only), with the bias and output buffer as schematics and estimated wire loads between
 the blocks. Benches that hold a block alone (leak, trip, jitter, bias, obuf) stay on the
@@ -76,7 +76,8 @@ The loop rows are on the extracted core, the trip, bias and buffer rows on the s
 three planted faults are caught: the dummy driven by RSTB moves the pedestal to 60 to 108 mV, the
 integration node routed beside RSTB without its shield moves it to 13 to 16 mV, and the first-window
 sample left out of the logic fails the logic testbench. The fault figures are from an earlier
-full CI run on commit 198d23d, whose reset bench measured the fifth pulse instead of the third.
+full CI run on commit 198d23d, whose reset bench measured the fifth pulse instead of the third;
+run A caught the same three faults.
 What is not met or not built is listed in `signoff/pending`.
 
 ## Layout
