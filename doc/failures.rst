@@ -160,3 +160,24 @@ took 3.4 minutes with the same pedestal and settling figures, but a full CI run 
 figure, the detector delay tdet_ns, fed no row, and the trip itself is the trip bench's. The
 reset bench at ss then took 27 s (signoff sim signoff/petlux.toml reset --corner ss_1v62_0C),
 with pedestal -0.80 mV and settling 0.14 mV.
+
+The loop's period drifted at 1 nA under the default tolerances
+---------------------------------------------------------------
+
+The first comparison of the model with the whole loop on the extracted core missed by 0.5% at
+1 nA and tt, with the model slow. The loop's own periods, taken one by one, came out 49.12 to
+49.61 us in the same run, and shortening the time step moved them without settling them.
+ngspice's default current tolerance of 1 pA plus 0.1% of the branch current is 0.2% of a 1 nA
+photocurrent, and the charge of each ramp accumulates that error. With ``reltol=1e-4`` and
+``abstol=1e-15`` in the model's decks the periods agree to 0.02% at the same run time, and the
+model's error at 1 nA fell to 0.01%. The other loop benches keep the defaults. Their rows are
+read at 10 nA or above and within margins far larger than this error.
+
+The detector delay came out negative at 1 nA and ff
+---------------------------------------------------
+
+The model bench stopped at ff because the detector delay at 1 nA was -2.2 ns and the dead time
+there negative, which the parameter checks refuse. The trip came from a sweep in 0.5 mV steps,
+and TRIG swings within about a millivolt, so the interpolated trip was 0.1 mV off. At the 1 nA
+slope of 12 mV/us that is 9 ns of delay. A third sweep in 20 uV steps about the trip now places
+it to 2 ns at that slope, and the delay at 1 nA and ff reads 7.6 ns.

@@ -1,0 +1,35 @@
+* Petlux model comparison: the whole converter at one photocurrent
+* The parameters iph, nfirst (the first pulse counted), nper (periods counted), tstep and tstop
+* come from model/bench.py.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/cells/petlux.spice
+.include $ROOT/cells/petlux_bias.spice
+.include $ROOT/cells/petlux_obuf.spice
+.include $ROOT/benches/frame.inc
+
+* The default current tolerance, 1 pA plus 0.1 %, lets the charge of a 1 nA ramp drift by up to
+* 1 % from one period to the next; these tolerances hold it to 0.02 %.
+.option reltol=1e-4 abstol=1e-15
+
+vsupply vddsrc 0 {vdd}
+iph ipd 0 {iph}
+vpd pdsrc 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
+
+.control
+set num_threads=1
+save pulse vdd
+tran $&tstep $&tstop
+let half = v(vdd)[0]/2
+let last = length(time) - 1
+let up = v(pulse) gt half
+let rises = floor(mean(up[1,last] and not(up[0,last-1]))*last + 0.5)
+let nlast = nfirst + nper
+if rises ge nlast
+  meas tran ta when v(pulse)=$&half rise=$&nfirst
+  meas tran tb when v(pulse)=$&half rise=$&nlast
+  let rate_hz = nper/(tb - ta)
+  echo "rate_hz = $&rate_hz"
+end
+.endc
+.end

@@ -1,0 +1,58 @@
+* Petlux model block: reset width and the node's start after the reset
+* The one-shot runs on its own with RST loaded by the output buffer. TRIG is forced with the
+* detector's edge once a fast pre-discharge has brought the node to about the trip, so the
+* reset starts where it does in the loop. The parameters iph, ipre, tpre, tfire, tstep and tstop
+* come from model/bench.py.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/cells/petlux_bias.spice
+.include $ROOT/cells/petlux_obuf.spice
+.include $ROOT/benches/ibias_source.inc
+.include $ROOT/benches/model/block.inc
+
+* The default current tolerance, 1 pA plus 0.1 %, lets the charge of a 1 nA ramp drift by up to
+* 1 % from one period to the next; these tolerances hold it to 0.02 %.
+.option reltol=1e-4 abstol=1e-15
+
+* PD through 1 kOhm, falling at 20 ns
+vpdsrc pdsrc 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
+rpd pdsrc pd 1k
+
+* the detector's TRIG edge, 1 ns wide
+vtrig xcore.trig 0 pwl(0 0 {tfire} 0 {tfire+0.2n} {vdd} {tfire+1.2n} {vdd} {tfire+1.4n} 0)
+
+* photodiode: the current under test, 50 fA dark current and 30 fF junction
+iph ipd 0 {iph}
+ipre ipd 0 pwl(0 0 25n 0 25.1n {ipre} {tpre} {ipre} {tpre+0.1n} 0)
+idark ipd 0 50f
+cdiode ipd 0 30f
+
+* RST's load in the macro
+xobuf rst pd pulse vdd 0 petlux_obuf
+cwrst rst 0 3f
+cpulse pulse 0 100f
+
+.control
+set num_threads=1
+save ipd vdd xcore.trig xcore.rstb rst
+tran $&tstep $&tstop
+let half = v(vdd)[0]/2
+let last = length(time) - 1
+let rst_up = v(rst) gt half
+let rises = floor(mean(rst_up[1,last] and not(rst_up[0,last-1]))*last + 0.5)
+let falls = floor(mean(rst_up[0,last-1] and not(rst_up[1,last]))*last + 0.5)
+if (rises = 1) and (falls = 1)
+  meas tran ttrig when v(xcore.trig)=$&half rise=1
+  meas tran trelease when v(xcore.rstb)=$&half rise=1 from=$&ttrig
+  let trst_s = trelease - ttrig
+  * ramp start, extrapolated back from 2 and 4 ns after RSTB rises
+  let early = trelease + 2n
+  let late = trelease + 4n
+  meas tran vearly find v(ipd) at=$&early
+  meas tran vlate find v(ipd) at=$&late
+  let vstart_v = 2*vearly - vlate
+  echo "trst_s = $&trst_s"
+  echo "vstart_v = $&vstart_v"
+end
+.endc
+.end

@@ -1,0 +1,176 @@
+"""Petlux model bench: block parameters at one corner, then the model against the whole loop."""
+
+import argparse
+import json
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import deck  # noqa: E402
+import petlux_model as m  # noqa: E402
+
+BENCHES = os.path.join(deck.ROOT, "benches", "model")
+
+SWEEPS = {
+    "ci": [1e-9, 3e-9, 10e-9, 30e-9, 100e-9, 300e-9, 1e-6],
+    "full": [1e-10, 3e-10, 1e-9, 3e-9, 10e-9, 30e-9, 100e-9, 300e-9, 1e-6, 3e-6, 10e-6],
+}
+COMPARED = {"err_1n_pct": 1e-9, "err_100n_pct": 100e-9, "err_1u_pct": 1e-6}
+# the specification's range, where the linearity is judged
+RANGE = (1e-9, 1e-6)
+
+# capacitance run: 100 nA over the whole swing, from va = VDD - 20 mV down to the trip
+C_CURRENT = 100e-9
+C_START_BELOW_VDD = 0.02
+# guess for run lengths only, before the capacitance is known
+C_GUESS = 120e-15
+# fast pre-discharge below this current, stopping this far above the trip
+PRE_BELOW = 100e-9
+PRE_CURRENT = 2e-6
+PRE_MARGIN_DELAY = 0.03
+PRE_MARGIN_RESET = 0.01
+
+
+def label(current):
+    """1e-10 -> 100p, 3e-6 -> 3u."""
+    for prefix, scale in (("u", 1e-6), ("n", 1e-9), ("p", 1e-12)):
+        if current >= scale * 0.999:
+            return f"{current / scale:.3g}{prefix}"
+    raise ValueError(f"no label for {current}")
+
+
+def environment():
+    names = {"ROOT": deck.ROOT}
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+                "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        value = os.environ.get(key)
+        if not value:
+            raise deck.SimulationError(f"{key} is not set: run through signoff")
+        names[key] = value
+    return names
+
+
+def block_params(names, folder, currents):
+    vdd = float(names["SIGNOFF_VDD"])
+
+    trip = deck.run(os.path.join(BENCHES, "trip.sp"), folder, "trip", names,
+                    need=("vtrip_v", "ileak_a", "vn_trip_v"))
+    vtrip = trip["vtrip_v"]
+
+    va = vdd - C_START_BELOW_VDD
+    tstop = 20e-9 + 1.5 * C_GUESS * (vdd - vtrip) / C_CURRENT + 50e-9
+    cap = deck.run(os.path.join(BENCHES, "ramp.sp"), folder, "capacitance", names,
+                   params={"iph": C_CURRENT, "ipre": 0.0, "tpre": 30e-9, "va": va,
+                           "vtrip": vtrip, "tstep": tstop / 4000, "tstop": tstop},
+                   need=("ccore_f",))
+    c_core = cap["ccore_f"]
+    c_node = c_core + m.C_PD
+
+    t_det, t_rst, v_start = [], [], []
+    for current in currents:
+        tag = label(current)
+        slow = current < PRE_BELOW
+        # detector delay: the node crosses the trip at the slope of this current
+        ipre = PRE_CURRENT if slow else 0.0
+        tpre = 20.3e-9 + c_core * (vdd - vtrip - PRE_MARGIN_DELAY) / (ipre + current) \
+            if slow else 30e-9
+        tail = (c_core * PRE_MARGIN_DELAY if slow else c_core * (vdd - vtrip)) / current
+        tstop = tpre + 1.5 * tail + 100e-9
+        ramp = deck.run(os.path.join(BENCHES, "ramp.sp"), folder, f"delay_{tag}", names,
+                        params={"iph": current, "ipre": ipre, "tpre": tpre, "va": va,
+                                "vtrip": vtrip, "tstep": min(tail / 500, 1e-9),
+                                "tstop": tstop},
+                        need=("tdet_s",))
+        t_det.append(ramp["tdet_s"])
+
+        # reset: TRIG forced once the node is near the trip
+        ipre = PRE_CURRENT
+        tpre = 25.1e-9 + c_node * (vdd - vtrip - PRE_MARGIN_RESET) / (ipre + current)
+        tfire = tpre + 1e-9
+        reset = deck.run(os.path.join(BENCHES, "reset.sp"), folder, f"reset_{tag}", names,
+                         params={"iph": current, "ipre": ipre, "tpre": tpre, "tfire": tfire,
+                                 "tstep": 10e-12, "tstop": tfire + 15e-9},
+                         need=("trst_s", "vstart_v"))
+        t_rst.append(reset["trst_s"])
+        v_start.append(reset["vstart_v"])
+
+    data = {
+        "source": "model/bench.py block decks benches/model/{trip,ramp,reset}.sp",
+        "corner": names["SIGNOFF_CORNER"],
+        "vdd": vdd,
+        "temp": float(names["SIGNOFF_TEMP"]),
+        "c_core_f": c_core,
+        "v_trip_v": vtrip,
+        "i_leak_a": trip["ileak_a"],
+        "vn_trip_v": trip["vn_trip_v"],
+        "currents_a": list(currents),
+        "v_start_v": v_start,
+        "t_det_s": t_det,
+        "t_rst_s": t_rst,
+    }
+    path = os.path.join(folder, "model_params.json")
+    with open(path, "w", encoding="utf-8") as handle:
+        json.dump(data, handle, indent=1)
+    # read back through the model's own checks
+    return m.load_params(path)
+
+
+def loop_rate(names, folder, p, current):
+    period = 1 / m.rate(p, current)
+    first, periods = 2, 2
+    tstop = 50e-9 + period * (first + periods + 1.5)
+    tstep = min(max(period / 2000, 10e-12), 20e-9)
+    tag = label(current)
+    run = deck.run(os.path.join(BENCHES, "loop.sp"), folder, f"loop_{tag}", names,
+                   params={"iph": current, "nfirst": first, "nper": periods, "tstep": tstep,
+                           "tstop": tstop},
+                   need=("rate_hz",))
+    return run["rate_hz"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--sweep", choices=sorted(SWEEPS), default="ci")
+    args = parser.parse_args()
+    try:
+        names = environment()
+        folder = names["SIGNOFF_DIR"]
+        currents = SWEEPS[args.sweep]
+        p = block_params(names, folder, currents)
+        rows = []
+        for current in currents:
+            f_loop = loop_rate(names, folder, p, current)
+            f_model = float(m.rate(p, current))
+            corrected = m.current_from_rate(p, f_loop)
+            rows.append((current, f_loop, f_model, corrected))
+    except (deck.SimulationError, m.ParameterError, ValueError) as err:
+        print(f"model bench failed: {err}", file=sys.stderr)
+        return 1
+
+    with open(os.path.join(folder, "model_rates.csv"), "w", encoding="utf-8") as handle:
+        handle.write("current_a,rate_loop_hz,rate_model_hz,current_corrected_a\n")
+        for row in rows:
+            handle.write(",".join(f"{x:.9g}" for x in row) + "\n")
+
+    errors = {current: 100 * abs(f_model - f_loop) / f_loop
+              for current, f_loop, f_model, _ in rows}
+    for name, current in COMPARED.items():
+        print(f"{name} = {errors[current]:.4f}")
+    inside = [row for row in rows if RANGE[0] <= row[0] <= RANGE[1]]
+    lin = m.linearity_error([row[0] for row in inside], [row[3] for row in inside])
+    print(f"lin_err_pct = {lin:.4f}")
+
+    # the same at every current of the sweep, and the worst
+    for current, error in errors.items():
+        if current not in COMPARED.values():
+            print(f"err_{label(current)}_pct = {error:.4f}")
+    print(f"err_max_pct = {max(errors.values()):.4f}")
+    print(f"c_node_ff = {1e15 * p.c_node:.3f}")
+    print(f"vtrip_v = {p.v_trip:.5f}")
+    print(f"tdead_1u_ns = {1e9 * float(m.dead_time(p, 1e-6)):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
