@@ -6,7 +6,7 @@ TYPICAL := tt_1v80_27C
 LOGIC := build/logic
 PYTHON_EXE ?= python3
 
-.PHONY: all logic logic-test cosim-smoke layout layout-plot run test signoff crossings pending clean
+.PHONY: all logic logic-test cosim-smoke layout layout-plot run test signoff crossings pending flow flow-gatesim model-test characterise clean
 
 all: logic
 
@@ -40,6 +40,18 @@ cosim-smoke: $(LOGIC)/petlux_ctrl.vvp
 	grep -E '^(count|expected|error_lsb) = ' $(LOGIC)/cosim_smoke.log
 	grep -q '^error_lsb = 0$$' $(LOGIC)/cosim_smoke.log
 
+# behavioural model tests
+model-test:
+	python3 -m pytest -q model
+
+# model against the extracted core from 100 pA to 10 uA, and the datasheet's plots and tables,
+# kept out of CI
+characterise: logic layout
+	status=0; \
+	signoff run characterise/petlux_characterise.toml || status=1; \
+	python3 model/plots.py build/signoff/petlux_characterise --commit $$(git describe --always --dirty) || status=1; \
+	exit $$status
+
 # drawn converter core, from the script's device table
 layout: build/layout/petlux_core.gds
 
@@ -63,12 +75,28 @@ signoff: logic layout
 crossings:
 	signoff run crossings/petlux_crossings.toml
 
+# stock ORFS flow of the logic, with its route and timing figures
+flow:
+	$(PYTHON_EXE) flow/run_flow.py
+
+# self-checking testbench on the routed netlist, kept out of CI
+# Flip-flop models switch 1 ps after their clock and every other cell model has no delay.
+flow-gatesim:
+	test -f build/flow/results/sky130hd/petlux_ctrl/base/6_final.v
+	mkdir -p build/flow/gatesim
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY='#0.001' -o build/flow/gatesim/tb_petlux_ctrl.vvp \
+		$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+		$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v \
+		build/flow/results/sky130hd/petlux_ctrl/base/6_final.v tests/logic/tb_petlux_ctrl.sv
+	vvp -n build/flow/gatesim/tb_petlux_ctrl.vvp
+
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 test: logic layout
 	$(MAKE) --no-print-directory logic-test
+	$(MAKE) --no-print-directory model-test
 	$(MAKE) --no-print-directory cosim-smoke
 	status=0; \
 	signoff run $(CORE_CONFIG) || status=1; \
