@@ -63,7 +63,7 @@ come from the schematic benches in ``signoff/petlux.toml``.
      - low
      - The model takes the leakage averaged over the integration swing, not the row's largest
        magnitude.
-     - ``leak_int``, model row at 1 nA (not built yet)
+     - ``leak_int``, ``model_1n`` (``model.err_1n_pct``)
    * - The one-shot fires again if TRIG is still high when its pulse ends. A TRIG that falls
        later than the pulse (mismatch, slow corner, short RC) gives two pulses per packet, and
        rate, compression and the count all still pass with a doubled reading.

@@ -96,9 +96,9 @@ check. It also gets an input delay of 0 against clk, only so that the port has a
 Results
 -------
 
-All figures below come from one run of ``signoff sim /tmp/flowtest/petlux.toml flow --corner
-tt_1v80_27C``, with a copy of ``signoff/petlux.toml`` that has the ``flow`` bench added. It took
-272 s.
+The figures below come from the ``flow`` bench of the CI run on a clean clone of commit 398d1ba
+(``.ci/run``). An earlier run of the same bench entry alone, from a copy of
+``signoff/petlux.toml``, gave the same figures in 272 s.
 
 ======================  ==========  ==========================================
 Figure                  Value       Limiting path
@@ -147,7 +147,7 @@ This compiles ``primitives.v`` and ``sky130_fd_sc_hd.v`` from
 with ``-DFUNCTIONAL -DUNIT_DELAY=#0.001``. The flip-flop models then switch 1 ps after their clock, and every other
 cell has no delay, so the clock tree cannot race the data. A longer flip-flop delay could move a
 pulse edge that falls just before a clk edge into the next sample, because the testbench keeps
-pulse edges off clk edges by as little as 1 ps. On the netlist of the run above it printed
+pulse edges off clk edges by as little as 1 ps. On the netlist of that earlier run it printed
 ``checks = 114616`` and ``failures = 0``, the same as ``make logic-test`` on the RTL. The
 testbench probes only the ports, so nothing it reads was lost in synthesis. This run is kept out
 of CI. The reset test (``tb_reset.sv``) was not run on the netlist.

@@ -13,7 +13,9 @@ VDD. Each pulse removes a charge packet of C_int times the trip swing, so the ra
     f = I / (C_int * dV + I * t_dead)
 
 where the dead time t_dead is the detector delay plus the reset width. At 1 uA the dead time
-compresses the rate by 9 to 13%. The behavioural model that corrects it is not built yet.
+compresses the rate by 9 to 13%. A behavioural model in Python, with its parameters taken from
+block simulations of the extracted core at each corner, describes the transfer and corrects it.
+The datasheet is `doc/datasheet.rst`.
 
 ```
    IPD ---+------------------------------+
@@ -30,9 +32,10 @@ compresses the rate by 9 to 13%. The behavioural model that corrects it is not b
 
 ## Results
 
-The figures below come from CI run A: `.ci/run` on a clean clone of commit c9d8912, which runs
+The figures below come from CI run B: `.ci/run` on a clean clone of commit 398d1ba, which runs
 `signoff run` on `signoff/petlux_core.toml` and `signoff/petlux.toml` on 8 cores. It exited 0 in
-1386 s, of which the model configuration took 1198 s for its rows and 67 s for the faults. The
+1422 s with SIGNOFF PASS on both, of which the model configuration took 1239 s for its 35 rows
+and 65 s for the faults. The
 converter core is drawn, so every bench that holds it simulates its extracted netlist (Magic,
 capacitance only), with the bias and output buffer as schematics and estimated wire loads between
 the blocks. Benches that hold a block alone (leak, trip, jitter, bias, obuf) stay on the
@@ -55,9 +58,12 @@ schematic. Rows with mismatch ran 10 fixed-seed samples at each corner. Corners 
 | logic_bench, self-checking testbench | 0 failures | 0 | | 0 of 114616 checks | RTL | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | 0 | RTL | met |
 | jitter, estimated from .noise (stretch) | below 1% | 0.12% | ff | 0.08% | schematic, estimate | met |
-| model_1n, model_100n, model_1u | within 3% | | | | | pending, model not built |
-| linearity (stretch) | within 0.5% | | | | | pending, model not built |
-| flow_routed, slack_slow, slack_fast | 0 violations, 0 ns | | | | | pending, no flow run yet |
+| model_1n, model against the loop at 1 nA | within 3% | 0.11% | ss | 0.01% | model and extracted core | met |
+| model_100n, at 100 nA | within 3% | 0.24% | ss | 0.05% | model and extracted core | met |
+| model_1u, at 1 uA | within 3% | 0.50% | ss | 0.26% | model and extracted core | met |
+| linearity after correction, 7 currents from 1 nA to 1 uA (stretch) | within 0.5% | 0.31% | ss | 0.22% | model and extracted core | met |
+| flow_routed, route and antenna violations | 0 | 0 | | | stock flow | met |
+| slack_slow, slack_fast, 5% derate | at least 0 ns | 0.322 and 0.112 ns | | | stock flow | met |
 
 The rate at ss and the compression at ff move against each other through the integration
 capacitor, so both were checked for margin on the extracted core: the aim was 10% on the rate
@@ -72,13 +78,24 @@ The project's own rows, all met: no pulse without its own trip crossing at 1 uA 
 every mismatch sample, no internal reset while PD is high, recovery at 1 uA within 0.001% after
 100 uA, PULSE still toggling at 215 MHz or more at 100 uA, trip swing 0.40 V (ff) to 0.75 V (ss),
 ramp pedestal within 2.1 mV, reset settled to 0.17 mV (0.22 mV at ff with 1.62 V), footer current settled in 31 ns or less, PULSE edges of 0.29 ns or less.
-The loop rows are on the extracted core, the trip, bias and buffer rows on the schematic. The
-three planted faults are caught: the dummy driven by RSTB moves the pedestal to 60 to 108 mV, the
-integration node routed beside RSTB without its shield moves it to 13 to 16 mV, and the first-window
-sample left out of the logic fails the logic testbench. The fault figures are from an earlier
-full CI run on commit 198d23d, whose reset bench measured the fifth pulse instead of the third;
-run A caught the same three faults.
-What is not met or not built is listed in `signoff/pending`.
+The loop rows are on the extracted core, the trip, bias and buffer rows on the schematic. Four
+planted faults are caught in run B. The dummy driven by RSTB moves the pedestal to 60 to 108 mV,
+and the integration node routed beside RSTB without its shield moves it to 13 to 16 mV. The
+one-shot's timing resistor drawn 7 um long instead of 17 um shortens the reset pulse, t_rst in
+the model, by about 40% and leaves the node 2.7 to 4.5 mV short of VDD when the switch opens.
+The first-window sample left out of the logic fails the logic testbench with 577 failures.
+
+The model rows run `model/bench.py` at each corner. It takes the model's parameters from block
+decks on the extracted core (`benches/model`: a forced trip sweep, open-loop ramps for the
+node's capacitance and the detector delay at each current, and the one-shot's reset for the
+reset width and the ramp's start), and only then runs the whole loop at seven currents from
+1 nA to 1 uA to compare. Outside CI, `make characterise` takes the same comparison from 100 pA to 10 uA.
+There the model stays within 0.3% up to 300 nA and 0.51% at 1 uA, but runs 1% fast at 3 uA and
+2 to 6% fast at 10 uA, so the project's own row that holds the whole sweep to 3% fails at ff,
+10 uA. `doc/datasheet.rst` has that run, the model's parameters and the plots.
+
+`signoff/pending` is empty: every row of the specification is built and met. The bias, the output
+buffer and the macro's top level are not drawn yet, and their rows run on schematics.
 
 ## Layout
 
@@ -105,7 +122,7 @@ are labelled on metal in the top cell.
 | LVS (Magic and netgen) | match |
 
 The area, the total wiring capacitance, DRC and LVS come from `signoff run
-signoff/petlux_core.toml` in CI run A (above). The per-net wiring is read from the extracted
+signoff/petlux_core.toml` in CI run B (above). The per-net wiring is read from the extracted
 netlist of the same layout. The picture is written by `make layout-plot` from the same GDS.
 
 ## Use
@@ -114,9 +131,13 @@ netlist of the same layout. The picture is written by `make layout-plot` from th
 |---|---|
 | `make run` | Simulates the whole converter at the typical corner and prints the rate from 1 nA to 10 uA and the window count of the circuit with its logic. |
 | `make layout` | Draws the converter core with `layout/petlux_core.py` into `build/layout/petlux_core.gds`. |
-| `make test` | Builds the logic and the layout, runs the logic testbenches, then `signoff run` on `signoff/petlux_core.toml` and `signoff/petlux.toml`, and prints `signoff/pending`. |
+| `make test` | Builds the logic and the layout, runs the logic testbenches and the model's tests, then `signoff run` on `signoff/petlux_core.toml` and `signoff/petlux.toml`, and prints `signoff/pending`. |
 | `make crossings` | Runs the blocks' shortest benches at the crossings of the supply, temperature and process ranges (`crossings/petlux_crossings.toml`, about 17 minutes, kept out of CI). The record is in `doc/crossings.rst`. |
 | `make layout-plot` | Writes the picture of the drawn core, `doc/petlux_core_layout.png`. |
+| `make model-test` | Runs the model's tests (pytest). |
+| `make flow` | Takes petlux_ctrl through the stock OpenROAD flow with sky130_fd_sc_hd (`flow/`, about 5 minutes) and prints the route violations and the slow and fast slacks. `doc/flow.rst` has the settings. |
+| `make flow-gatesim` | Runs the self-checking testbench on the routed netlist with the kit's cell models, after `make flow`. |
+| `make characterise` | Compares the model with the extracted core from 100 pA to 10 uA at the three corners and records the wake-up trace (`characterise/petlux_characterise.toml`, about 8 minutes, kept out of CI), then writes the datasheet's plots and `doc/characterisation.rst`. |
 
 `.ci/run` installs what these need and calls `make test`.
 
@@ -151,7 +172,8 @@ specified dark.
 | petlux_obuf | `cells/petlux_obuf.spice` | PULSE driver for 100 fF, held low by PD |
 | petlux_core | `cells/petlux_core.spice`, `layout/petlux_core.py` | integ, det and oneshot, drawn and extracted |
 | petlux | `cells/petlux.spice` | core, bias and buffer, with estimated wire loads between them |
-| petlux_ctrl | `rtl/petlux_ctrl.sv` | window counter and wake sequencing |
+| petlux_ctrl | `rtl/petlux_ctrl.sv`, `flow/` | window counter and wake sequencing, and its stock-flow configuration |
+| model | `model/petlux_model.py`, `model/bench.py`, `benches/model/` | behavioural model, its block decks and its comparison with the loop |
 
 The benches are plain ngspice decks in `benches/`. Every whole-circuit deck includes
 `benches/frame.inc`, which holds the bench models of the outside world: the photodiode's 50 fA
@@ -163,7 +185,9 @@ the crossings of the supply, temperature and process ranges in `doc/crossings.rs
 ## Tools
 
 The project needs these tools on the PATH: `signoff`, ngspice 45 (with XSPICE d_cosim and its
-Icarus code model), Icarus Verilog, yosys, KLayout, Magic, netgen, GNU make and Python 3 with the
-packages in `requirements.txt` (the layout script uses the klayout module). The kit is sky130A under `$PDK_ROOT`. `signoff` is the project's sign-off:
+Icarus code model), Icarus Verilog, yosys, KLayout, Magic, netgen, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, GNU make and Python 3 with the packages in
+`requirements.txt` (the layout script uses the klayout module, the model numpy and scipy, the
+plots matplotlib). The kit is sky130A under `$PDK_ROOT`. `signoff` is the project's sign-off:
 only a last line of SIGNOFF PASS is signed off, and rows not yet met are listed in
 `signoff/pending`.
