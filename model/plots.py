@@ -41,46 +41,51 @@ def read_trace(run, corner):
     return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
 
 
-def rate_plot(results, path):
+def against_current(path, limit, ylabel, title, draw):
+    """One curve a corner against photocurrent, with the specified range shaded."""
     fig, ax = plt.subplots(figsize=SIZE)
-    grid = np.geomspace(1e-10, 1e-5, 200)
-    for corner, (p, rows) in results.items():
-        ax.loglog(grid, m.rate(p, grid), color=COLOURS[corner], lw=1, label=f"{corner} model")
-        ax.loglog([r["current_a"] for r in rows], [r["rate_loop_hz"] for r in rows], "o",
-                  ms=3.5, color=COLOURS[corner], mfc="none")
+    draw(ax)
     ax.axvspan(1e-9, 1e-6, color="0.93", zorder=0)
-    ax.axhline(12e6, color="0.4", lw=0.8, ls="--")
+    ax.axhline(limit, color="0.4", lw=0.8, ls="--")
     ax.set_xlabel("photocurrent (A)")
-    ax.set_ylabel("pulse rate (Hz)")
-    ax.set_title("Rate: model (lines), extracted core (circles)", fontsize=9)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
     ax.legend(fontsize=7, loc="upper left")
     ax.grid(True, which="major", lw=0.3)
     fig.tight_layout()
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
+
+
+def rate_plot(results, path):
+    grid = np.geomspace(1e-10, 1e-5, 200)
+
+    def draw(ax):
+        for corner, (p, rows) in results.items():
+            ax.loglog(grid, m.rate(p, grid), color=COLOURS[corner], lw=1,
+                      label=f"{corner} model")
+            ax.loglog([r["current_a"] for r in rows], [r["rate_loop_hz"] for r in rows], "o",
+                      ms=3.5, color=COLOURS[corner], mfc="none")
+
+    against_current(path, 12e6, "pulse rate (Hz)",
+                    "Rate: model (lines), extracted core (circles)", draw)
 
 
 def compression_plot(results, path):
-    fig, ax = plt.subplots(figsize=SIZE)
     grid = np.geomspace(1e-10, 1e-5, 200)
-    for corner, (p, rows) in results.items():
-        ax.semilogx(grid, 100 * m.compression(p, grid), color=COLOURS[corner], lw=1,
-                    label=f"{corner} model")
-        current = np.array([r["current_a"] for r in rows])
-        ideal = m.net_current(p, current) / (p.c_node * m.swing(p, current))
-        loop = np.array([r["rate_loop_hz"] for r in rows])
-        ax.semilogx(current, 100 * (1 - loop / ideal), "o", ms=3.5, color=COLOURS[corner],
-                    mfc="none")
-    ax.axvspan(1e-9, 1e-6, color="0.93", zorder=0)
-    ax.axhline(15, color="0.4", lw=0.8, ls="--")
-    ax.set_xlabel("photocurrent (A)")
-    ax.set_ylabel("compression (%)")
-    ax.set_title("Dead-time compression: model (lines), extracted core (circles)", fontsize=9)
-    ax.legend(fontsize=7, loc="upper left")
-    ax.grid(True, which="major", lw=0.3)
-    fig.tight_layout()
-    fig.savefig(path, dpi=DPI)
-    plt.close(fig)
+
+    def draw(ax):
+        for corner, (p, rows) in results.items():
+            ax.semilogx(grid, 100 * m.compression(p, grid), color=COLOURS[corner], lw=1,
+                        label=f"{corner} model")
+            current = np.array([r["current_a"] for r in rows])
+            ideal = m.net_current(p, current) / (p.c_node * m.swing(p, current))
+            loop = np.array([r["rate_loop_hz"] for r in rows])
+            ax.semilogx(current, 100 * (1 - loop / ideal), "o", ms=3.5,
+                        color=COLOURS[corner], mfc="none")
+
+    against_current(path, 15, "compression (%)",
+                    "Dead-time compression: model (lines), extracted core (circles)", draw)
 
 
 def wake_plot(traces, path):
