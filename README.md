@@ -94,7 +94,8 @@ There the model stays within 0.3% up to 300 nA and 0.51% at 1 uA, but runs 1% fa
 2 to 6% fast at 10 uA, so the project's own row that holds the whole sweep to 3% fails at ff,
 10 uA. `doc/datasheet.rst` has that run, the model's parameters and the plots.
 
-`signoff/pending` is empty: every row of the specification is built and met. The bias, the output
+Every row of the specification is built and met. `signoff/pending` holds one row, the
+characterisation's own `model_sweep` at ff and 10 uA, with its figure. The bias, the output
 buffer and the macro's top level are not drawn yet, and their rows run on schematics.
 
 ## Layout
