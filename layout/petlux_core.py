@@ -12,7 +12,7 @@ DEVICES = {
     "xdrvn": ("nfet", 0.42, 0.15, 1),
     "xinput": ("pfet_lvt", 10, 0.5, 4),
     "xheader": ("pfet", 4, 0.35, 2),
-    "xfooter": ("nfet", 3, 1, 2),
+    "xfooter": ("nfet", 3, 1, 3),
     "xclear": ("nfet", 1, 0.15, 1),
     "xhold": ("nfet", 0.42, 0.15, 1),
     "xsqp": ("pfet", 0.42, 0.5, 1),
@@ -68,7 +68,7 @@ COLUMNS = [
     (["VDD xswitch IPD xswitch VDD"], []),
     (["IPD xdummy IPD"], []),
     # detector
-    (["HEAD xinput X xinput HEAD xinput X xinput HEAD"], ["VSS xfooter X xfooter VSS", "VSS xclear X"]),
+    (["HEAD xinput X xinput HEAD xinput X xinput HEAD"], ["VSS xfooter X xfooter VSS xfooter X xclear VSS"]),
     (["HEAD xheader VDD xheader HEAD"], ["X xhold VSS"]),
     (["VDD xsqp XB"], ["VSS xsqn XB"]),
     (["VDD xnorpa - xnorpb TRIG"], ["VSS xnorna TRIG xnornb VSS"]),
