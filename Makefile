@@ -2,6 +2,12 @@
 
 SIGNOFF_CONFIG := signoff/petlux.toml
 CORE_CONFIG := signoff/petlux_core.toml
+BIAS_CONFIG := signoff/petlux_bias.toml
+OBUF_CONFIG := signoff/petlux_obuf.toml
+MACRO_CONFIG := signoff/petlux_macro.toml
+ANALOG_CONFIGS := $(CORE_CONFIG) $(BIAS_CONFIG) $(OBUF_CONFIG) $(MACRO_CONFIG)
+LAYOUT := build/layout
+BLOCK_GDS := $(LAYOUT)/petlux_core.gds $(LAYOUT)/petlux_bias.gds $(LAYOUT)/petlux_obuf.gds
 TYPICAL := tt_1v80_27C
 LOGIC := build/logic
 PYTHON_EXE ?= python3
@@ -52,15 +58,37 @@ characterise: logic layout
 	python3 model/plots.py build/signoff/petlux_characterise --commit $$(git describe --always --dirty) || status=1; \
 	exit $$status
 
-# drawn converter core, from the script's device table
-layout: build/layout/petlux_core.gds
+# drawn blocks, the macro top level with its LEF, and the top's wiring for the benches
+layout: $(LAYOUT)/petlux.lef $(LAYOUT)/petlux_top.spice
 
-build/layout/petlux_core.gds: layout/petlux_core.py
+$(LAYOUT)/petlux_core.gds: layout/petlux_core.py
 	$(PYTHON_EXE) layout/petlux_core.py
 
-# picture of the drawn core for the documents
+$(LAYOUT)/petlux_bias.gds: layout/petlux_bias.py layout/petlux_core.py
+	$(PYTHON_EXE) layout/petlux_bias.py
+
+$(LAYOUT)/petlux_obuf.gds: layout/petlux_obuf.py layout/petlux_core.py
+	$(PYTHON_EXE) layout/petlux_obuf.py
+
+$(LAYOUT)/petlux.gds: layout/petlux.py $(BLOCK_GDS)
+	$(PYTHON_EXE) layout/petlux.py
+
+$(LAYOUT)/petlux.lef: layout/lef.py $(LAYOUT)/petlux.gds
+	$(PYTHON_EXE) layout/lef.py
+
+# The benches take the top's wiring from signoff's extraction of the drawn macro, less what the
+# blocks' own extractions hold.
+$(LAYOUT)/petlux_top.spice: layout/top_wiring.py cells/petlux.spice $(LAYOUT)/petlux.gds
+	signoff extract $(CORE_CONFIG) petlux_core
+	signoff extract $(BIAS_CONFIG) petlux_bias
+	signoff extract $(OBUF_CONFIG) petlux_obuf
+	signoff extract $(MACRO_CONFIG) petlux
+	$(PYTHON_EXE) layout/top_wiring.py
+
+# pictures of the drawn macro and core for the documents
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py petlux
+	$(PYTHON_EXE) layout/plot_layout.py petlux_core
 
 # whole converter at the typical corner
 run: logic layout
@@ -68,11 +96,10 @@ run: logic layout
 	signoff sim $(SIGNOFF_CONFIG) system --corner $(TYPICAL)
 
 signoff: logic layout
-	signoff run $(CORE_CONFIG)
-	signoff run $(SIGNOFF_CONFIG)
+	for config in $(ANALOG_CONFIGS) $(SIGNOFF_CONFIG); do signoff run $$config || exit 1; done
 
 # blocks and loop at the range crossings, kept out of CI
-crossings:
+crossings: layout
 	signoff run crossings/petlux_crossings.toml
 
 # stock ORFS flow of the logic, with its route and timing figures
@@ -99,8 +126,7 @@ test: logic layout
 	$(MAKE) --no-print-directory model-test
 	$(MAKE) --no-print-directory cosim-smoke
 	status=0; \
-	signoff run $(CORE_CONFIG) || status=1; \
-	signoff run $(SIGNOFF_CONFIG) || status=1; \
+	for config in $(ANALOG_CONFIGS) $(SIGNOFF_CONFIG); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:

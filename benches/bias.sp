@@ -19,7 +19,8 @@ vpd pdsrc 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0)
 rpd pdsrc pd 1k
 
 xdut ibias pd nb vdd 0 petlux_bias
-cwire nb 0 5f
+.include $ROOT/build/layout/petlux_top.spice
+xwiring vddload nb pd 0 0 petlux_wiring
 
 * replica of the detector footer (xfooter), drain held at vdd/2 through an ammeter
 xreplica sense nb 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58

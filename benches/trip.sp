@@ -17,7 +17,8 @@ cdiode in 0 30f
 .include $ROOT/benches/ibias_source.inc
 xibias ibias 0 ibias_source
 xbias ibias pd nb vdd 0 petlux_bias
-cwnb nb 0 5f
+.include $ROOT/build/layout/petlux_top.spice
+xwiring in nb pd rst 0 petlux_wiring
 
 * detector, awake and not cleared
 xdet in trig nb pd rst vdd 0 petlux_det

@@ -235,6 +235,37 @@ def rail(y, x1, x2, kind):
     box("met1", x1, y - 0.24, x2, y + 0.24)
 
 
+def strip(nodes, gates, lengths, widths, y_edge, down=False, end=0.14):
+    """Fingers on one diffusion at the given gate centres. nodes[i] lies left of gates[i] ('-' is
+    shared diffusion with no contact), inner contacts sit midway between their gates and the end
+    contacts end um beyond the outer gate edges. Each finger's width runs up from y_edge, or down.
+    Returns each node as (x, net, met1 y range), or None where it has no contact."""
+    assert len(nodes) == len(gates) + 1
+    sign = -1 if down else 1
+    edges = [(g - l / 2, g + l / 2) for g, l in zip(gates, lengths)]
+    xs = [snap(edges[0][0] - end)]
+    for (_, right), (left, _), net in zip(edges, edges[1:], nodes[1:]):
+        assert left - right >= (0.21 if net == "-" else 0.28) - 1e-6, f"gates too close at {net}"
+        xs.append(snap((right + left) / 2))
+    xs.append(snap(edges[-1][1] + end))
+
+    for g, ((left, right), width) in enumerate(zip(edges, widths)):
+        x1 = xs[g] - (0 if nodes[g] == "-" else 0.145)
+        x2 = xs[g + 1] + (0 if nodes[g + 1] == "-" else 0.145)
+        box("diff", x1, y_edge, x2, y_edge + sign * width)
+        box("poly", left, y_edge - sign * 0.13, right, y_edge + sign * (width + 0.13))
+
+    contacts = []
+    for n, (x, net) in enumerate(zip(xs, nodes)):
+        if net == "-":
+            contacts.append(None)
+            continue
+        width = max(widths[g] for g in (n - 1, n) if 0 <= g < len(gates))
+        y1, y2 = sorted((y_edge, y_edge + sign * width))
+        contacts.append((x, net, node_contacts(x, y1, y2)))
+    return contacts
+
+
 def draw():
     """Draw the core into the current cell; returns its tracks and rails for the level above."""
     # tracks

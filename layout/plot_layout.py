@@ -1,12 +1,14 @@
-# Picture of the drawn core for the documents, from build/layout/petlux_core.gds
+# Pictures of the drawn macro and core for the documents, from their GDS in build/layout
 import os
+import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "layout", "petlux_core.gds")
-PNG = os.path.join(ROOT, "doc", "petlux_core_layout.png")
+CELL = sys.argv[1] if len(sys.argv) > 1 else "petlux"
+GDS = os.path.join(ROOT, "build", "layout", f"{CELL}.gds")
+PNG = os.path.join(ROOT, "doc", f"{CELL}_layout.png")
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 WIDTH = 1400
 

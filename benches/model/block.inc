@@ -8,4 +8,4 @@ xcore ipd nb pd rst vdd 0 petlux_core
 * bias from the bench IBIAS source
 xibias ibias 0 ibias_source
 xbias ibias pd nb vdd 0 petlux_bias
-cwnb nb 0 5f
+xwiring ipd nb pd rst 0 petlux_wiring

@@ -3,9 +3,7 @@
 * come from model/bench.py.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/cells/petlux.spice
-.include $ROOT/cells/petlux_bias.spice
-.include $ROOT/cells/petlux_obuf.spice
+.include $ROOT/build/layout/petlux_top.spice
 .include $ROOT/benches/frame.inc
 
 * The default current tolerance, 1 pA plus 0.1 %, lets the charge of a 1 nA ramp drift by up to

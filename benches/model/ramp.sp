@@ -4,8 +4,8 @@
 * above the trip for the capacitance), vtrip, tstep and tstop come from model/bench.py.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/cells/petlux_bias.spice
 .include $ROOT/benches/ibias_source.inc
+.include $ROOT/build/layout/petlux_top.spice
 .include $ROOT/benches/model/block.inc
 
 * The default current tolerance, 1 pA plus 0.1 %, lets the charge of a 1 nA ramp drift by up to

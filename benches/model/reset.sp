@@ -5,9 +5,8 @@
 * come from model/bench.py.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/cells/petlux_bias.spice
-.include $ROOT/cells/petlux_obuf.spice
 .include $ROOT/benches/ibias_source.inc
+.include $ROOT/build/layout/petlux_top.spice
 .include $ROOT/benches/model/block.inc
 
 * The default current tolerance, 1 pA plus 0.1 %, lets the charge of a 1 nA ramp drift by up to
@@ -29,7 +28,6 @@ cdiode ipd 0 30f
 
 * RST's load in the macro
 xobuf rst pd pulse vdd 0 petlux_obuf
-cwrst rst 0 3f
 cpulse pulse 0 100f
 
 .control

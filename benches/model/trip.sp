@@ -1,8 +1,8 @@
 * Petlux model block: detector trip by a forced sweep, leakage over the swing, trip noise
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/cells/petlux_bias.spice
 .include $ROOT/benches/ibias_source.inc
+.include $ROOT/build/layout/petlux_top.spice
 .include $ROOT/benches/model/block.inc
 
 * the tolerances of the other model decks, which a 1 nA ramp needs (see loop.sp)
