@@ -126,7 +126,18 @@ test: logic layout
 	$(MAKE) --no-print-directory model-test
 	$(MAKE) --no-print-directory cosim-smoke
 	status=0; \
-	for config in $(ANALOG_CONFIGS) $(SIGNOFF_CONFIG); do signoff run $$config || status=1; done; \
+	mkdir -p build/test; \
+	for config in $(ANALOG_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run -j 2 $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.rc ) & \
+	done; \
+	signoff run $(SIGNOFF_CONFIG) || status=1; \
+	wait; \
+	for config in $(ANALOG_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/test/$$name.log; \
+	  [ "$$(cat build/test/$$name.rc)" = 0 ] || status=1; \
+	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -74,8 +74,55 @@ obuf_pd_pulses         at most 0 pulses  0           0            0            0
 The RST width printed by the reset bench runs from 1.03 ns (ff_1v98_0C) to 1.94 ns
 (ss_1v62_70C), and the detector delay from 2.48 to 3.64 ns. All benches ran at all six corners
 and printed their figures. Note that ``pd_current`` comes out at -0.074 nA at ss_1v62_70C, a net
-current of less than 0.1 nA back into the supply. The bench saves no pin voltages, so we have not
-traced where it comes from. The row is judged on its largest figure.
+current of less than 0.1 nA back into the supply.
+
+We traced it with ``signoff sim crossings/petlux_crossings.toml powerdown --corner ss_1v62_70C
+--schematic``, which gives the same -0.0741 nA, and with a copy of that run's deck that adds
+zero-volt ammeters on every VDD terminal and on the four terminals of ``xinput`` in the bias
+block, averaged over the dark phase (0.5 to 1 us). With PD high the macro sinks no bias current,
+so the bench's IBIAS source drives the pin to its 1.8 V compliance (1.798 V), 178 mV above the
+1.62 V supply. That forward-biases the p+ diffusion of ``xinput`` on IBIAS (its source in the
+netlist) into the n-well, which is tied to VDD. Of the 0.113 nA that enters IBIAS, 0.112 nA
+crosses this junction and 0.002 nA goes through the channel to NB. The body terminal returns
+0.108 nA of it into VDD, and the drain junction and GIDL pass the other 0.004 nA to NB. The other
+blocks draw 0.034 nA, so VDD reads -0.074 nA. PD and IPD sit at 1.62 V, NB and PULSE at 0 V.
+The other points below come from the same kind of copy, of decks that ``signoff sim`` wrote with
+``--at`` and from ``signoff/petlux.toml`` for tt. Rows that name a compliance other than 1.8 V
+have it edited in the copy.
+
+============================  ===========  ===========  ============  ===========
+Point                         IBIAS in     Into IBIAS   xinput body   ``ivdd_na``
+                              PD (V)       (nA)         into VDD      (nA)
+                                                        (nA)
+============================  ===========  ===========  ============  ===========
+ss 1.62 V 70 C                1.798        0.113        0.108         -0.074
+tt 1.62 V 70 C                1.798        0.115        0.108         -0.056
+ff 1.62 V 70 C                1.798        0.116        0.108         0.030
+ss 1.62 V 0 C                 1.798        0.0003       -0.002        0.027
+ss 1.98 V 70 C                1.798        -0.0015      -0.012        0.061
+tt 1.80 V 27 C                1.798        0.0000       -0.004        0.036
+ss 1.62 V 70 C, VDD + 0.3 V   1.918        2.33         2.20          -2.17
+tt 1.80 V 27 C, VDD + 0.3 V   2.098        0.061        0.049         -0.018
+ss 1.62 V 70 C, 3.3 V         2.218        4778         3635          -3635
+ss 1.62 V 0 C, 3.3 V          2.347        4765         1711          -1711
+============================  ===========  ===========  ============  ===========
+
+The same 0.108 nA flows at every 1.62 V point at 70 C. At ff it is hidden by the larger leakage
+of the other blocks (0.138 nA), and at 0 C the junction carries only 0.25 pA. At 1.98 V the pin
+sits 182 mV below VDD and the junction leaks the other way.
+
+Inside the macro the IBIAS pin reaches only that p+ diffusion, so it must not rise above VDD.
+While PD is low the macro holds it at 1.03 V (ff, 1.62 V, 70 C) to 1.22 V (ss, 1.98 V, 0 C) with
+4.88 to 4.90 uA, over the six crossings and the specification's three corners (3.4 to 3.6 us of
+the same runs). That leaves the junction reverse-biased by 0.46 V or more. While PD is high the
+pin goes wherever the source's compliance takes it. With a source that is not limited below VDD
+(the 3.3 V rows), the pin stops 0.6 to 0.73 V above VDD and the whole 4.8 uA flows into the
+macro, 1.7 to 3.6 uA of it into VDD and the rest through the channel of ``xinput`` into NB and
+through the hold device to VSS. The p+ diffusion is also the emitter of the vertical PNP to the
+substrate, which the transistor model leaves out, so in silicon part of this current goes into
+the substrate. The source's compliance must therefore lie between 1.22 V and VDD. Note that
+``pd_current`` has only an upper limit, so a current back into the supply passes it however
+large it is.
 
 Reset settling, missed in the first run
 ---------------------------------------
