@@ -181,3 +181,48 @@ there negative, which the parameter checks refuse. The trip came from a sweep in
 and TRIG swings within about a millivolt, so the interpolated trip was 0.1 mV off. At the 1 nA
 slope of 12 mV/us that is 9 ns of delay. A third sweep in 20 uV steps about the trip now places
 it to 2 ns at that slope, and the delay at 1 nA and ff reads 7.6 ns.
+
+The top level's vias broke met2 spacing on the core's tracks
+------------------------------------------------------------
+
+The first top level dropped its met3 wires onto the core's NB, RST and PD tracks with the same
+via2 as everywhere else. Its met2 landing is 0.28 um tall, 0.01 um more on each side than the
+0.26 um track, and the core's tracks sit on a 0.4 um pitch, so the landing came 0.13 um from the
+neighbouring tracks (KLayout m2.2 and Magic met2.2, six and 54 places). The top now lands each
+via where the track above or below is absent, with the landing flush with the track on the
+other side. On the PD track that spot lies only in the 4 um break between RSTB and DONE, which
+puts the PD wire over the timing resistor. PD is static while the converter runs, so it was
+left there.
+
+The bias and buffer wells were too close
+----------------------------------------
+
+The first placement kept the bias and the output buffer 1 um apart, and their n-wells were
+then closer than 1.27 um (nwell.2a). The buffer now sits 1.4 um right of the bias.
+
+The buffer's output had two vias for its peak current
+-----------------------------------------------------
+
+The first drawn output buffer passed sign-off with two via1 between each OUT strap and met2.
+That is thin for the roughly 1 mA peaks into the 100 fF PULSE load, so the vias and the met2
+now run up each strap through the channel (14 via1). The rise time at ss moved from 0.306 to
+0.307 ns.
+
+The bias diode could not stand between two plain dummies
+--------------------------------------------------------
+
+The diode is drawn as one finger of the footer's 1/1 um, with a VSS dummy on each side so that
+it sees the edges that a finger inside the footer's strip sees. A dummy sharing the diode's
+drain side would have NB on its drain, so LVS would count it as a device. The left dummy shares
+the diode's VSS source at the footer's 0.28 um poly gap, and the right one has a diffusion of
+its own, 0.84 um from the NB side. The diode's gate is tied to its drain on li, because the
+IBIAS drops pass 0.16 um from the gate on met1.
+
+An ideal photocurrent drove IPD to -73 V at 1 mA
+------------------------------------------------
+
+The first bench for the least PULSE period fed 1 mA from an ideal current source. The reset
+switch cannot hold the node up against that, and between resets IPD fell to -73 V. A real
+photodiode forward-biases first, so the bright-light bench adds the photodiode's own n+ junction
+(10 x 10 um), which holds IPD near -1.6 V at 1 mA. At 100 uA the node stays above 0.7 V and the
+junction carries nothing.

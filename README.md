@@ -100,41 +100,61 @@ buffer and the macro's top level are not drawn yet, and their rows run on schema
 
 ## Layout
 
-The core is drawn by `layout/petlux_core.py`, a short klayout.db script that places every device
-of the three blocks itself. The PMOS sit in one row inside an n-well under the VDD rail, the NMOS
-in a row above the VSS rail, and six met2 tracks between the rows carry the inner nets. The
-integration MIM is at the left end. Its top plate (IPD) comes out on met4 to the IPD track above
-the PMOS row, which reaches the reset switch, its dummy and the detector input and has no
-switching net beside it. The switch and the dummy stand side by side in the same orientation,
-and the top channel track under them is a VSS shield between their IPD drains and the RSTB and
-RSTD tracks. The lvt input has four fingers with X on the two inner drains, so X stays light. The
-one-shot's timing MIM is at the right end, with its res_high_po below the VSS rail under the
-one-shot, about 9 um from the detector input. The ports and the probed nets RSTB, TRIG, Q and X
-are labelled on metal in the top cell.
+The macro is drawn by four short klayout.db scripts, one for each block and one for the top
+level. `layout/petlux_core.py` holds the drawing primitives (boxes, contacts, vias, rails, finger
+strips and MIMs), and the bias and buffer scripts import them. `layout/petlux.py` reads the three
+block GDS files, places them as cells and draws what joins them: NB from the bias to the
+detector footer, RST from the one-shot to the buffer, PD from its pin to all three blocks, and
+the VDD and VSS straps. `layout/lef.py` writes the macro's LEF from the drawn top.
 
-![petlux_core layout](doc/petlux_core_layout.png)
+![petlux layout](doc/petlux_layout.png)
 
-| Figure | Value |
-|---|---|
-| Area | 578.8 um^2 (45.44 x 12.74 um) |
-| Wiring capacitance, all nets | 81.5 fF |
-| Wiring on IPD, X and the timing node D | 6.7, 4.7 and 6.2 fF |
-| DRC (KLayout deck and Magic) | 0 errors |
-| LVS (Magic and netgen) | match |
+The core runs along the top. Its integration capacitor sits at the left end, and the IPD pin is
+a short met4 stub at the macro's left edge straight onto that capacitor's top plate, so the top
+level adds only 0.12 fF to the integration node and no switching wire runs beside it. Each fF on
+IPD moves the rate by about 1.1%, which is why the core is placed this way. The bias and the
+output buffer sit under the core, the bias below the detector footer so that NB drops straight
+down on met3. RST and PD come down on met3 left of and across the one-shot's timing resistor
+respectively. PD is static while the converter runs, so it may cross the resistor, while RST
+stays clear of it. The supply straps run down the right edge on met3.
 
-The area, the total wiring capacitance, DRC and LVS come from `signoff run
-signoff/petlux_core.toml` in CI run B (above). The per-net wiring is read from the extracted
-netlist of the same layout. The picture is written by `make layout-plot` from the same GDS.
+Inside the core the PMOS sit in one row under the VDD rail and the NMOS in a row above the VSS
+rail, with six met2 tracks between them for the inner nets. The reset switch and its dummy stand
+side by side, and a VSS track shields their IPD drains from RSTB and RSTD. The lvt input has four
+fingers with X on the two inner drains. The detector footer is three fingers of 1/1 um, and the
+bias diode in the bias block is one finger of the same size and orientation, with a dummy on
+each side. The one-shot's timing MIM sits at the right end of the core, with its res_high_po
+under the VSS rail.
+
+| Figure | Value | Source |
+|---|---|---|
+| Macro outline | 49.475 x 24.255 um (1200 um^2) | `build/layout/petlux.lef` |
+| Core, bias, buffer | 585.7, 59.5 and 58.6 um^2 | sign-off of each block |
+| Top-level wiring on IPD, NB, RST and PD | 0.12, 0.67, 0.85 and 3.6 fF | `make layout` (layout/top_wiring.py) |
+| DRC (KLayout deck and Magic) | 0 errors on each block and on the macro | sign-off of each configuration |
+| LVS (Magic and netgen) | match on each block and on the macro | sign-off of each configuration |
+
+| Pin | Metal | Position (um, from the lower-left corner) |
+|---|---|---|
+| IPD | met4 | left edge, x 0 to 1.425, y 21.525 to 22.525 |
+| IBIAS | met3 | bottom edge, x 13.335 to 13.635 |
+| PULSE | met3 | bottom edge, x 20.385 to 20.685 |
+| PD | met3 | bottom edge, x 25.19 to 25.49 |
+| VDD | met3 | bottom edge, x 47.275 to 48.075 |
+| VSS | met3 | bottom edge, x 48.675 to 49.475 |
+
+The bottom-edge pins are 0.6 um (signals) and 0.8 um (supplies) tall. The LEF obstructs li1
+and met1 to met4 over the whole outline except the pins, and leaves met5 free.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make run` | Simulates the whole converter at the typical corner and prints the rate from 1 nA to 10 uA and the window count of the circuit with its logic. |
-| `make layout` | Draws the converter core with `layout/petlux_core.py` into `build/layout/petlux_core.gds`. |
-| `make test` | Builds the logic and the layout, runs the logic testbenches and the model's tests, then `signoff run` on `signoff/petlux_core.toml` and `signoff/petlux.toml`, and prints `signoff/pending`. |
+| `make layout` | Draws the core, bias and buffer and the macro's top level into `build/layout/`, writes the macro's LEF, and writes `build/layout/petlux_top.spice`, the top schematic with the wiring of the drawn top level, which every bench of the whole converter includes. |
+| `make test` | Builds the logic and the layout, runs the logic testbenches and the model's tests, then `signoff run` on the four drawn levels (`signoff/petlux_core.toml`, `petlux_bias.toml`, `petlux_obuf.toml`, `petlux_macro.toml`) beside `signoff/petlux.toml`, and prints `signoff/pending`. |
 | `make crossings` | Runs the blocks' shortest benches at the crossings of the supply, temperature and process ranges (`crossings/petlux_crossings.toml`, about 17 minutes, kept out of CI). The record is in `doc/crossings.rst`. |
-| `make layout-plot` | Writes the picture of the drawn core, `doc/petlux_core_layout.png`. |
+| `make layout-plot` | Writes the pictures of the drawn macro and core, `doc/petlux_layout.png` and `doc/petlux_core_layout.png`. |
 | `make model-test` | Runs the model's tests (pytest). |
 | `make flow` | Takes petlux_ctrl through the stock OpenROAD flow with sky130_fd_sc_hd (`flow/`, about 5 minutes) and prints the route violations and the slow and fast slacks. `doc/flow.rst` has the settings. |
 | `make flow-gatesim` | Runs the self-checking testbench on the routed netlist with the kit's cell models, after `make flow`. |
@@ -148,7 +168,7 @@ netlist of the same layout. The picture is written by `make layout-plot` from th
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, shared by the analog blocks and the logic |
 | IPD | analog input | photodiode cathode and integration node (the photocurrent flows out of the pin) |
-| IBIAS | analog input | 5 uA reference current, sunk while PD is low |
+| IBIAS | analog input | 5 uA reference current, sunk while PD is low. The macro holds the pin at 1.03 to 1.22 V while PD is low. It must never rise above VDD, in power-down too, so the source's compliance must lie between 1.22 V and VDD |
 | PD | digital input | power-down, active high and asynchronous, also resets the logic |
 | CLK | digital input | bench clock, 1 to 50 MHz |
 | WSEL[1:0] | digital input | static window select, 2^(6+3*WSEL) CLK cycles (64, 512, 4096 or 32768) |
@@ -160,7 +180,10 @@ netlist of the same layout. The picture is written by `make layout-plot` from th
 PD must be pulsed once VDD is valid before COUNT, OVF or READY are used, because nothing else
 resets the logic. PULSE runs without it. While PD is high the macro sinks no IBIAS current, and
 VDD carries the photocurrent through the held reset switch, so the power-down current is
-specified dark.
+specified dark. The IBIAS pin reaches the p+ diffusion of the bias block's input PMOS, whose
+n-well is VDD: a source that pushes the pin above VDD in power-down forward-biases it into VDD
+and the substrate (0.11 nA at 1.62 V and 70 C with the bench's 1.8 V source, 2.2 nA at 0.3 V
+above VDD, `doc/crossings.rst`).
 
 ## Blocks
 
@@ -169,10 +192,10 @@ specified dark.
 | petlux_integ | `cells/petlux_integ.spice` | pfet_01v8 reset switch (4/0.25 um), charge-cancelling dummy, 3.75 x 3.75 um cap_mim_m3_1 |
 | petlux_det | `cells/petlux_det.spice` | pfet_01v8_lvt input (10/0.5 um, four fingers) against a 15 uA footer, cleared by RST, gated by PD |
 | petlux_oneshot | `cells/petlux_oneshot.spice` | reset-dominant latch set by the level of TRIG and cleared by PD, timed by res_high_po and cap_mim_m3_1 |
-| petlux_bias | `cells/petlux_bias.spice` | power-gated mirror from IBIAS, common-gate input |
-| petlux_obuf | `cells/petlux_obuf.spice` | PULSE driver for 100 fF, held low by PD |
-| petlux_core | `cells/petlux_core.spice`, `layout/petlux_core.py` | integ, det and oneshot, drawn and extracted |
-| petlux | `cells/petlux.spice` | core, bias and buffer, with estimated wire loads between them |
+| petlux_bias | `cells/petlux_bias.spice`, `layout/petlux_bias.py` | power-gated mirror from IBIAS, common-gate input, drawn |
+| petlux_obuf | `cells/petlux_obuf.spice`, `layout/petlux_obuf.py` | PULSE driver for 100 fF, held low by PD, drawn |
+| petlux_core | `cells/petlux_core.spice`, `layout/petlux_core.py` | integ, det and oneshot, drawn |
+| petlux | `cells/petlux.spice`, `layout/petlux.py`, `layout/lef.py`, `layout/top_wiring.py` | the macro: core, bias and buffer joined by the drawn top level, its LEF, and the top's extracted wiring for the benches |
 | petlux_ctrl | `rtl/petlux_ctrl.sv`, `flow/` | window counter and wake sequencing, and its stock-flow configuration |
 | model | `model/petlux_model.py`, `model/bench.py`, `benches/model/` | behavioural model, its block decks and its comparison with the loop |
 
