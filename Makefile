@@ -102,20 +102,15 @@ signoff: logic layout
 crossings: layout
 	signoff run crossings/petlux_crossings.toml
 
-# stock ORFS flow of the logic, with its route and timing figures
+# stock ORFS flow of the logic, its route and timing figures, and the logic testbenches on the
+# routed netlist
 flow:
 	$(PYTHON_EXE) flow/run_flow.py
 
-# self-checking testbench on the routed netlist, kept out of CI
-# Flip-flop models switch 1 ps after their clock and every other cell model has no delay.
+# both logic testbenches again on the routed netlist of the last make flow, with its slow-corner
+# SDF, as make flow runs them
 flow-gatesim:
-	test -f build/flow/results/sky130hd/petlux_ctrl/base/6_final.v
-	mkdir -p build/flow/gatesim
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY='#0.001' -o build/flow/gatesim/tb_petlux_ctrl.vvp \
-		$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
-		$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v \
-		build/flow/results/sky130hd/petlux_ctrl/base/6_final.v tests/logic/tb_petlux_ctrl.sv
-	vvp -n build/flow/gatesim/tb_petlux_ctrl.vvp
+	$(PYTHON_EXE) flow/run_flow.py --gate-only
 
 pending:
 	@echo "== signoff/pending"

@@ -44,26 +44,26 @@ meas tran tpd when v(pd)=half fall=1 td=10n
 * Sample instants
 * The clk domain leaves reset on the 2nd CLK edge after PD falls, opens the window 16 edges
 * later and closes it 64 edges after that (edges 18 and 82, where READY rises). Both ends take
-* the Gray count through two flops, so the window holds the PULSE rising edges between CLK
-* edges 16 and 80. We count those edges exactly from the PULSE and CLK crossings at half
-* supply, rather than from the average rate.
+* the pulse count through two flops, so the window holds the PULSE falling edges between CLK
+* edges 16 and 80 (the logic counts a pulse as it ends). We count those edges exactly from the
+* PULSE and CLK crossings at half supply, rather than from the average rate.
 if tpd > 0
   meas tran tstart when v(clk)=half rise=16 td=$&tpd
   meas tran tend when v(clk)=half rise=80 td=$&tpd
   meas tran tready when v(ready)=half rise=1 td=$&tpd
 end
 
-* PULSE edges in the window
+* PULSE falling edges in the window
 if tend > 0
   let n = length(time)
   let t0 = time[0,n-2]
   let t1 = time[1,n-1]
   let v0 = v(pulse)[0,n-2]
   let v1 = v(pulse)[1,n-1]
-  let rising = (v0 lt half) and (v1 ge half)
-  let slope = (v1 - v0) + not(rising)
+  let falling = (v0 ge half) and (v1 lt half)
+  let slope = (v1 - v0) + not(falling)
   let tcross = t0 + (half - v0)*(t1 - t0)/slope
-  let inside = rising and (tcross gt tstart) and (tcross le tend)
+  let inside = falling and (tcross gt tstart) and (tcross le tend)
   let expected = nint(mean(inside)*length(inside))
 end
 

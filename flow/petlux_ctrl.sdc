@@ -1,15 +1,25 @@
 # Petlux window counter constraints
 
 set clk_period 20.0
-set pulse_period 25.0
-set pulse_high 1.2
+set pulse_period 1.58
+set pulse_high 1.05
+set crossing_bound 1.5
+set release_bound 1.2
 
 # clocks
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# The pulse train clocks the 24-bit counter. Its period is the fastest rate at ff (27.6 MHz at
-# 1 uA) with room, and its high time is the front end's reset pulse at ff.
+# The pulse clock is the front end at its fastest (1 mA, ff, 1.98 V, 0 C) with 15% room. The
+# bright_* rows of signoff/petlux.toml hold the least period, high and low time of the drawn
+# macro at 1.15 times these figures or more (1.94, 1.30 and 0.64 ns when they were set). The
+# counter's flops take pulse through an inverter, because a flop needs about 0.46 ns low at
+# the slow corner and only 0.33 ns high.
 create_clock -name pulse -period $pulse_period -waveform [list 0 $pulse_high] [get_ports pulse]
+
+# Bit 1 of the count, the XOR of two Johnson bits, rises on every fourth falling edge of pulse
+# and clocks the upper count.
+create_generated_clock -name upper -source [get_ports pulse] -edges {2 6 10} \
+  [get_pins upper_clock_gate/X]
 
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
@@ -30,20 +40,24 @@ set_input_delay -clock clk -min 0.0 [get_ports {wsel[*]}]
 set_output_delay -clock clk -max 4.0 [get_ports {count[*] ovf ready}]
 set_output_delay -clock clk -min 0.0 [get_ports {count[*] ovf ready}]
 
-# Gray crossing, pulse to clk
-# The Gray count is the only path between the two clocks. It is bounded rather than cut: every
-# bit reaches gray_meta within 5 ns of its own pulse edge, so the bits never skew by more than
-# 5 ns, far less than a pulse period, and gray_meta sees at most one bit in flight. The bound
-# starts at the registers rather than at the clock, because OpenSTA drops the pulse width
-# checks of a clock that an exception starts from.
-set_max_delay -ignore_clock_latency -from [all_registers -clock pulse] -to [get_clocks clk] 5.0
-set_false_path -hold -from [all_registers -clock pulse] -to [get_clocks clk]
+# Count crossing, pulse side to clk
+# Every bit must reach its first synchroniser flop within 1.5 ns of its own clock edge, so the
+# bits of the Johnson code and of the upper count each spread by less than one pulse period.
+# Upper changes about 1.8 ns after the prescaler at the slow corner, and the count rebuild
+# takes it up to three pulses late (4.74 ns), so the bound leaves it about 1.4 ns. It starts at
+# the registers rather than at the clocks, because OpenSTA drops the pulse width checks of a
+# clock that an exception starts from. Hold is not checked.
+set pulse_registers [all_registers -clock {pulse upper}]
+set_max_delay -ignore_clock_latency -from $pulse_registers -to [get_clocks clk] $crossing_bound
+set_false_path -hold -from $pulse_registers -to [get_clocks clk]
 
 # PD
-# pd clears both domains asynchronously. Its release reaches the pulse counter while the front
-# end holds pulse low, and the clk domain through the reset synchroniser, so it needs a bound
-# and no hold check. The input delay only gives the port a clock, and the bound replaces every
-# recovery check it would bring.
+# pd clears both domains asynchronously. It reaches the clk domain through the reset
+# synchroniser, and every pulse-side register within 1.2 ns, less than one pulse period. Only
+# one pulse edge can then fall while the pulse side leaves reset, and at that edge only
+# johnson[0] changes. The input delay only gives the port a clock, and the bounds replace
+# every recovery check it would bring.
 set_input_delay -clock clk 0.0 [get_ports pd]
 set_max_delay -ignore_clock_latency -from [get_ports pd] 5.0
+set_max_delay -ignore_clock_latency -from [get_ports pd] -to $pulse_registers $release_bound
 set_false_path -hold -from [get_ports pd]

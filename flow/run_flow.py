@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-# Stock ORFS flow on petlux_ctrl, with its route and per-corner timing figures
+# Stock ORFS flow on petlux_ctrl, its route and timing figures, and the logic testbenches on
+# the routed netlist
 
+import argparse
 import json
 import os
 import re
@@ -15,6 +17,14 @@ WORK = ROOT / "build" / "flow"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 STAGE = "sky130hd/petlux_ctrl/base"
 TIMEOUT_S = 25 * 60
+GATE_TIMEOUT_S = 10 * 60
+GATE_WORK = WORK / "gatesim"
+# testbench, and the figures it must print with their names in this script's output
+GATE_BENCHES = (
+    ("tb_petlux_ctrl", {"checks": "gate_checks", "failures": "gate_failures",
+                        "missed_cases": "gate_missed_cases"}),
+    ("tb_reset", {"reset_unknowns": "gate_reset_unknowns"}),
+)
 
 
 def fail(message):
@@ -81,7 +91,8 @@ def route_violations():
 def corner_slacks():
     slacks = {}
     for line in read(WORK / "reports" / STAGE / "6_corner_slack.rpt").splitlines():
-        match = re.fullmatch(r"(\w+) (setup|hold) (-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)", line.strip())
+        match = re.fullmatch(r"(\w+) (setup|hold|width) (-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)",
+                             line.strip())
         if not match:
             fail(f"unreadable slack line: {line!r}")
         slacks[(match[1], match[2])] = float(match[3])
@@ -94,16 +105,103 @@ def corner_slacks():
         if max(abs(value) for value in pair) > 1e3:
             fail(f"no constrained path at the {corner} corner")
         worst[corner] = min(pair)
+        if (corner, "width") not in slacks:
+            fail(f"no pulse width slack for the {corner} corner")
+        worst[corner + "_width"] = slacks[(corner, "width")]
     return worst
 
 
+def gate_sources():
+    """Run-time copies of the kit's cell models and of the slow-corner SDF."""
+    if not os.environ.get("PDK_ROOT"):
+        fail("PDK_ROOT is not set")
+    models = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    GATE_WORK.mkdir(parents=True, exist_ok=True)
+
+    # The timing model of lpflow_bleeder_1 has a path to VPWR, which is no port without
+    # USE_POWER_PINS, and Icarus stops on it. The flow never uses that cell.
+    cells = read(models / "sky130_fd_sc_hd.v")
+    cells = re.sub(r"^\(SHORT => VPWR\).*\n", "", cells, flags=re.M)
+    (GATE_WORK / "sky130_fd_sc_hd.v").write_text(cells)
+
+    # OpenSTA writes each delay as (min::max), and Icarus would take the missing typical
+    # value, so every triple is given as the maximum. Icarus also ignores the TIMESCALE (iverilog
+    # issue 947). It reads IOPATH values in the units of the cell models (1 ns), as written, but
+    # INTERCONNECT values in those of the testbench (1 ps), so these are given in ps.
+    sdf = read(WORK / "results" / STAGE / "6_final_slow.sdf")
+    if "(TIMESCALE 1ns)" not in sdf:
+        fail("the slow-corner SDF is not in ns")
+
+    def maximum(text, scale):
+        return re.sub(r"(-?[\d.]*):(-?[\d.]*):(-?\d[\d.]*)",
+                      lambda match: "{0:.4f}:{0:.4f}:{0:.4f}".format(float(match[3]) * scale),
+                      text)
+
+    sdf = "".join(maximum(line, 1000.0 if line.lstrip().startswith("(INTERCONNECT") else 1.0)
+                  for line in sdf.splitlines(keepends=True))
+    (GATE_WORK / "6_final_slow.sdf").write_text(sdf)
+    return models / "primitives.v", GATE_WORK / "sky130_fd_sc_hd.v", GATE_WORK / "6_final_slow.sdf"
+
+
+def run_gate_benches():
+    """Both logic testbenches on the routed netlist, with the slow-corner delays."""
+    netlist = WORK / "results" / STAGE / "6_final.v"
+    read(netlist)
+    primitives, cells, sdf = gate_sources()
+    figures = {}
+    for bench, names in GATE_BENCHES:
+        program = GATE_WORK / f"{bench}.vvp"
+        compile_command = ["iverilog", "-g2012", "-gspecify", "-ginterconnect",
+                           f"-DSDF_FILE=\"{sdf}\"", "-o", str(program), str(primitives),
+                           str(cells), str(netlist), str(ROOT / "tests" / "logic" / f"{bench}.sv")]
+        result = subprocess.run(compile_command, capture_output=True, text=True)
+        if result.returncode != 0:
+            print(result.stderr[-3000:], file=sys.stderr)
+            fail(f"{bench} does not compile on the routed netlist")
+
+        log_path = GATE_WORK / f"{bench}.log"
+        with open(log_path, "w") as log:
+            try:
+                result = subprocess.run(["vvp", "-n", str(program)], stdout=log,
+                                        stderr=subprocess.STDOUT, timeout=GATE_TIMEOUT_S)
+            except subprocess.TimeoutExpired:
+                fail(f"{bench} timed out after {GATE_TIMEOUT_S} s on the routed netlist")
+        text = log_path.read_text()
+        if result.returncode != 0:
+            fail(f"{bench} exited with {result.returncode}, see {log_path.relative_to(ROOT)}")
+        if "SDF ERROR" in text:
+            fail(f"the SDF did not annotate, see {log_path.relative_to(ROOT)}")
+
+        for printed, name in names.items():
+            found = re.findall(rf"^{printed} = (\d+)$", text, re.M)
+            if len(found) != 1:
+                fail(f"{bench} printed no single {printed}, see {log_path.relative_to(ROOT)}")
+            figures[name] = int(found[0])
+    return figures
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--gate-only", action="store_true",
+                        help="only the testbenches, on the routed netlist of the last run")
+    options = parser.parse_args()
+
+    if options.gate_only:
+        for name, value in run_gate_benches().items():
+            print(f"{name} = {value}")
+        return
+
     run_flow()
     violations = route_violations()
     worst = corner_slacks()
+    gate = run_gate_benches()
     print(f"route_violations = {violations}")
     print(f"slack_slow_ns = {worst['slow']:.3f}")
     print(f"slack_fast_ns = {worst['fast']:.3f}")
+    print(f"width_slack_slow_ns = {worst['slow_width']:.3f}")
+    print(f"width_slack_fast_ns = {worst['fast_width']:.3f}")
+    for name, value in gate.items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

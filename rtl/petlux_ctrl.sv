@@ -1,9 +1,10 @@
 // Window counter and wake sequencing for the light-to-frequency converter.
-// The pulse train itself clocks a 24-bit counter, kept as binary and Gray. The Gray copy crosses
-// into the clk domain, where we sample it at the start of the first window and at every window
-// end, and publish the difference as count (saturated at 65535, with ovf). After pd falls, the
-// clk domain waits 16 cycles for the front end to settle before the first window starts.
-// Power-up: nothing resets the logic while pd is low, so pd must be pulsed once VDD is valid.
+// Falling edges of pulse step a 4-bit Johnson prescaler, and every fourth one steps a 10-bit Gray
+// upper count, so the pulse side keeps up with periods down to 1.58 ns. The clk domain samples
+// both through two flops, rebuilds the pulse count and adds each cycle's increase into a window
+// sum, which saturates and is published as count with ovf and ready. The first window starts 16
+// cycles after pd falls, once the front end has settled.
+// Nothing resets the logic while pd is low, so pd must be pulsed once VDD is valid.
 
 `timescale 1ns / 1ps
 
@@ -17,25 +18,52 @@ module petlux_ctrl (
     output logic        ready
 );
 
-  localparam int Width = 24;
+  localparam int UpperWidth = 10;
+  localparam int TotalWidth = UpperWidth + 2;
+  localparam int SumWidth = 17;
   localparam int SettleCycles = 16;
+
+  function automatic logic [UpperWidth-1:0] gray_to_binary(input logic [UpperWidth-1:0] gray);
+    for (int i = 0; i < UpperWidth; i++)
+      gray_to_binary[i] = ^(gray >> i);
+  endfunction
+
+  function automatic logic [UpperWidth-1:0] binary_to_gray(input logic [UpperWidth-1:0] binary);
+    binary_to_gray = binary ^ (binary >> 1);
+  endfunction
 
   // Pulse domain
 
-  // The front end holds pulse low for an integration time after pd falls, so no edge is in
-  // flight at release and a plain asynchronous reset is safe here.
-  logic [Width-1:0] pulse_bin, pulse_gray, pulse_next;
+  // The prescaler is a 4-bit Johnson counter of N mod 8 (0000, 0001, 0011, 0111, 1111, 1110,
+  // 1100, 1000). Each step changes one bit through a wire or one inverter, which is all that
+  // fits in 1.58 ns at the slow corner. Bit 1 of N, johnson[1] ^ johnson[3], rises every
+  // fourth pulse and clocks upper, which holds (N + 2) / 4 in Gray code. After pd falls only
+  // johnson[0] has a new D value, so a first edge that some flops take and others miss leaves
+  // 0000 or 0001, and the eight states off the cycle are never reached.
+  logic                  pulse_fall;
+  logic [3:0]            johnson;
+  logic                  upper_clock;
+  logic [UpperWidth-1:0] upper;
 
-  assign pulse_next = pulse_bin + 1'b1;
+  // Both gates are kit cells so that the SDC can name the XOR output as the upper clock,
+  // because CTS fails on a generated clock at a register output. The flops take pulse
+  // through the inverter, since the falling-edge flop is too slow for 1.58 ns.
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__clkinv_4 pulse_inverter (.A(pulse), .Y(pulse_fall));
+  sky130_fd_sc_hd__xor2_1 upper_clock_gate (.A(johnson[1]), .B(johnson[3]), .X(upper_clock));
+`else
+  assign pulse_fall = !pulse;
+  assign upper_clock = johnson[1] ^ johnson[3];
+`endif
 
-  always_ff @(posedge pulse or posedge pd) begin
-    if (pd) begin
-      pulse_bin  <= '0;
-      pulse_gray <= '0;
-    end else begin
-      pulse_bin  <= pulse_next;
-      pulse_gray <= pulse_next ^ (pulse_next >> 1);
-    end
+  always_ff @(posedge pulse_fall or posedge pd) begin
+    if (pd) johnson <= '0;
+    else    johnson <= {johnson[2:0], !johnson[3]};
+  end
+
+  always_ff @(posedge upper_clock or posedge pd) begin
+    if (pd) upper <= '0;
+    else    upper <= binary_to_gray(gray_to_binary(upper) + 1'b1);
   end
 
   // Reset synchroniser
@@ -50,26 +78,44 @@ module petlux_ctrl (
 
   assign run = reset_sync[1];
 
-  // Gray synchroniser
+  // Count synchroniser
 
-  logic [Width-1:0] gray_meta, gray_sync, sync_bin;
+  logic [3:0]            johnson_meta, johnson_sync;
+  logic [UpperWidth-1:0] upper_meta, upper_sync;
 
   always_ff @(posedge clk or negedge run) begin
     if (!run) begin
-      gray_meta <= '0;
-      gray_sync <= '0;
+      johnson_meta  <= '0;
+      johnson_sync  <= '0;
+      upper_meta    <= '0;
+      upper_sync    <= '0;
     end else begin
-      gray_meta <= pulse_gray;
-      gray_sync <= gray_meta;
+      johnson_meta  <= johnson;
+      johnson_sync  <= johnson_meta;
+      upper_meta    <= upper;
+      upper_sync    <= upper_meta;
     end
   end
 
-  function automatic logic [Width-1:0] gray_to_binary(input logic [Width-1:0] gray);
-    for (int i = 0; i < Width; i++)
-      gray_to_binary[i] = ^(gray >> i);
-  endfunction
+  // Count rebuild
 
-  assign sync_bin = gray_to_binary(gray_sync);
+  // The parity of upper must equal johnson[1]. Upper steps about 1.8 ns after the prescaler at
+  // the slow corner, so a sample can catch it one step behind. The rebuild takes it as behind
+  // for up to three pulses and as ahead for up to one, and the low bits of N tell which.
+  logic [1:0]            low;
+  logic [UpperWidth-1:0] upper_binary, upper_fixed;
+  logic [TotalWidth-1:0] total, last_total, step;
+
+  assign low[1] = johnson_sync[1] ^ johnson_sync[3];
+  assign low[0] = ^johnson_sync;
+  assign upper_binary = gray_to_binary(upper_sync);
+  assign upper_fixed = upper_binary[0] == johnson_sync[1] ? upper_binary :
+                       low == 2'b01 ? upper_binary - 1'b1 : upper_binary + 1'b1;
+
+  // N + 2, whose offset cancels in the step
+  assign total = {upper_fixed, !low[1], low[0]};
+
+  assign step = total - last_total;
 
   // Settle and window timers
 
@@ -108,24 +154,31 @@ module petlux_ctrl (
     end
   end
 
-  // Window difference
+  // Window sum
 
-  logic [Width-1:0] last_sample, difference;
+  // The sum stops at 65536, so a window never wraps however long it is. A step is below 4096
+  // down to pulse periods of 0.25 ns at a 1 MHz clk.
+  logic [SumWidth-1:0] sum, sum_raw, sum_next;
 
-  assign difference = sync_bin - last_sample;
+  assign sum_raw  = sum + SumWidth'(step);
+  assign sum_next = sum_raw[16] ? SumWidth'(17'h10000) : sum_raw;
 
   always_ff @(posedge clk or negedge run) begin
     if (!run) begin
-      last_sample <= '0;
-      count       <= '0;
-      ovf         <= 1'b0;
-      ready       <= 1'b0;
+      last_total <= TotalWidth'(2);
+      sum        <= '0;
+      count      <= '0;
+      ovf        <= 1'b0;
+      ready      <= 1'b0;
     end else begin
+      last_total <= total;
       if (window_start || window_end)
-        last_sample <= sync_bin;
+        sum <= '0;
+      else
+        sum <= sum_next;
       if (window_end) begin
-        ovf   <= |difference[Width-1:16];
-        count <= |difference[Width-1:16] ? 16'hffff : difference[15:0];
+        ovf   <= sum_next[16];
+        count <= sum_next[16] ? 16'hffff : sum_next[15:0];
         ready <= 1'b1;
       end
     end

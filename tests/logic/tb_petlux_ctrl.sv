@@ -4,14 +4,15 @@
 
 module tb_petlux_ctrl;
 
-  localparam int ClkHalf = 10_000;
   localparam int PulseHigh = 2_000;
   localparam int MinGap = 10_000;
+  localparam int FastHigh = 1_340;
+  localparam int EdgeGuard = 3_000;
   localparam int HistoryDepth = 1 << 18;
 
   // Sample points counted in clk rising edges after pd falls: two for the reset synchroniser
   // and 16 settle cycles, then the first window starts. A sample taken at edge k holds the pulses
-  // seen by edge k-2 because of the two-flop Gray synchroniser.
+  // seen by edge k-2 because of the two-flop count synchroniser.
   localparam int FirstStart = 18;
   localparam int SyncLatency = 2;
 
@@ -25,13 +26,20 @@ module tb_petlux_ctrl;
 
   petlux_ctrl dut (.clk, .pd, .pulse, .wsel, .count, .ovf, .ready);
 
+`ifdef SDF_FILE
+  initial $sdf_annotate(`SDF_FILE, dut);
+`endif
+
   int unsigned failures = 0;
   int unsigned checks = 0;
+  int unsigned case_failures = 0;
+  int unsigned missed_cases = 0;
 
   task automatic check(input bit ok, input string what);
     checks++;
     if (!ok) begin
       failures++;
+      case_failures++;
       if (failures <= 20)
         $display("FAIL at %0t ps: %s", $time, what);
     end
@@ -39,30 +47,44 @@ module tb_petlux_ctrl;
 
   // Clock
 
-  always #ClkHalf clk = ~clk;
+  int clk_half = 10_000;
+
+  always #clk_half clk = ~clk;
 
   // Pulse source
 
-  // Rising edges never coincide with a clk edge, so the model's pulse tally at an edge is
-  // exactly what the DUT captured there and the comparison needs no tolerance.
+  // The design counts falling edges of pulse. In the slow modes those stay 3 ns or more away
+  // from every rising clk edge, also on the routed netlist with its delays, so the model's
+  // tally at an edge is exactly what the DUT captured there and the comparison needs no
+  // tolerance. The fast mode draws every period at random between its bounds with the front
+  // end's high time, so edges fall at every phase against clk.
   int  pulse_gap = 0;
   bit  pulse_random = 1'b0;
+  int  fast_min = 0;
+  int  fast_max = 0;
   int  seed = 20240611;
 
   initial begin
-    int gap;
-    longint rise;
+    int gap, high, phase;
 
     forever begin
-      wait (pulse_gap != 0);
-      gap = pulse_gap;
-      if (pulse_random)
-        gap = MinGap + {$random(seed)} % (2 * (pulse_gap - MinGap) + 1);
-      rise = $time + gap - PulseHigh;
-      if (rise % ClkHalf == 0)
-        gap += 1;
-      #(gap - PulseHigh) pulse = 1'b1;
-      #PulseHigh pulse = 1'b0;
+      wait (pulse_gap != 0 || fast_min != 0);
+      if (fast_min != 0) begin
+        gap = fast_min + {$random(seed)} % (fast_max - fast_min + 1);
+        high = FastHigh;
+      end else begin
+        gap = pulse_gap;
+        if (pulse_random)
+          gap = MinGap + {$random(seed)} % (2 * (pulse_gap - MinGap) + 1);
+        high = PulseHigh;
+        phase = ($time + gap + clk_half) % (2 * clk_half);
+        if (phase < EdgeGuard)
+          gap += EdgeGuard - phase;
+        else if (phase > 2 * clk_half - EdgeGuard)
+          gap += 2 * clk_half - phase + EdgeGuard;
+      end
+      #(gap - high) pulse = 1'b1;
+      #high pulse = 1'b0;
     end
   end
 
@@ -76,13 +98,15 @@ module tb_petlux_ctrl;
   int          end_edge = -1;
   int unsigned windows = 0;
   int unsigned settle_pulses;
+  int unsigned expect_pulses = 0;
   logic [15:0] expect_count = '0;
   logic        expect_ovf = 1'b0;
   logic        expect_ready = 1'b0;
   event        window_done;
   bit          armed = 1'b0;
+  bit          tolerant = 1'b0;
 
-  always @(posedge pulse) pulses++;
+  always @(negedge pulse) pulses++;
 
   function automatic int window_cycles(input logic [1:0] select);
     return 1 << (6 + 3 * select);
@@ -93,6 +117,7 @@ module tb_petlux_ctrl;
     release_edge = -1;
     start_edge = -1;
     end_edge = -1;
+    expect_pulses = 0;
     expect_count = '0;
     expect_ovf = 1'b0;
     expect_ready = 1'b0;
@@ -104,17 +129,15 @@ module tb_petlux_ctrl;
   end
 
   always @(posedge clk) begin
-    int unsigned difference;
-
     edges++;
     if (edges >= HistoryDepth)
       $fatal(1, "history overflow");
     history[edges] = pulses;
 
     if (edges == end_edge) begin
-      difference = (history[edges - SyncLatency] - history[start_edge - SyncLatency]) & 24'hffffff;
-      expect_ovf = difference > 65535;
-      expect_count = expect_ovf ? 16'hffff : difference[15:0];
+      expect_pulses = history[edges - SyncLatency] - history[start_edge - SyncLatency];
+      expect_ovf = expect_pulses > 65535;
+      expect_count = expect_ovf ? 16'hffff : expect_pulses[15:0];
       expect_ready = 1'b1;
       start_edge = edges;
       windows++;
@@ -128,21 +151,39 @@ module tb_petlux_ctrl;
     end
   end
 
+  // At high rates the count may be 1 off either way, because a pulse edge can fall inside the
+  // sampling window of a synchroniser. A count that reaches 65535 may also read as overflow.
+  function automatic bit outputs_match();
+    if (ready !== expect_ready)
+      return 1'b0;
+    if (!tolerant || !expect_ready)
+      return count === expect_count && ovf === expect_ovf;
+    if (ovf === 1'b1)
+      return count === 16'hffff && expect_pulses >= 65535;
+    return ovf === 1'b0 && count + 1 >= expect_pulses && count <= expect_pulses + 1;
+  endfunction
+
   // Outputs against the model on every falling clk edge, from the first pd pulse on
   always @(negedge clk) begin
-    if (armed) begin
-      if (count === expect_count && ovf === expect_ovf && ready === expect_ready)
-        check(1'b1, "");
-      else
-        check(1'b0, $sformatf("outputs %0d/%b/%b, model %0d/%b/%b", count, ovf, ready, expect_count, expect_ovf, expect_ready));
-    end
+    if (armed)
+      check(outputs_match(), $sformatf("outputs %0d/%b/%b, model %0d/%b/%b", count, ovf, ready,
+                                       expect_pulses, expect_ovf, expect_ready));
   end
 
   // Stimulus helpers
 
   task automatic set_rate(input int gap, input bit random = 1'b0);
+    fast_min = 0;
     pulse_gap = gap;
     pulse_random = random;
+    tolerant = 1'b0;
+  endtask
+
+  task automatic set_fast(input int shortest, input int longest);
+    fast_max = longest;
+    fast_min = shortest;
+    pulse_gap = 0;
+    tolerant = 1'b1;
   endtask
 
   // Returns on the falling edge after the last window end, when the outputs have settled.
@@ -151,20 +192,30 @@ module tb_petlux_ctrl;
     @(negedge clk);
   endtask
 
-  // pd is moved 3 ns after a falling clk edge, well away from every rising edge.
+  // pd is moved 3 ns after a falling clk edge, well away from every rising edge. The outputs
+  // are checked 10 ns into a long pd pulse and 1 ns after a short one, which leaves the routed
+  // netlist its reset delay at the slow corner.
   task automatic power_down(input int width);
-    int first;
-
-    first = width > 1000 ? 500 : width / 2;
     @(negedge clk);
     #3000 pd = 1'b1;
-    #first;
-    check(count === '0 && ovf === 1'b0 && ready === 1'b0, "outputs not cleared while pd is high");
-    #(width - first) pd = 1'b0;
+    if (width >= 20_000) begin
+      #10_000;
+      check(count === '0 && ovf === 1'b0 && ready === 1'b0, "outputs not cleared while pd is high");
+      #(width - 10_000) pd = 1'b0;
+    end else begin
+      #width pd = 1'b0;
+      #1000;
+      check(count === '0 && ovf === 1'b0 && ready === 1'b0, "outputs not cleared by pd");
+    end
   endtask
 
+  // A case with failures is listed as a miss.
   task automatic show(input string label);
-    $display("%-28s window %0d wsel %0d count %0d ovf %b", label, windows, wsel, count, ovf);
+    $display("%-32s window %0d wsel %0d count %0d ovf %b%s", label, windows, wsel, count, ovf,
+             case_failures == 0 ? "" : $sformatf("  MISS, %0d failures", case_failures));
+    if (case_failures != 0)
+      missed_cases++;
+    case_failures = 0;
   endtask
 
   // Sequence
@@ -253,8 +304,45 @@ module tb_petlux_ctrl;
     show("random, mean 16 ns, wsel 3");
     wsel = 2'd0;
     wait_windows(2);
-    show("end");
+    show("end of slow cases");
 
+    // Front-end rates from 100 uA (2.36 ns) to 1 mA (1.82 ns) at a 50 MHz clk, with pd
+    // pulsed while the pulses run on
+    set_fast(1_820, 2_360);
+    power_down(100_000);
+    wait_windows(3);
+    show("1.82 to 2.36 ns, 50 MHz");
+    set_fast(1_820, 1_820);
+    wsel = 2'd1;
+    wait_windows(3);
+    check(ovf === 1'b0 && count > 16'd5000, "1.82 ns count out of range at wsel 1");
+    show("1.82 ns, 50 MHz, wsel 1");
+    set_fast(1_820, 2_360);
+    power_down(5_000);
+    wait_windows(2);
+    show("after 5 ns pd, fast");
+    wsel = 2'd2;
+    power_down(300_000);
+    wait_windows(2);
+    show("1.82 to 2.36 ns, wsel 2");
+
+    // The same at a 1 MHz clk, where a window holds 35000 pulses at wsel 0 and saturates at
+    // wsel 1
+    clk_half = 500_000;
+    wsel = 2'd0;
+    power_down(2_000_000);
+    wait_windows(2);
+    show("1.82 to 2.36 ns, 1 MHz");
+    set_fast(1_820, 1_820);
+    power_down(5_000);
+    wait_windows(2);
+    show("1.82 ns, 1 MHz, after pd");
+    wsel = 2'd1;
+    wait_windows(2);
+    check(count === 16'hffff && ovf === 1'b1, "no saturation at 1 MHz, wsel 1");
+    show("1.82 ns, 1 MHz, wsel 1");
+
+    $display("missed_cases = %0d", missed_cases);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
@@ -262,7 +350,7 @@ module tb_petlux_ctrl;
 
   // Watchdog in simulated time
   initial begin
-    #3_000_000_000;
+    #6_000_000_000;
     check(1'b0, "watchdog");
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -14,13 +14,18 @@ module tb_reset;
 
   petlux_ctrl dut (.clk, .pd, .pulse, .wsel, .count, .ovf, .ready);
 
+`ifdef SDF_FILE
+  initial $sdf_annotate(`SDF_FILE, dut);
+`endif
+
   logic [17:0] outputs, unknown = '0;
   bit          watching = 1'b0;
   bit          clock_on = 1'b0;
 
   assign outputs = {count, ovf, ready};
 
-  // Watch from 1 ns after pd rises, on every output change and every 100 ps
+  // Watch from 10 ns after pd rises, on every output change and every 100 ps. The routed
+  // netlist takes a few ns at the slow corner to clear the outputs.
   always @(outputs)
     if (watching)
       for (int i = 0; i < 18; i++)
@@ -45,8 +50,8 @@ module tb_reset;
 
     // Everything unknown, then pd rises with clk and pulse still unknown
     #20_000 pd = 1'b1;
-    #1_000 watching = 1'b1;
-    #20_000;
+    #10_000 watching = 1'b1;
+    #11_000;
     clk = 1'b0;
     pulse = 1'b0;
     clock_on = 1'b1;
