@@ -16,9 +16,9 @@ and the reset width add a dead time to each period, which compresses the rate by
 simulations at each corner, and its inverse turns a rate or a window count back into a
 photocurrent with the compression removed.
 
-The window counter and wake sequencer (petlux_ctrl) counts PULSE in a 24-bit counter clocked by
-PULSE itself, hands the count to the CLK domain in Gray code and publishes the pulses of each
-window of 64, 512, 4096 or 32768 CLK cycles on COUNT. PD powers the analog blocks down, holds
+The window counter and wake sequencer (petlux_ctrl) counts PULSE in a prescaler and an upper
+count clocked by PULSE itself, hands both to the CLK domain in codes that change one bit per
+step, and publishes the pulses of each window of 64, 512, 4096 or 32768 CLK cycles on COUNT. PD powers the analog blocks down, holds
 the integration node in reset and resets the logic.
 
 Block diagram
@@ -32,7 +32,7 @@ Block diagram
       reset PMOS, dummy, MIM  -->  lvt input, footer  --TRIG-->  latch and RC  --RST--> petlux_obuf --> PULSE
             ^                      starved by NB                    |
             +----------------------------- RSTB --------------------+
-     IBIAS --> petlux_bias --NB--> detector footer        (petlux_core = integ + det + oneshot, drawn)
+     IBIAS --> petlux_bias --NB--> detector footer        (petlux_core = integ + det + oneshot; every block drawn)
 
      PULSE, CLK, PD, WSEL[1:0] --> petlux_ctrl --> COUNT[15:0], OVF, READY
 
@@ -45,7 +45,8 @@ Pin            Type            Function
 VDD, VSS       supply          1.62 to 1.98 V, shared by the analog blocks and the logic
 IPD            analog input    photodiode cathode and integration node; the photocurrent flows
                                out of the pin
-IBIAS          analog input    5 uA reference current, sunk while PD is low
+IBIAS          analog input    5 uA reference current, sunk while PD is low; held at 1.03 to
+                               1.22 V by the macro, and never to rise above VDD
 PD             digital input   power-down, active high and asynchronous; also resets the logic
 CLK            digital input   window clock, 1 to 50 MHz
 WSEL[1:0]      digital input   static window select, 64 x 8^WSEL CLK cycles
@@ -69,8 +70,10 @@ Supply VDD                                       1.62     1.80     1.98     V
 Temperature                                      0        27       70       C
 Photocurrent, specified range                    1 n               1 u      A
 IBIAS reference                                           5                 uA
+IBIAS source compliance                          1.22              VDD      V
 CLK frequency                                    1                 50       MHz
 Photodiode junction capacitance, as simulated             30                fF
+Capacitance outside the macro on IPD                                44       fF
 Photodiode dark current, as simulated                     50                fA
 PULSE load                                                         100      fF
 ===============================================  =======  =======  =======  ======
@@ -83,10 +86,11 @@ Electrical characteristics
 
 Every figure comes from one of these runs:
 
-- **Run B**: CI on a clean clone of commit 398d1ba (``.ci/run``, which calls ``make test``). It
-  exited 0 in 1422 s on 8 cores with SIGNOFF PASS on both configurations, and its four planted
-  faults were caught. Loop and wake-up rows simulate the extracted petlux_core with the bias and output buffer as
-  schematics. Rows with mismatch ran 10 fixed-seed samples at each corner.
+- **Run G**: CI on a clean clone of commit 6ee3092 (``.ci/run``, which calls ``make test``). It
+  exited 0 in 1663 s on 8 cores with SIGNOFF PASS on all five configurations, and its four
+  planted faults were caught. Loop and wake-up rows simulate the extracted core, bias and output
+  buffer, joined by the top level with the wiring of the drawn macro. Rows with mismatch ran 10
+  fixed-seed samples at each corner.
 - **Run C**: ``make characterise`` on commit 9556fc3, on the extracted core. It ended with
   SIGNOFF FAIL, because its own row that holds the model to 3% over the whole sweep fails at ff
   and 10 uA (below). That row is now listed in ``signoff/pending``, so the same run ends OPEN. The plots in this datasheet and ``doc/characterisation.rst`` are written by
@@ -107,102 +111,104 @@ and cap). "Worst" is the worst corner or mismatch sample against the limit.
    * - Pulse rate
      - 1 uA
      - at least 12 MHz
-     - 17.9 to 18.4 MHz
-     - 13.35 MHz (ss, sample 8)
-     - extracted core, run B
+     - 18.3 to 18.9 MHz
+     - 13.73 MHz (ss, sample 7)
+     - extracted macro, run G
    * - Rate compression, before correction
      - 1 uA against the 10 nA slope
      - at most 15%
-     - 9.4 to 10.1%
-     - 12.65% (ff, sample 7)
-     - extracted core, run B
+     - 9.9 to 10.5%
+     - 12.85% (ff, sample 5)
+     - extracted macro, run G
    * - Monotonic transfer, least ratio of successive rates
      - 1 nA to 10 uA sweep
      - at least 1
-     - 2.42
+     - 2.41
      - 2.29 (ff)
-     - extracted core, run B
+     - extracted macro, run G
    * - Leakage at the integration node
      - zero input, over the swing
      - at most 50 pA
      - 0.006 pA
      - 0.89 pA (ff)
-     - schematic, run B
+     - schematic, run G
    * - Second pulse after PD falls
      - 1 uA
      - at most 1000 ns
-     - 109 ns
-     - 146 ns (ss)
-     - extracted core, run B
+     - 108 ns
+     - 143 ns (ss)
+     - extracted macro, run G
    * - First full period against the settled one
      - 1 uA, after PD falls
      - at most 2%
-     - 0.0002%
-     - 0.0003% (ff)
-     - extracted core, run B
+     - 0.001%
+     - 0.008% (ff)
+     - extracted macro, run G
    * - Second pulse after the supply ramp
      - 1 uA, PD low
      - at most 5 us
      - 0.64 us
-     - 0.76 us (ss)
-     - extracted core, run B
+     - 0.75 us (ss)
+     - extracted macro, run G
    * - Supply current, power-down
      - dark, PD high
      - at most 100 nA
-     - 0.05 nA
-     - 0.21 nA (ff)
-     - extracted core, run B
+     - 0.07 nA
+     - 0.24 nA (ff)
+     - extracted macro, run G
    * - Supply current, active
      - 100 nA input
      - at most 30 uA
-     - 5.00 uA
-     - 5.00 uA (tt only)
-     - extracted core, run B
+     - 4.74 uA
+     - 4.74 uA (tt only)
+     - extracted macro, run G
    * - Window count error, whole circuit with its logic
      - after wake-up, WSEL = 0
      - at most 1 LSB
      - 0 LSB
      - 0 LSB
-     - extracted core and RTL, run B
+     - extracted macro and RTL of 02bbe2a, ``signoff sim``
    * - Model against the transistors, rate
      - 1 nA
      - within 3%
-     - 0.01%
+     - 0.03%
      - 0.11% (ss)
-     - model and extracted core, run B
+     - model and extracted macro, run G
    * - Model against the transistors, rate
      - 100 nA
      - within 3%
      - 0.05%
      - 0.24% (ss)
-     - model and extracted core, run B
+     - model and extracted macro, run G
    * - Model against the transistors, rate
      - 1 uA
      - within 3%
-     - 0.26%
-     - 0.50% (ss)
-     - model and extracted core, run B
+     - 0.29%
+     - 0.53% (ss)
+     - model and extracted macro, run G
    * - Linearity after the model's correction (stretch)
      - 7 currents, 1 nA to 1 uA
      - within 0.5%
-     - 0.22%
-     - 0.31% (ss)
-     - model and extracted core, run B
+     - 0.23%
+     - 0.33% (ss)
+     - model and extracted macro, run G
    * - Period jitter (stretch, an estimate from .noise)
      - 1 uA
      - below 1%
      - 0.08%
      - 0.12% (ff)
-     - schematic, run B
+     - schematic, run G
    * - PULSE rise and fall time
      - 10 to 90%, 100 fF
      - at most 0.5 ns
-     - 0.21 ns rise, 0.17 ns fall
-     - 0.29 ns rise (ss)
-     - schematic, run B
+     - 0.22 ns rise, 0.18 ns fall
+     - 0.31 ns rise (ss)
+     - extracted buffer, run G
 
-The macro also sinks the 5 uA IBIAS reference while PD is low (4.89 uA at tt over the same
-periods as the active current). The jitter estimate covers the kT/C noise of the reset and the
+The macro also sinks the 5 uA IBIAS reference while PD is low. Under bright light at ff,
+1.98 V and 0 C the least PULSE period is 2.49 ns at 100 uA and 1.94 ns at 1 mA, with high times
+of 1.32 and 1.30 ns and low times of 1.18 and 0.64 ns (extracted macro, run G). The window
+counter is timed for these with 15% room. The jitter estimate covers the kT/C noise of the reset and the
 detector's input-referred noise up to its own bandwidth. The photocurrent's own shot noise,
 1/sqrt(N) for the N electrons of a packet, belongs to the input and adds 0.14 to 0.20% of a
 period at 1 uA (model, run C).
@@ -285,45 +291,80 @@ Wake-up
 .. image:: petlux_wake.png
 
 The trace is the ``wake`` bench of run C at 1 uA, with PD falling at 0 ns. The first ramp
-starts from VDD, so the first period is a full one, and the second pulse follows 73 to 146 ns
-after PD falls across the corners (run B).
+starts from VDD, so the first period is a full one, and the second pulse follows 73 to 143 ns
+after PD falls across the corners (run G, on the extracted macro).
 
 Logic
 -----
 
-petlux_ctrl goes through the stock OpenROAD flow on sky130_fd_sc_hd with ``make flow``, at a
-50 MHz CLK and a 40 MHz PULSE, with slow (ss, 100 C, 1.6 V) and fast (ff, -40 C, 1.95 V)
-Liberty and a 5% derate. ``doc/flow.rst`` has the constraints and settings.
+petlux_ctrl counts PULSE on its falling edges. A 4-bit Johnson prescaler takes every edge, and
+every fourth one steps a 10-bit Gray upper count. The CLK domain samples both codes, rebuilds
+the pulse count and adds each cycle's increase into a window sum that stops at 65536, so COUNT is
+within 1 LSB of the pulses of its window, or OVF is set, at every photocurrent up to 1 mA. It
+goes through the stock OpenROAD flow on sky130_fd_sc_hd with ``make flow``, at a 50 MHz CLK and a
+PULSE clock of 1.58 ns with 1.05 ns high, with slow (ss, 100 C, 1.6 V) and fast (ff, -40 C,
+1.95 V) Liberty and a 5% derate. ``doc/flow.rst`` has the constraints and settings.
 
-===================================  ===================  ========
+===================================  ===================  ===================
 Figure                               Value                Source
-===================================  ===================  ========
-Detailed-route and antenna errors    0            run B
-Worst slack, slow corner             0.322 ns         run B
-Worst slack, fast corner             0.112 ns         run B
-Standard cells after routing         650 and 270 taps     run B
-Standard-cell area, taps included    8349 um2             run B
-===================================  ===================  ========
+===================================  ===================  ===================
+Detailed-route and antenna errors    0                    ``make flow``, 02bbe2a
+Worst slack, slow corner             0.124 ns             ``make flow``, 02bbe2a
+Worst slack, fast corner             0.086 ns             ``make flow``, 02bbe2a
+Pulse-width slack, slow and fast     0.140 and 0.429 ns   ``make flow``, 02bbe2a
+Standard cells after routing         711, 188 of them taps  ``make flow``, 02bbe2a
+Standard-cell area, taps included    6411 um2             ``make flow``, 02bbe2a
+===================================  ===================  ===================
 
-The self-checking testbench passes on the RTL (0 failures in 114616 checks, run B) and, once,
-on the routed netlist with the kit's cell models (``make flow-gatesim``, outside CI).
+The self-checking testbench passes on the RTL and on the routed netlist with the slow-corner SDF
+(0 failures in 126068 checks on each), and the reset test leaves no output unknown on either.
+It covers pulse periods down to 1.82 ns at random phases against CLK, at CLK 1 and 50 MHz, with
+PD toggled under light.
 
 Layout
 ------
 
-.. image:: petlux_core_layout.png
+.. image:: petlux_layout.png
 
-Only the converter core is drawn: 578.8 um2 (45.44 x 12.74 um), with DRC clean in KLayout and
-Magic and LVS matched (``signoff/petlux_core.toml``, run B). The README describes the
-floorplan.
+The whole macro is drawn and signed off: the converter core, the bias, the output buffer and the
+top level that joins them. DRC is clean in KLayout and Magic and LVS matches on each block
+(``signoff/petlux_core.toml``, ``petlux_bias.toml``, ``petlux_obuf.toml``) and on the macro
+(``signoff/petlux_macro.toml``). The outline and pins below are read from the macro's LEF,
+``build/layout/petlux.lef``, which ``make layout`` writes from the drawn top level.
+
+==========  =====  ==========================================  ==============================
+Pin         Metal  Position (um from the lower-left corner)    Size (um)
+==========  =====  ==========================================  ==============================
+IPD         met4   left edge, y 21.525 to 22.525               1.425 x 1.0
+IBIAS       met3   bottom edge, x 13.335 to 13.635             0.3 x 0.6
+PULSE       met3   bottom edge, x 20.385 to 20.685             0.3 x 0.6
+PD          met3   bottom edge, x 25.19 to 25.49               0.3 x 0.6
+VDD         met3   bottom edge, x 47.275 to 48.075             0.8 x 0.8
+VSS         met3   bottom edge, x 48.675 to 49.475             0.8 x 0.8
+==========  =====  ==========================================  ==============================
+
+The outline is 49.475 x 24.255 um (1200 um2). Of that the core takes 585.7 um2, the bias
+59.5 um2 and the buffer 58.6 um2. The LEF obstructs li1 and met1 to met4 over the whole outline
+except the pins, and leaves met5 free for routing over the macro.
+
+The IPD pin lands straight on the integration capacitor's top plate, and the top level adds
+0.12 fF to the integration node (``make layout``, from the extraction of the drawn macro). Every
+fF on IPD lowers the full-scale rate by about 1.1%, so the capacitance outside the macro on IPD,
+the photodiode and its wiring together, sets the rate at ss. The full-scale rate row holds at
+ss with up to 44 fF outside the macro on IPD, 14 fF more than the 30 fF photodiode of the
+benches. With the photodiode's capacitance raised in a copy of the ``fullscale`` deck, the
+extracted macro gives 13.79, 12.33 and 12.01 MHz at ss with 30, 42 and 45 fF (``signoff sim`` on
+commit 02bbe2a, nominal). The worst mismatch sample of run G lies 0.06 MHz below the nominal
+rate, which costs about 0.5 fF more, so 44 fF is the limit with mismatch.
 
 Not met and not built
 ---------------------
 
 - Above 3 uA the model runs 2 to 6% fast (run C). Inside the specified range it holds to 0.51%.
-- The bias, the output buffer and the macro's top level are not drawn. Their rows run on
-  schematics with estimated wire loads between the blocks.
 - Jitter is an estimate, because ngspice has no periodic noise analysis.
 - The logic has not had a block sign-off of its own layout (timing on its own extraction, layout
-  checks and LVS). The reset test has not been run on the routed netlist.
+  checks and LVS), and it is not placed in the macro's layout.
+- Under 1 mA of photocurrent IPD falls about 1.6 V below VSS, held there by the photodiode's own
+  junction in the ``bright`` bench, which puts about 3.6 V across the detector's lvt gate oxide
+  and the integration MIM. Reliability under such overload was not assessed.
 - A second integration capacitor for a low-light range is planned and not built.

@@ -90,3 +90,63 @@ come from the schematic benches in ``signoff/petlux.toml``.
      - medium
      - The switch is L 0.25 um, which settles both cases under 0.5 mV.
      - ``make crossings`` (``doc/crossings.rst``), project row ``reset_settle_low_supply``
+
+Review of the drawn macro and the count under bright light
+----------------------------------------------------------
+
+With the core drawn and the specification met, the plan for the rest of the macro and the logic
+was reviewed the same way. These are the cases it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 38 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - IPD is the gain. Each fF of top-level wiring on it lowers the full-scale rate by about
+       1.1%, and 12 fF uses up the rate margin at ss. Estimated wire loads hid what the drawn
+       top would add.
+     - high
+     - The core is placed with its integration capacitor at the IPD pin, which is a met4 stub
+       straight onto the top plate, and no switching wire runs beside it. The benches take the
+       top's wiring from the extraction of the drawn macro (0.12 fF on IPD).
+     - ``macro_rate_1u`` on the extracted macro, ``rate_1u`` and the model rows with the top's
+       wiring
+   * - The window counter was timed for a 40 MHz PULSE, but the front end makes 215 to 414 MHz at
+       100 uA and up to 516 MHz at 1 mA (ff, 1.98 V, 0 C). A counter that misses edges reads low
+       with OVF clear, the one answer an optical-power monitor must never give.
+     - high
+     - A 4-bit Johnson prescaler on PULSE, timed at the least period with 15% room, clocks a Gray
+       upper count every fourth pulse. The ``bright`` bench measures the least period and pulse
+       widths of the drawn macro, and the SDC's PULSE clock is those figures divided by 1.15.
+     - ``bright_*`` rows, ``slack_slow``, ``slack_fast``, ``width_slow``, ``width_fast``,
+       ``logic_bench`` and ``gate_bench`` cases down to 1.82 ns
+   * - The 24-bit pulse count wraps at 512 MHz in the longest window at a 1 MHz CLK, so a window
+       could read low with OVF clear.
+     - high
+     - The clk domain adds each cycle's increase into a 17-bit window sum that stops at 65536, so
+       no window can wrap whatever its length.
+     - testbench cases with saturation at the high rate (``logic_bench``, ``gate_bench``)
+   * - A divided clock that is not declared leaves its registers untimed, and the Gray bound
+       covered only the registers of the pulse clock.
+     - medium
+     - The upper clock is a generated clock on a named kit XOR gate, and the crossing bound
+       covers every register of pulse and upper. Prescaler and upper count together form one
+       code that the clk domain rebuilds within 1 LSB, with the upper count's parity checked
+       against the prescaler.
+     - ``slack_slow``, ``slack_fast``; ``gate_bench`` on the netlist with the slow-corner SDF
+   * - After PD falls the first PULSE edge can come about 2 ns later at 100 uA, so the pulse side
+       may leave reset with an edge in flight.
+     - medium
+     - PD reaches every pulse-side register within 1.2 ns (a bound in the SDC), and at the first
+       edge only the first Johnson bit has a new value, so every outcome is a state of the
+       prescaler's cycle. The clk side's 16 settle cycles absorb it.
+     - testbench cases with PD pulsed under light, on the RTL and the routed netlist
+   * - In power-down the bench's IBIAS source drives the pin to its 1.8 V compliance, above a
+       1.62 V supply, and the bias input's p+ diffusion then returns 0.11 nA into VDD.
+       ``pd_current`` has only an upper limit, so a larger reverse current would pass it.
+     - low
+     - The pin table states that IBIAS must stay between 1.22 V and VDD, in power-down too.
+     - project row ``pd_reverse_current``; ``doc/crossings.rst``

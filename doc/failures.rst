@@ -226,3 +226,24 @@ switch cannot hold the node up against that, and between resets IPD fell to -73 
 photodiode forward-biases first, so the bright-light bench adds the photodiode's own n+ junction
 (10 x 10 um), which holds IPD near -1.6 V at 1 mA. At 100 uA the node stays above 0.7 V and the
 junction carries nothing.
+
+A Gray prescaler was too slow for the least pulse period
+--------------------------------------------------------
+
+The first counter for bright light had a 3-bit Gray prescaler on falling-edge flops. At the
+slow corner it missed setup by 0.50 ns (0.86 ns clock to output, 0.61 ns through the next-state
+mux and 0.38 ns setup against 1.58 ns). An earlier cut, whose whole upper count was enabled from
+the pulse clock, put 35 flops on that clock and missed setup by 0.44 ns and pulse width by
+0.025 ns. The prescaler is now a 4-bit Johnson counter on rising-edge flops behind a clock
+inverter, where each step is a wire or one inverter, and the upper count runs on its own
+generated clock, which leaves four flops at the full rate.
+
+The gate-level runs did not take the SDF at first
+-------------------------------------------------
+
+Icarus refused the flow's slow-corner SDF because its triples have no typical value, and once
+they did it read the INTERCONNECT delays in the testbench's 1 ps units while it read the cell
+delays in ns. The flow bench now annotates from a run-time copy with each triple set to its
+maximum and the INTERCONNECT values in ps. The testbenches' check that the outputs clear 0.5 ns
+after PD rises then failed on the slow netlist, whose reset path takes about 4 ns, so the check
+now looks 10 ns after PD rises.

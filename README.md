@@ -32,71 +32,79 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from CI run B: `.ci/run` on a clean clone of commit 398d1ba, which runs
-`signoff run` on `signoff/petlux_core.toml` and `signoff/petlux.toml` on 8 cores. It exited 0 in
-1422 s with SIGNOFF PASS on both, of which the model configuration took 1239 s for its 35 rows
-and 65 s for the faults. The
-converter core is drawn, so every bench that holds it simulates its extracted netlist (Magic,
-capacitance only), with the bias and output buffer as schematics and estimated wire loads between
-the blocks. Benches that hold a block alone (leak, trip, jitter, bias, obuf) stay on the
-schematic. Rows with mismatch ran 10 fixed-seed samples at each corner. Corners are tt 1.8 V
-27 C, ss 1.62 V 0 C with high res and cap, and ff 1.98 V 70 C with low res and cap.
+The analog figures below come from run G: `.ci/run` on a clean clone of commit 6ee3092, which
+ran `signoff run` on the four drawn levels beside `signoff/petlux.toml` on 8 cores. It exited 0
+in 1663 s (27.7 min, while a flow run and other simulations shared the machine) with SIGNOFF
+PASS on all five configurations. Every block is drawn, so every bench simulates the extracted
+core, bias and buffer (Magic, capacitance only), joined by the top level with its wiring taken
+from the extraction of the drawn macro. Benches that hold a part of the core alone (leak, trip,
+jitter) stay on the schematic. Rows with mismatch ran 10 fixed-seed samples at each corner.
+Corners are tt 1.8 V 27 C, ss 1.62 V 0 C with high res and cap, and ff 1.98 V 70 C with low res
+and cap. The logic of that commit was the earlier counter, so the logic rows below come from
+`make logic-test` and `make flow` on commit 02bbe2a, which is the logic of this tree.
 
 | Row | Limit | Worst | Where | Typical (tt) | Source | Status |
 |---|---|---|---|---|---|---|
-| rate_1u, pulse rate at 1 uA | at least 12 MHz | 13.35 MHz | ss, sample 8 | 17.9 to 18.4 MHz | extracted core | met, 11% margin |
-| compression_1u, at 1 uA against the 10 nA slope | at most 15% | 12.65% | ff, sample 7 | 9.4 to 10.1% | extracted core | met, 2.35 points margin |
+| rate_1u, pulse rate at 1 uA | at least 12 MHz | 13.73 MHz | ss, sample 7 | 18.3 to 18.9 MHz | extracted macro | met, 14% margin |
+| macro_rate_1u, the same on the macro's own configuration | at least 12 MHz | 13.79 MHz | ss | 18.4 MHz | extracted macro, flat | met |
+| compression_1u, at 1 uA against the 10 nA slope | at most 15% | 12.85% | ff, sample 5 | 9.9 to 10.5% | extracted macro | met, 2.15 points margin |
 | leak_int, integration node leakage | at most 50 pA | 0.89 pA | ff | 0.006 pA | schematic | met |
-| wake_second_pulse, after PD falls at 1 uA | at most 1000 ns | 146 ns | ss | 109 ns | extracted core | met |
-| wake_first_period, against the settled period | at most 2% | 0.0003% | ff | 0.0002% | extracted core | met |
-| pd_current, dark, PD high | at most 100 nA | 0.21 nA | ff | 0.05 nA | extracted core | met |
-| pd_no_pulse, at 1 uA and 10 uA with PD high | 0 pulses | 0 | all | 0 | extracted core | met |
-| active_current at 100 nA | at most 30 uA | 5.00 uA | tt | 5.00 uA | extracted core | met |
-| function_tt and function, window count error | at most 1 LSB | 0 LSB | all | 0 LSB | extracted core, logic in Icarus | met |
-| monotonic, least ratio of successive rates, 1 nA to 10 uA | at least 1 | 2.29 | ff | 2.42 | extracted core | met |
-| startup, second pulse after the supply ramp | at most 5 us | 0.76 us | ss | 0.64 us | extracted core | met |
-| logic_bench, self-checking testbench | 0 failures | 0 | | 0 of 114616 checks | RTL | met |
-| logic_reset, unknown outputs after reset | 0 | 0 | | 0 | RTL | met |
+| wake_second_pulse, after PD falls at 1 uA | at most 1000 ns | 143 ns | ss | 108 ns | extracted macro | met |
+| wake_first_period, against the settled period | at most 2% | 0.008% | ff | 0.001% | extracted macro | met |
+| pd_current, dark, PD high | at most 100 nA | 0.24 nA | ff | 0.07 nA | extracted macro | met |
+| pd_no_pulse, at 1 uA and 10 uA with PD high | 0 pulses | 0 | all | 0 | extracted macro | met |
+| active_current at 100 nA | at most 30 uA | 4.74 uA | tt | 4.74 uA | extracted macro | met |
+| function_tt and function, window count error | at most 1 LSB | 0 LSB | all | 0 LSB | extracted macro, logic in Icarus | met |
+| monotonic, least ratio of successive rates, 1 nA to 10 uA | at least 1 | 2.29 | ff | 2.41 | extracted macro | met |
+| startup, second pulse after the supply ramp | at most 5 us | 0.75 us | ss | 0.64 us | extracted macro | met |
+| logic_bench, self-checking testbench | 0 failures | 0 | | 0 of 126068 checks | RTL, 02bbe2a | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | 0 | RTL, 02bbe2a | met |
 | jitter, estimated from .noise (stretch) | below 1% | 0.12% | ff | 0.08% | schematic, estimate | met |
-| model_1n, model against the loop at 1 nA | within 3% | 0.11% | ss | 0.01% | model and extracted core | met |
-| model_100n, at 100 nA | within 3% | 0.24% | ss | 0.05% | model and extracted core | met |
-| model_1u, at 1 uA | within 3% | 0.50% | ss | 0.26% | model and extracted core | met |
-| linearity after correction, 7 currents from 1 nA to 1 uA (stretch) | within 0.5% | 0.31% | ss | 0.22% | model and extracted core | met |
-| flow_routed, route and antenna violations | 0 | 0 | | | stock flow | met |
-| slack_slow, slack_fast, 5% derate | at least 0 ns | 0.322 and 0.112 ns | | | stock flow | met |
+| model_1n, model against the loop at 1 nA | within 3% | 0.11% | ss | 0.03% | model and extracted macro | met |
+| model_100n, at 100 nA | within 3% | 0.24% | ss | 0.05% | model and extracted macro | met |
+| model_1u, at 1 uA | within 3% | 0.53% | ss | 0.29% | model and extracted macro | met |
+| linearity after correction, 7 currents from 1 nA to 1 uA (stretch) | within 0.5% | 0.33% | ss | 0.23% | model and extracted macro | met |
+| flow_routed, route and antenna violations | 0 | 0 | | | stock flow, 02bbe2a | met |
+| slack_slow, slack_fast, 5% derate | at least 0 ns | 0.124 and 0.086 ns | | | stock flow, 02bbe2a | met |
 
 The rate at ss and the compression at ff move against each other through the integration
-capacitor, so both were checked for margin on the extracted core: the aim was 10% on the rate
-and 2 points on compression. The macro also sinks the 5 uA IBIAS reference while awake
-(4.89 uA over the same periods as the active current at tt). The jitter estimate integrates the
-detector's input-referred noise up to the detector's own -3 dB bandwidth at the trip (50 MHz at
-tt), adds the kT/C reset noise of the 81 fF node, and is 0.08% at tt. The photocurrent's own
-shot noise, 1/sqrt(N) for the N electrons of a packet, is 0.18% of a period at tt (0.16 to
-0.23% over the corners). It belongs to the input and is not part of the estimate.
+capacitor, so both keep margin on the extracted macro: 14% on the rate and 2.15 points on
+compression. The macro also sinks the 5 uA IBIAS reference while awake. The jitter estimate
+integrates the detector's input-referred noise up to the detector's own -3 dB bandwidth at the
+trip, adds the kT/C reset noise of the node, and is 0.08% at tt. The photocurrent's own shot
+noise, 1/sqrt(N) for the N electrons of a packet, is 0.18% of a period at tt (0.16 to 0.23% over
+the corners). It belongs to the input and is not part of the estimate.
 
-The project's own rows, all met: no pulse without its own trip crossing at 1 uA and 10 nA on
-every mismatch sample, no internal reset while PD is high, recovery at 1 uA within 0.001% after
-100 uA, PULSE still toggling at 215 MHz or more at 100 uA, trip swing 0.40 V (ff) to 0.75 V (ss),
-ramp pedestal within 2.1 mV, reset settled to 0.17 mV (0.22 mV at ff with 1.62 V), footer current settled in 31 ns or less, PULSE edges of 0.29 ns or less.
-The loop rows are on the extracted core, the trip, bias and buffer rows on the schematic. Four
-planted faults are caught in run B. The dummy driven by RSTB moves the pedestal to 60 to 108 mV,
-and the integration node routed beside RSTB without its shield moves it to 13 to 16 mV. The
-one-shot's timing resistor drawn 7 um long instead of 17 um shortens the reset pulse, t_rst in
-the model, by about 40% and leaves the node 2.7 to 4.5 mV short of VDD when the switch opens.
-The first-window sample left out of the logic fails the logic testbench with 577 failures.
+The project's own rows, all met in run G: no pulse without its own trip crossing at 1 uA and
+10 nA on every mismatch sample, no internal reset while PD is high, no more than 1 nA back into
+the supply in power-down (0.05 nA out of it at least), recovery at 1 uA within 0.001% after
+100 uA, PULSE still toggling at 216 MHz or more at 100 uA, trip swing 0.40 V (ff) to 0.75 V
+(ss), ramp pedestal within 2.1 mV, reset settled to 0.17 mV (0.23 mV at ff with 1.62 V), footer
+current settled in 31 ns or less, PULSE edges of 0.31 ns or less. Under bright light at ff,
+1.98 V and 0 C the least PULSE period is 2.49 ns at 100 uA and 1.94 ns at 1 mA, with high times
+of 1.32 and 1.30 ns and low times of 1.18 and 0.64 ns. The window counter's PULSE clock is these
+figures divided by 1.15, and the ``bright_*`` rows hold them there. On the logic of 02bbe2a the
+routed netlist with the slow-corner SDF passes the self-checking testbench (0 failures in
+126068 checks) and the reset test (0 unknown outputs), and the pulse-width slacks are 0.140 ns
+(slow) and 0.429 ns (fast), all from ``make flow``. Four planted faults are caught in run G. The
+dummy driven by RSTB moves the pedestal to 60 to 108 mV, and the integration node routed beside
+RSTB without its shield moves it to 13 to 16 mV. The one-shot's timing resistor drawn 7 um long
+instead of 17 um leaves the node 2.7 to 4.6 mV short of VDD when the switch opens. The window sum
+left uncleared at the first window fails the logic testbench with 5377 failures on the RTL of
+02bbe2a (577 in run G, on the earlier counter).
 
 The model rows run `model/bench.py` at each corner. It takes the model's parameters from block
-decks on the extracted core (`benches/model`: a forced trip sweep, open-loop ramps for the
+decks on the extracted blocks (`benches/model`: a forced trip sweep, open-loop ramps for the
 node's capacitance and the detector delay at each current, and the one-shot's reset for the
-reset width and the ramp's start), and only then runs the whole loop at seven currents from
-1 nA to 1 uA to compare. Outside CI, `make characterise` takes the same comparison from 100 pA to 10 uA.
-There the model stays within 0.3% up to 300 nA and 0.51% at 1 uA, but runs 1% fast at 3 uA and
-2 to 6% fast at 10 uA, so the project's own row that holds the whole sweep to 3% fails at ff,
-10 uA. `doc/datasheet.rst` has that run, the model's parameters and the plots.
+reset width and the ramp's start), with the top level's wiring on the core's ports, and only
+then runs the whole loop at seven currents from 1 nA to 1 uA to compare. Outside CI, `make
+characterise` takes the same comparison from 100 pA to 10 uA. In its last run (run C, on the core
+before the rest was drawn) the model stayed within 0.3% up to 300 nA and 0.51% at 1 uA, but ran
+1% fast at 3 uA and 2 to 6% fast at 10 uA, so the project's own row that holds the whole sweep to
+3% fails at ff, 10 uA. `doc/datasheet.rst` has that run, the model's parameters and the plots.
 
-Every row of the specification is built and met. `signoff/pending` holds one row, the
-characterisation's own `model_sweep` at ff and 10 uA, with its figure. The bias, the output
-buffer and the macro's top level are not drawn yet, and their rows run on schematics.
+Every row of the specification is built and met on the drawn macro. `signoff/pending` holds one
+row, the characterisation's own `model_sweep` at ff and 10 uA, with its figure.
 
 ## Layout
 
@@ -108,6 +116,9 @@ detector footer, RST from the one-shot to the buffer, PD from its pin to all thr
 the VDD and VSS straps. `layout/lef.py` writes the macro's LEF from the drawn top.
 
 ![petlux layout](doc/petlux_layout.png)
+
+`make layout-plot` writes this picture and the core's (`doc/petlux_core_layout.png`) from the GDS
+that `make layout` draws.
 
 The core runs along the top. Its integration capacitor sits at the left end, and the IPD pin is
 a short met4 stub at the macro's left edge straight onto that capacitor's top plate, so the top
@@ -129,10 +140,10 @@ under the VSS rail.
 | Figure | Value | Source |
 |---|---|---|
 | Macro outline | 49.475 x 24.255 um (1200 um^2) | `build/layout/petlux.lef` |
-| Core, bias, buffer | 585.7, 59.5 and 58.6 um^2 | sign-off of each block |
+| Core, bias, buffer | 585.7, 59.5 and 58.6 um^2 | sign-off of each block, run G |
 | Top-level wiring on IPD, NB, RST and PD | 0.12, 0.67, 0.85 and 3.6 fF | `make layout` (layout/top_wiring.py) |
-| DRC (KLayout deck and Magic) | 0 errors on each block and on the macro | sign-off of each configuration |
-| LVS (Magic and netgen) | match on each block and on the macro | sign-off of each configuration |
+| DRC (KLayout deck and Magic) | 0 errors on each block and on the macro | sign-off of each configuration, run G |
+| LVS (Magic and netgen) | match on each block and on the macro | sign-off of each configuration, run G |
 
 | Pin | Metal | Position (um, from the lower-left corner) |
 |---|---|---|
