@@ -119,9 +119,8 @@ place("petlux_core", 0, 0)
 strip_top = snap(core_box.bottom - GAP)
 
 # The bias sits under the footer, so NB drops straight from its track to the bias.
-nb_track_y = tracks["NB"][0][1]
 nb_pad = pad(cells["petlux_bias"], "NB")
-x_nb = landing("NB", (min(p[0] for p in tracks["NB"]) + max(p[0] for p in tracks["NB"])) / 2, -1e9, 1e9)[0]
+x_nb, nb_side = landing("NB", (min(p[0] for p in tracks["NB"]) + max(p[0] for p in tracks["NB"])) / 2, -1e9, 1e9)
 bias_at = place("petlux_bias", snap(x_nb - nb_pad[0]), snap(strip_top - bias_box.top))
 obuf_at = place("petlux_obuf", snap(bias_at[0] + bias_box.right + WELL_GAP - obuf_box.left), snap(strip_top - obuf_box.top))
 
@@ -139,15 +138,14 @@ obuf_out = at(obuf_at, pad(cells["petlux_obuf"], "OUT"))
 strip_bottom = min(bias_at[1] + bias_box.bottom, obuf_at[1] + obuf_box.bottom)
 strip_right = obuf_at[0] + obuf_box.right
 
-# The timing resistor runs under the core's right half. RST and PD come down left of it, so no
+# The timing resistor runs under the core's right half. RST comes down left of it, so no
 # switching wire crosses the one-shot's RC node.
 resistor_left = core_box.right
 for polygon in db.Region(cells["petlux_core"].begin_shapes_rec(layout.layer(*core.LAYERS["polyres"]))).each():
     resistor_left = min(resistor_left, polygon.bbox().left / 1000 - 2.5)
 
 # NB, bias to footer
-x_nb, side = landing("NB", x_nb, -1e9, 1e9)
-nb_track_y = track_via("NB", x_nb, side)
+nb_track_y = track_via("NB", x_nb, nb_side)
 via2(*bias_nb)
 met3_line([(x_nb, nb_track_y), bias_nb])
 
