@@ -247,3 +247,12 @@ delays in ns. The flow bench now annotates from a run-time copy with each triple
 maximum and the INTERCONNECT values in ps. The testbenches' check that the outputs clear 0.5 ns
 after PD rises then failed on the slow netlist, whose reset path takes about 4 ns, so the check
 now looks 10 ns after PD rises.
+
+The new flow rows ran the flow three times at once
+--------------------------------------------------
+
+The first CI run with the gate-level rows ended in SIGNOFF FAIL on every flow row. Those rows
+named no corner, so signoff ran the flow bench at all three corners, and the three flows
+overwrote each other's files in ``build/flow`` until two of them stopped on a missing database.
+The new logic and flow rows now name the typical corner alone, as the earlier flow rows do,
+because the flow reports its own slow and fast corners in one run.
