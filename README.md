@@ -42,6 +42,12 @@ jitter) stay on the schematic. Rows with mismatch ran 10 fixed-seed samples at e
 Corners are tt 1.8 V 27 C, ss 1.62 V 0 C with high res and cap, and ff 1.98 V 70 C with low res
 and cap. The logic of that commit was the earlier counter, so the logic rows below come from
 `make logic-test` and `make flow` on commit 02bbe2a, which is the logic of this tree.
+Run H, `.ci/run` with `CI=true` and an empty HOME on a clean clone of commit 63abc65 with nothing
+else running, exited 0 in 1605 s (26.7 min) with SIGNOFF PASS on all five configurations. It
+gave the same analog figures as run G to the last digit, and the logic figures below. Its
+longest benches by CPU time were transfer and fullscale (30 mismatch runs each, about 4060 s
+each), overload (538 s), the model (509 s) and wake (349 s). The flow bench was the longest
+single run (332 s).
 
 | Row | Limit | Worst | Where | Typical (tt) | Source | Status |
 |---|---|---|---|---|---|---|
