@@ -28,6 +28,11 @@ module tb_petlux_ctrl;
 
 `ifdef SDF_FILE
   initial $sdf_annotate(`SDF_FILE, dut);
+
+  // The routed netlist takes about 4 ns at the slow corner to clear its outputs.
+  localparam int ClearTime = 10_000;
+`else
+  localparam int ClearTime = 500;
 `endif
 
   int unsigned failures = 0;
@@ -193,15 +198,14 @@ module tb_petlux_ctrl;
   endtask
 
   // pd is moved 3 ns after a falling clk edge, well away from every rising edge. The outputs
-  // are checked 10 ns into a long pd pulse and 1 ns after a short one, which leaves the routed
-  // netlist its reset delay at the slow corner.
+  // are checked ClearTime into a long pd pulse and 1 ns after a short one.
   task automatic power_down(input int width);
     @(negedge clk);
     #3000 pd = 1'b1;
-    if (width >= 20_000) begin
-      #10_000;
+    if (width >= 2 * ClearTime) begin
+      #ClearTime;
       check(count === '0 && ovf === 1'b0 && ready === 1'b0, "outputs not cleared while pd is high");
-      #(width - 10_000) pd = 1'b0;
+      #(width - ClearTime) pd = 1'b0;
     end else begin
       #width pd = 1'b0;
       #1000;

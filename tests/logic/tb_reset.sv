@@ -16,6 +16,11 @@ module tb_reset;
 
 `ifdef SDF_FILE
   initial $sdf_annotate(`SDF_FILE, dut);
+
+  // The routed netlist takes about 4 ns at the slow corner to clear its outputs.
+  localparam int ClearTime = 10_000;
+`else
+  localparam int ClearTime = 1_000;
 `endif
 
   logic [17:0] outputs, unknown = '0;
@@ -24,8 +29,7 @@ module tb_reset;
 
   assign outputs = {count, ovf, ready};
 
-  // Watch from 10 ns after pd rises, on every output change and every 100 ps. The routed
-  // netlist takes a few ns at the slow corner to clear the outputs.
+  // Watch from ClearTime after pd rises, on every output change and every 100 ps
   always @(outputs)
     if (watching)
       for (int i = 0; i < 18; i++)
@@ -50,8 +54,8 @@ module tb_reset;
 
     // Everything unknown, then pd rises with clk and pulse still unknown
     #20_000 pd = 1'b1;
-    #10_000 watching = 1'b1;
-    #11_000;
+    #ClearTime watching = 1'b1;
+    #(21_000 - ClearTime);
     clk = 1'b0;
     pulse = 1'b0;
     clock_on = 1'b1;
