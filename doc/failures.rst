@@ -245,8 +245,9 @@ Icarus refused the flow's slow-corner SDF because its triples have no typical va
 they did it read the INTERCONNECT delays in the testbench's 1 ps units while it read the cell
 delays in ns. The flow bench now annotates from a run-time copy with each triple set to its
 maximum and the INTERCONNECT values in ps. The testbenches' check that the outputs clear 0.5 ns
-after PD rises then failed on the slow netlist, whose reset path takes about 4 ns, so the check
-now looks 10 ns after PD rises.
+after PD rises then failed on the slow netlist, whose reset path takes about 4 ns. On the routed
+netlist the check now looks 10 ns after PD rises, and on the RTL it keeps 0.5 ns (1 ns in the
+reset test).
 
 The new flow rows ran the flow three times at once
 --------------------------------------------------
