@@ -12,7 +12,7 @@ TYPICAL := tt_1v80_27C
 LOGIC := build/logic
 PYTHON_EXE ?= python3
 
-.PHONY: all logic logic-test cosim-smoke layout layout-plot run test signoff crossings pending flow flow-gatesim model-test characterise clean
+.PHONY: all logic logic-test cosim-smoke layout layout-plot run test signoff crossings pending flow flow-gatesim model-test characterise grid clean
 
 all: logic
 
@@ -50,12 +50,24 @@ cosim-smoke: $(LOGIC)/petlux_ctrl.vvp
 model-test:
 	python3 -m pytest -q model
 
-# model against the extracted core from 100 pA to 10 uA, and the datasheet's plots and tables,
-# kept out of CI
+# model against the extracted core from 100 pA to 10 uA, the wake-up trace and the supply current
+# at the specification's corners, then the gain's grid; the datasheet's plots and tables, kept
+# out of CI
 characterise: logic layout
 	status=0; \
 	signoff run characterise/petlux_characterise.toml || status=1; \
 	python3 model/plots.py build/signoff/petlux_characterise --commit $$(git describe --always --dirty) || status=1; \
+	$(MAKE) --no-print-directory grid || status=1; \
+	exit $$status
+
+# The model's grid over temperature, supply and process. The grid run writes
+# model/petlux_grid.json, which the off-grid run then holds against the loop.
+grid: logic layout
+	status=0; \
+	signoff run characterise/petlux_grid.toml || status=1; \
+	python3 model/build_grid.py build/signoff/petlux_grid --commit $$(git describe --always --dirty) || exit 1; \
+	signoff run characterise/petlux_off_grid.toml || status=1; \
+	python3 model/grid_plots.py --commit $$(git describe --always --dirty) || status=1; \
 	exit $$status
 
 # drawn blocks, the macro top level with its LEF, and the top's wiring for the benches

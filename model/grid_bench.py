@@ -1,0 +1,134 @@
+"""Petlux grid and off-grid benches: the model over temperature, supply and process."""
+
+import argparse
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import bench  # noqa: E402
+import deck  # noqa: E402
+import petlux_grid as g  # noqa: E402
+import petlux_model as m  # noqa: E402
+
+# block tables of a grid point, and the loop currents of each bench
+GRID_CURRENTS = bench.SWEEPS["ci"]
+GRID_LOOPS = (10e-9, 100e-9, 1e-6)
+OFF_GRID_LOOPS = (1e-9, 100e-9, 1e-6)
+CALIBRATION_CURRENT = 100e-9
+
+CORNER = re.compile(r"^(?:grid|off)_(?P<process>.+)_(?P<vdd>\d)v(?P<mv>\d\d)_(?P<temp>\d+)C$")
+
+
+def process_of(corner):
+    """grid_tt_rchigh_1v80_27C -> tt_rchigh."""
+    found = CORNER.match(corner)
+    if not found:
+        raise deck.SimulationError(f"corner {corner} is not named PREFIX_PROCESS_xVxx_xC")
+    return found.group("process")
+
+
+def header_at(names, folder, temp, vdd):
+    """A copy of the sign-off header with another temperature and supply, same process."""
+    with open(names["SIGNOFF_HEADER"], encoding="utf-8") as handle:
+        text = handle.read()
+    text, temps = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", text, flags=re.MULTILINE)
+    text, vdds = re.subn(r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:g}", text,
+                         flags=re.MULTILINE)
+    if temps != 1 or vdds != 1:
+        raise deck.SimulationError("the sign-off header has no single .temp and vdd to move")
+    path = os.path.join(folder, f"header_{temp:g}C_{vdd:g}V.spice")
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write(text)
+    moved = dict(names)
+    moved["SIGNOFF_HEADER"] = path
+    moved["SIGNOFF_VDD"] = f"{vdd:g}"
+    moved["SIGNOFF_TEMP"] = f"{temp:g}"
+    return moved
+
+
+def grid_point(names, folder):
+    """Block parameters at this grid point, and the loop against them."""
+    p = bench.block_params(names, folder, GRID_CURRENTS)
+    rows = []
+    for current in GRID_LOOPS:
+        f_loop = bench.loop_rate(names, folder, p, current)
+        rows.append((current, f_loop, float(m.rate(p, current))))
+    with open(os.path.join(folder, "grid_rates.csv"), "w", encoding="utf-8") as handle:
+        handle.write("current_a,rate_loop_hz,rate_model_hz\n")
+        for row in rows:
+            handle.write(",".join(f"{x:.9g}" for x in row) + "\n")
+
+    loop = {current: f_loop for current, f_loop, _ in rows}
+    print(f"gain_10n_khz_per_na = {loop[10e-9] / 10 / 1e3:.5f}")
+    print(f"rate_100n_khz = {loop[100e-9] / 1e3:.4f}")
+    print(f"rate_1u_mhz = {loop[1e-6] / 1e6:.5f}")
+    errors = [100 * abs(f_model / f_loop - 1) for _, f_loop, f_model in rows]
+    for (current, _, _), error in zip(rows, errors):
+        print(f"err_{bench.label(current)}_pct = {error:.4f}")
+    print(f"err_max_pct = {max(errors):.4f}")
+    print(f"dv_1u_v = {float(m.swing(p, 1e-6)):.5f}")
+    print(f"c_node_ff = {1e15 * p.c_node:.3f}")
+
+
+def off_grid_point(names, folder, grid_path):
+    """The grid's model against the loop here, with the process known and calibrated."""
+    grid = g.load_grid(grid_path)
+    process = process_of(names["SIGNOFF_CORNER"])
+    temp = float(names["SIGNOFF_TEMP"])
+    vdd = float(names["SIGNOFF_VDD"])
+    known = grid.params(process, temp, vdd)
+
+    # the part's calibration, at 27 C and 1.8 V with its own process
+    reference = header_at(names, folder, *g.REFERENCE)
+    at_reference = grid.params(process, *g.REFERENCE)
+    f_calibration = bench.loop_rate(reference, os.path.join(folder, "calibration"),
+                                    at_reference, CALIBRATION_CURRENT)
+    calibration = grid.calibrate(CALIBRATION_CURRENT, *g.REFERENCE, rate=f_calibration)
+
+    rows = []
+    for current in OFF_GRID_LOOPS:
+        f_loop = bench.loop_rate(names, folder, known, current)
+        f_model = float(m.rate(known, current))
+        corrected = calibration.current_from_rate(f_loop, temp, vdd)
+        rows.append((current, f_loop, f_model, corrected))
+    with open(os.path.join(folder, "off_grid_rates.csv"), "w", encoding="utf-8") as handle:
+        handle.write("current_a,rate_loop_hz,rate_model_hz,current_calibrated_a\n")
+        for row in rows:
+            handle.write(",".join(f"{x:.9g}" for x in row) + "\n")
+
+    model_errors, calibrated_errors = [], []
+    for current, f_loop, f_model, corrected in rows:
+        model_errors.append(100 * abs(f_model / f_loop - 1))
+        calibrated_errors.append(100 * abs(corrected / current - 1))
+        print(f"err_{bench.label(current)}_pct = {model_errors[-1]:.4f}")
+        print(f"cal_err_{bench.label(current)}_pct = {calibrated_errors[-1]:.4f}")
+    print(f"err_max_pct = {max(model_errors):.4f}")
+    print(f"cal_err_max_pct = {max(calibrated_errors):.4f}")
+    print(f"cal_rate_100n_khz = {f_calibration / 1e3:.4f}")
+    print(f"cal_position = {calibration.position:.4f}")
+    print(f"cal_scale = {calibration.scale:.5f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("mode", choices=("grid", "off-grid"))
+    parser.add_argument("--grid", default=g.GRID_FILE, help="grid file of the off-grid bench")
+    args = parser.parse_args()
+    try:
+        names = bench.environment()
+        folder = names["SIGNOFF_DIR"]
+        process_of(names["SIGNOFF_CORNER"])
+        if args.mode == "grid":
+            grid_point(names, folder)
+        else:
+            off_grid_point(names, folder, args.grid)
+    except (deck.SimulationError, m.ParameterError, ValueError) as err:
+        print(f"grid bench failed: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

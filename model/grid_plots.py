@@ -1,0 +1,245 @@
+"""Datasheet plots and tables of the gain over temperature, supply and process (make characterise)."""
+
+import argparse
+import json
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import deck  # noqa: E402
+import grid_bench  # noqa: E402
+import petlux_grid as g  # noqa: E402
+import petlux_model as m  # noqa: E402
+from plots import DPI, SIZE  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PROCESSES = ("ss", "tt", "ff", "tt_rchigh", "tt_rclow")
+DESCRIBED = {"ss": "ss, nominal res and cap", "tt": "tt, nominal res and cap",
+             "ff": "ff, nominal res and cap", "tt_rchigh": "tt, res and cap high",
+             "tt_rclow": "tt, res and cap low"}
+COLOURS = {"ss": "tab:blue", "tt": "tab:green", "ff": "tab:red", "tt_rchigh": "tab:purple",
+           "tt_rclow": "tab:orange"}
+LOCKED = ("tt_1v80_27C", "ss_1v62_0C", "ff_1v98_70C")
+GAIN_CURRENT = 10e-9
+SUPPLY_CURRENTS = ((1e-9, "ivdd_1n_ua"), (100e-9, "ivdd_100n_ua"), (1e-6, "ivdd_1u_ua"))
+
+
+def figures(path):
+    """Figures that a deck or command printed, as name = number lines."""
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        return {key: float(value) for key, value in deck.FIGURE.findall(handle.read())}
+
+
+def bench_figures(run, bench, corner):
+    folder = os.path.join(run, "spec", bench, corner)
+    for name in ("run.log", "command.log"):
+        path = os.path.join(folder, name)
+        if os.path.isfile(path):
+            return figures(path)
+    raise OSError(f"no log in {folder}")
+
+
+def loop_rates(grid_data):
+    """{(process, temp, vdd): {current: loop rate}} from the grid file's own points."""
+    rates = {}
+    for entry in grid_data["points"]:
+        key = (entry["process"], float(entry["temp"]), float(entry["vdd"]))
+        rates[key] = dict(zip(entry["loop_currents_a"], entry["loop_rates_hz"]))
+    return rates
+
+
+def coefficients(rates, process):
+    """Gain at 10 nA per condition, its temperature coefficient and supply sensitivity."""
+    gain = {(t, v): rates[(process, t, v)][GAIN_CURRENT] / GAIN_CURRENT * 1e-12
+            for t, v in g.Process.keys()}
+    centre = gain[g.REFERENCE]
+    change = gain[(70.0, 1.8)] / gain[(0.0, 1.8)] - 1
+    ppm = (gain[(70.0, 1.8)] - gain[(0.0, 1.8)]) / 70 / centre * 1e6
+    per_volt = (gain[(27.0, 1.98)] - gain[(27.0, 1.62)]) / 0.36 / centre * 100
+    return gain, ppm, change * 100, per_volt
+
+
+def correction_errors(grid, rates, process):
+    """Largest current error over the process's grid points, known and calibrated, in %."""
+    f_calibration = rates[(process, *g.REFERENCE)][grid_bench.CALIBRATION_CURRENT]
+    calibration = grid.calibrate(grid_bench.CALIBRATION_CURRENT, *g.REFERENCE,
+                                 rate=f_calibration)
+    # the same calibration read with the typical process's shape alone
+    typical = grid.rate("tt", grid_bench.CALIBRATION_CURRENT, *g.REFERENCE) / f_calibration
+    known, calibrated, shape, raw = [], [], [], []
+    for temp, vdd in g.Process.keys():
+        for current, f in rates[(process, temp, vdd)].items():
+            known.append(grid.current_from_rate(process, f, temp, vdd) / current - 1)
+            calibrated.append(calibration.current_from_rate(f, temp, vdd) / current - 1)
+            shape.append(grid.current_from_rate("tt", f * typical, temp, vdd) / current - 1)
+            # no temperature or supply correction: the calibration's conditions throughout
+            raw.append(calibration.current_from_rate(f, *g.REFERENCE) / current - 1)
+    worst = [100 * max(abs(x) for x in errors) for errors in (known, calibrated, shape, raw)]
+    return worst, calibration
+
+
+def gain_plot(grid, rates, path):
+    temps = np.linspace(0, 70, 71)
+    fig, ax = plt.subplots(figsize=SIZE)
+    for process in PROCESSES:
+        model = [grid.rate(process, GAIN_CURRENT, t, 1.8) / GAIN_CURRENT * 1e-12 for t in temps]
+        ax.plot(temps, model, color=COLOURS[process], lw=1, label=DESCRIBED[process])
+        points = [(t, rates[(process, t, 1.8)][GAIN_CURRENT] / GAIN_CURRENT * 1e-12)
+                  for t in g.TEMPS]
+        ax.plot(*zip(*points), "o", ms=3.5, color=COLOURS[process], mfc="none")
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("gain at 10 nA (kHz/nA)")
+    ax.set_title("Gain at 1.8 V: model (lines), extracted macro (circles)", fontsize=9)
+    ax.legend(fontsize=7, loc="upper left")
+    ax.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI)
+    plt.close(fig)
+
+
+def supply_plot(supply, path):
+    fig, ax = plt.subplots(figsize=SIZE)
+    colours = {"tt_1v80_27C": "tab:green", "ss_1v62_0C": "tab:blue", "ff_1v98_70C": "tab:red"}
+    for corner, values in supply.items():
+        currents = [current for current, _ in SUPPLY_CURRENTS]
+        ax.semilogx(currents, [values[name] for _, name in SUPPLY_CURRENTS], "o-", ms=3.5,
+                    color=colours[corner], lw=1, label=corner)
+    ax.axhline(30, color="0.4", lw=0.8, ls="--")
+    ax.set_xlabel("photocurrent (A)")
+    ax.set_ylabel("VDD current (uA)")
+    ax.set_ylim(0, 32)
+    ax.set_title("Supply current, photocurrent included (extracted macro)", fontsize=9)
+    ax.legend(fontsize=7, loc="center left")
+    ax.grid(True, which="major", lw=0.3)
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI)
+    plt.close(fig)
+
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def heading(text):
+    return [text, "~" * len(text), ""]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--grid-run", default=os.path.join(ROOT, "build/signoff/petlux_grid"))
+    parser.add_argument("--off-grid-run",
+                        default=os.path.join(ROOT, "build/signoff/petlux_off_grid"))
+    parser.add_argument("--run", default=os.path.join(ROOT, "build/signoff/petlux_characterise"))
+    parser.add_argument("--commit", required=True)
+    args = parser.parse_args()
+    doc = os.path.join(ROOT, "doc")
+
+    with open(g.GRID_FILE, encoding="utf-8") as handle:
+        grid_data = json.load(handle)
+    grid = g.grid_from_dict(grid_data)
+    rates = loop_rates(grid_data)
+    status = 0
+
+    lines = [".. Generated by model/grid_plots.py from model/petlux_grid.json and the runs of",
+             f"   make characterise on commit {args.commit}; do not edit.", ""]
+
+    lines += heading("Gain over temperature and supply")
+    header = ["Process", "0 C", "27 C", "70 C", "1.62 V", "1.98 V", "ppm/K", "0 to 70 C (%)",
+              "%/V", "1 uA, 0 / 27 / 70 C (MHz)"]
+    rows = []
+    for process in PROCESSES:
+        gain, ppm, change, per_volt = coefficients(rates, process)
+        full = "/".join(f"{rates[(process, t, 1.8)][1e-6] / 1e6:.2f}" for t in g.TEMPS)
+        rows.append([DESCRIBED[process]] + [f"{gain[key]:.3f}" for key in g.Process.keys()]
+                    + [f"{ppm:+.0f}", f"{change:+.1f}", f"{per_volt:+.2f}", full])
+    lines += table(header, rows)
+
+    lines += heading("Correction with the die temperature and supply")
+    header = ["Process", "Process known (%)", "One-point calibration (%)",
+              "Typical shape only (%)", "No correction (%)", "Position on ss-tt-ff", "C scale"]
+    rows = []
+    for process in PROCESSES:
+        worst, calibration = correction_errors(grid, rates, process)
+        rows.append([DESCRIBED[process]] + [f"{x:.2f}" for x in worst]
+                    + [f"{calibration.position:.3f}", f"{calibration.scale:.4f}"])
+    lines += table(header, rows)
+
+    lines += heading("Off the grid")
+    header = ["Point", "Model, 1 nA / 100 nA / 1 uA (%)", "Calibrated, 1 nA / 100 nA / 1 uA (%)"]
+    rows = []
+    base = os.path.join(args.off_grid_run, "spec", "off")
+    for corner in sorted(os.listdir(base)) if os.path.isdir(base) else []:
+        try:
+            found = bench_figures(args.off_grid_run, "off", corner)
+            model = " / ".join(f"{found[f'err_{tag}_pct']:.2f}" for tag in ("1n", "100n", "1u"))
+            calibrated = " / ".join(f"{found[f'cal_err_{tag}_pct']:.2f}"
+                                    for tag in ("1n", "100n", "1u"))
+        except (OSError, KeyError) as err:
+            print(f"off-grid point {corner} has no usable result: {err}", file=sys.stderr)
+            status = 1
+            continue
+        rows.append([corner, model, calibrated])
+    if not rows:
+        print("no off-grid results", file=sys.stderr)
+        status = 1
+    lines += table(header, rows)
+
+    lines += heading("Supply current")
+    supply = {}
+    for corner in LOCKED:
+        try:
+            found = bench_figures(args.run, "supply", corner)
+            supply[corner] = {name: found[name] for _, name in SUPPLY_CURRENTS}
+        except (OSError, KeyError) as err:
+            print(f"supply at {corner} has no usable result: {err}", file=sys.stderr)
+            status = 1
+    header = ["Corner"] + [f"{current:.0e} A (uA)".replace("e-0", "e-")
+                           for current, _ in SUPPLY_CURRENTS]
+    lines += table(header, [[corner] + [f"{values[name]:.2f}" for _, name in SUPPLY_CURRENTS]
+                            for corner, values in supply.items()])
+
+    lines += heading("Detector input |Vgs|")
+    header = ["Process", "Footer current", "0 C (V)", "27 C (V)", "70 C (V)", "mV/K", "%/K"]
+    rows = []
+    for process in ("ss", "tt", "ff"):
+        corner = f"grid_{process}_1v80_27C"
+        try:
+            found = bench_figures(args.grid_run, "vgs", corner)
+        except OSError as err:
+            print(f"vgs at {corner} has no usable result: {err}", file=sys.stderr)
+            status = 1
+            continue
+        for suffix, share in (("_0p1x", "0.1x"), ("_0p3x", "0.3x"), ("", "1x (15 uA)"),
+                              ("_3x", "3x"), ("_10x", "10x")):
+            try:
+                rows.append([process, share] + [f"{found[f'vgs_{t}c_v{suffix}']:.4f}"
+                                                for t in (0, 27, 70)]
+                            + [f"{found['tc_mv_per_k' + suffix]:.3f}",
+                               f"{found['tc_rel_pct_per_k' + suffix]:.3f}"])
+            except KeyError as err:
+                print(f"vgs at {corner} lacks {err}", file=sys.stderr)
+                status = 1
+    lines += table(header, rows)
+
+    with open(os.path.join(doc, "temperature.rst"), "w", encoding="utf-8") as handle:
+        handle.write("\n".join(lines))
+    gain_plot(grid, rates, os.path.join(doc, "petlux_gain_temperature.png"))
+    if supply:
+        supply_plot(supply, os.path.join(doc, "petlux_supply.png"))
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,169 @@
+"""Short tests of the model's grid: interpolation, calibration and the conditions it covers."""
+
+import json
+
+import numpy as np
+import pytest
+
+import petlux_grid as g
+import petlux_model as m
+
+# swing and node capacitance of each process at 27 C and 1.8 V, and the swing's change per K
+PROCESSES = {"ss": (0.63, 52e-15), "tt": (0.54, 50e-15), "ff": (0.45, 48e-15),
+             "tt_rchigh": (0.54, 54e-15)}
+SWING_PER_K = -1.65e-3
+SWING_PER_V = 0.02
+
+
+def point(process, temp, vdd):
+    swing, c_core = PROCESSES[process]
+    swing += SWING_PER_K * (temp - 27) + SWING_PER_V * (vdd - 1.8)
+    # a curved dead time, so that a straight line between points would be wrong
+    dead = 1 + 0.3 * ((temp - 27) / 43) ** 2
+    return {
+        "process": process, "source": "test grid", "corner": f"{process} {temp} {vdd}",
+        "vdd": vdd, "temp": temp, "c_core_f": c_core, "v_trip_v": vdd - swing - 0.002,
+        "i_leak_a": 1e-12 * (1 + temp / 10), "vn_trip_v": 0.3e-3,
+        "currents_a": [1e-9, 1e-7, 1e-6],
+        "v_start_v": [vdd + 0.002, vdd + 0.0015, vdd],
+        "t_det_s": [40e-9 * dead, 3e-9 * dead, 2.5e-9 * dead],
+        "t_rst_s": [2e-9 * dead] * 3,
+    }
+
+
+def grid_data(processes=PROCESSES):
+    points = [point(name, temp, vdd) for name in processes for temp, vdd in g.Process.keys()]
+    return {"generated_by": "test", "points": points}
+
+
+@pytest.fixture(name="grid")
+def fixture_grid():
+    return g.grid_from_dict(grid_data())
+
+
+@pytest.mark.parametrize("process", sorted(PROCESSES))
+@pytest.mark.parametrize("temp, vdd", g.Process.keys())
+def test_grid_point_is_exact(grid, process, temp, vdd):
+    alone = m.params_from_dict(point(process, temp, vdd))
+    here = grid.params(process, temp, vdd)
+    for current in (1e-9, 3e-8, 1e-6):
+        assert grid.rate(process, current, temp, vdd) == pytest.approx(
+            float(m.rate(alone, current)), rel=1e-12)
+    assert here.v_trip == pytest.approx(alone.v_trip, abs=1e-12)
+    assert np.allclose(here.t_det, alone.t_det, rtol=1e-12)
+
+
+@pytest.mark.parametrize("temp", [5.0, 13.5, 26.0, 40.0, 55.5, 69.0])
+def test_between_temperatures_stays_within_neighbours(grid, temp):
+    lower = max(t for t in g.TEMPS if t <= temp)
+    upper = min(t for t in g.TEMPS if t >= temp)
+    for current in (1e-9, 1e-7, 1e-6):
+        ends = [grid.rate("tt", current, t, 1.8) for t in (lower, upper)]
+        assert min(ends) <= grid.rate("tt", current, temp, 1.8) <= max(ends)
+    # the dead time's curvature is followed, not a straight line between 27 and 70 C
+    dead = [float(m.dead_time(grid.params("tt", t, 1.8), 1e-6)) for t in (lower, temp, upper)]
+    assert min(dead[0], dead[2]) <= dead[1] <= max(dead[0], dead[2])
+
+
+@pytest.mark.parametrize("vdd", [1.65, 1.7, 1.85, 1.97])
+def test_between_supplies_stays_within_neighbours(grid, vdd):
+    lower = max(v for v in g.VDDS if v <= vdd)
+    upper = min(v for v in g.VDDS if v >= vdd)
+    ends = [grid.rate("ss", 1e-7, 27.0, v) for v in (lower, upper)]
+    assert min(ends) <= grid.rate("ss", 1e-7, 27.0, vdd) <= max(ends)
+
+
+def test_gain_rises_with_temperature(grid):
+    gains = [grid.rate("tt", 1e-8, t, 1.8) for t in (0.0, 27.0, 45.0, 70.0)]
+    assert gains == sorted(gains)
+    # the swing falls by 1.65 mV/K: 0.5846 V at 0 C, 0.4691 V at 70 C
+    swings = [0.54 - SWING_PER_K * 27, 0.54 + SWING_PER_K * 43]
+    assert gains[-1] / gains[0] == pytest.approx(swings[0] / swings[1], rel=0.01)
+
+
+@pytest.mark.parametrize("temp, vdd", [(-0.1, 1.8), (70.1, 1.8), (85.0, 1.8), (27.0, 1.5),
+                                       (27.0, 2.0)])
+def test_conditions_outside_the_grid_raise(grid, temp, vdd):
+    with pytest.raises(ValueError):
+        grid.rate("tt", 1e-7, temp, vdd)
+    calibration = grid.calibrate(1e-7, 27.0, 1.8, rate=grid.rate("tt", 1e-7, 27.0, 1.8))
+    with pytest.raises(ValueError):
+        calibration.current_from_rate(1e5, temp, vdd)
+    with pytest.raises(ValueError):
+        grid.calibrate(1e-7, temp, vdd, rate=2e6)
+
+
+@pytest.mark.parametrize("process", sorted(PROCESSES))
+def test_calibration_returns_its_own_point(grid, process):
+    f = grid.rate(process, 1e-7, 27.0, 1.8)
+    calibration = grid.calibrate(1e-7, 27.0, 1.8, rate=f)
+    assert calibration.current_from_rate(f, 27.0, 1.8) == pytest.approx(1e-7, rel=1e-9)
+
+
+def test_calibration_by_count_returns_its_own_point(grid):
+    f = grid.rate("ff", 3e-7, 40.0, 1.7)
+    count = int(f * 32768 / 50e6)
+    calibration = grid.calibrate(3e-7, 40.0, 1.7, count=count, f_clk=50e6, wsel=3)
+    current = calibration.current_from_count(count, 50e6, 3, 40.0, 1.7)
+    assert current == pytest.approx(calibration.current, rel=1e-9)
+
+
+@pytest.mark.parametrize("process, position", [("ss", 0.0), ("tt", 1.0), ("ff", 2.0)])
+def test_calibration_finds_a_process_of_the_line(grid, process, position):
+    calibration = grid.calibrate(1e-7, 27.0, 1.8, rate=grid.rate(process, 1e-7, 27.0, 1.8))
+    assert calibration.position == pytest.approx(position, abs=1e-6)
+    assert calibration.scale == pytest.approx(1.0, abs=1e-6)
+    # then its temperature shape is that process's own
+    for temp in (0.0, 70.0):
+        f = grid.rate(process, 1e-8, temp, 1.8)
+        assert calibration.current_from_rate(f, temp, 1.8) == pytest.approx(1e-8, rel=1e-6)
+
+
+@pytest.mark.parametrize("factor, position", [(0.8, 0.0), (1.25, 2.0)])
+def test_calibration_beyond_the_line_scales_the_node(grid, factor, position):
+    end = "ss" if position == 0 else "ff"
+    f = factor * grid.rate(end, 1e-7, 27.0, 1.8)
+    calibration = grid.calibrate(1e-7, 27.0, 1.8, rate=f)
+    assert calibration.position == position
+    # a lower rate needs a larger node, a higher rate a smaller one
+    assert (calibration.scale > 1) == (factor < 1)
+    assert calibration.current_from_rate(f, 27.0, 1.8) == pytest.approx(1e-7, rel=1e-9)
+
+
+def test_calibration_needs_one_reading(grid):
+    with pytest.raises(ValueError):
+        grid.calibrate(1e-7, 27.0, 1.8)
+    with pytest.raises(ValueError):
+        grid.calibrate(1e-7, 27.0, 1.8, rate=2e6, count=100, f_clk=50e6, wsel=0)
+    with pytest.raises(ValueError):
+        grid.calibrate(1e-7, 27.0, 1.8, count=100)
+
+
+def test_unknown_process_raises(grid):
+    with pytest.raises(ValueError):
+        grid.rate("nokit", 1e-7, 27.0, 1.8)
+
+
+def test_missing_grid_point_fails():
+    data = grid_data()
+    data["points"] = [p for p in data["points"] if not (p["process"] == "ss" and p["temp"] == 70)]
+    with pytest.raises(m.ParameterError, match="70 C"):
+        g.grid_from_dict(data)
+
+
+def test_grid_without_the_process_line_fails():
+    with pytest.raises(m.ParameterError, match="ff"):
+        g.grid_from_dict(grid_data({"ss": PROCESSES["ss"], "tt": PROCESSES["tt"]}))
+
+
+def test_missing_and_garbled_grid_files_fail(tmp_path):
+    with pytest.raises(m.ParameterError):
+        g.load_grid(tmp_path / "absent.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"points": [')
+    with pytest.raises(m.ParameterError):
+        g.load_grid(garbled)
+    no_points = tmp_path / "no_points.json"
+    no_points.write_text(json.dumps({"generated_by": "test"}))
+    with pytest.raises(m.ParameterError):
+        g.load_grid(no_points)
