@@ -257,3 +257,62 @@ named no corner, so signoff ran the flow bench at all three corners, and the thr
 overwrote each other's files in ``build/flow`` until two of them stopped on a missing database.
 The new logic and flow rows now name the typical corner alone, as the earlier flow rows do,
 because the flow reports its own slow and fast corners in one run.
+
+The model ran fast above the specified range
+--------------------------------------------
+
+On the extracted core of commit 305a284 the characterisation sweep put the model 1.35% fast at
+3 uA and 6.11% fast at 10 uA at ff (0.99 and 2.88% at tt, 1.12 and 2.01% at ss), while it held
+within 0.53% from 1 nA to 1 uA (``signoff sim characterise/petlux_characterise.toml sweep
+--corner X``). At 10 uA the dead time is about half the period, so every block figure weighs
+heavily there. We cut the loop's own waveform into periods with a copy of
+``benches/model/loop.sp`` that saved IPD, TRIG, RSTB and RST, and compared each figure with its
+block deck at ff:
+
+==================================================  ========  ========  ========
+Figure at ff, extracted core (ns)                    1 uA      3 uA      10 uA
+==================================================  ========  ========  ========
+t_det, ``ramp.sp``                                   2.928     2.010     1.265
+t_det, loop                                          3.257     2.293     1.466
+t_rst, ``reset.sp``                                  1.640     1.640     1.640
+t_rst, loop                                          1.650     1.647     1.645
+ramp, model (C_node dV / I_net)                      32.110    10.610    3.001
+ramp, loop (RSTB rising to the trip crossing)        31.844    10.507    3.065
+period, loop, settled                                36.750    14.447    6.176
+period, loop, as ``loop.sp`` counted it              36.750    14.452    6.267
+==================================================  ========  ========  ========
+
+The one-shot fired exactly once per trip crossing at all three currents. Four things differed:
+
+- ``ramp.sp`` had no photodiode on the node, so the node fell at I/C_core, 1.5 times the loop's
+  slope, and the detector delay came out 0.2 to 0.33 ns short.
+- ``reset.sp`` forced TRIG with a 0.2 ns edge, where the detector's own edge is 0.2 to 0.3 ns
+  from 10% to 90%, so the reset width was 5 to 10 ps short.
+- V_start was extrapolated from the node 2 and 4 ns after RSTB rises. The node's capacitance
+  grows along the ramp, from 84 fF after the reset to 97 fF at the trip at 1 uA, and to only
+  90 fF at 10 uA because X lags a fast ramp. The charge of a ramp was therefore not C_node times
+  the extrapolated swing. At 1 uA the model's ramp was 0.27 ns too long, which hid the short
+  detector delay, and at 10 uA it was 0.06 ns too short.
+- ``loop.sp`` counted from the second pulse after PD falls, while the footer's bias is still
+  settling. At 10 uA the first periods are 8.81, 6.65 and 6.31 ns against a settled 6.18 ns, so
+  the loop's rate read 1.5% low.
+
+The block decks now follow the loop. ``ramp.sp`` carries the bench photodiode (30 fF and 50 fA)
+and prints TRIG's edge, which ``reset.sp`` uses for its forced TRIG. ``reset.sp`` fires TRIG one
+detector delay after the node reaches the trip, so the reset starts as deep below the trip as
+in the loop, and from 100 nA up it runs the ramp on to the trip. There V_start is taken from
+the ramp's length on C_node. The loop is counted from the first pulse at least 150 ns after
+PD falls. The model takes nothing from the loop. The same sweep then gave these errors on the
+extracted core:
+
+==========  =======================  =========  =========
+Corner      worst, 1 nA to 1 uA      3 uA       10 uA
+==========  =======================  =========  =========
+ff          0.21% (30 nA)            0.06%      0.13%
+tt          0.06% (1 uA)             0.07%      0.09%
+ss          0.08% (1 nA)             0.06%      0.10%
+==========  =======================  =========  =========
+
+The model rows of ``signoff/petlux.toml`` (``signoff sim signoff/petlux.toml model --corner X``)
+read 0.13, 0.09 and 0.08% at 1 nA, 100 nA and 1 uA at ff, 0.00, 0.04 and 0.06% at tt and 0.08,
+0.02 and 0.04% at ss, with a linearity error of 0.09, 0.03 and 0.08%.

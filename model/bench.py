@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import sys
 
@@ -29,7 +30,18 @@ C_GUESS = 120e-15
 PRE_BELOW = 100e-9
 PRE_CURRENT = 2e-6
 PRE_MARGIN_DELAY = 0.03
-PRE_MARGIN_RESET = 0.01
+# the reset deck's pre-discharge starts here, after the switch lets go at about 20.2 ns
+PRE_START_RESET = 25.1e-9
+RELEASE_RESET = 20.2e-9
+# From this current up, the reset deck runs the ramp on to the trip and V_start comes from the
+# ramp's length. Below it the ramp would take microseconds, and its start is extrapolated.
+RAMP_FROM = 100e-9
+# Below about 100 nA TRIG creeps for hundreds of ns before it snaps, so its forced edge is held
+# to this. The dead time is lost in periods of microseconds there.
+EDGE_MAX = 1e-9
+# The loop is counted from the first pulse after this time from PD falling, because the
+# footer's bias takes some tens of ns to settle and stretches the first periods at 10 uA.
+LOOP_SETTLE = 150e-9
 
 
 def label(current):
@@ -59,41 +71,61 @@ def block_params(names, folder, currents):
     vtrip = trip["vtrip_v"]
 
     va = vdd - C_START_BELOW_VDD
-    tstop = 20e-9 + 1.5 * C_GUESS * (vdd - vtrip) / C_CURRENT + 50e-9
+    photodiode = {"cpd": m.C_PD, "idark": m.I_DARK}
+    tstop = 20e-9 + 1.5 * (C_GUESS + m.C_PD) * (vdd - vtrip) / C_CURRENT + 50e-9
     cap = deck.run(os.path.join(BENCHES, "ramp.sp"), folder, "capacitance", names,
                    params={"iph": C_CURRENT, "ipre": 0.0, "tpre": 30e-9, "va": va,
-                           "vtrip": vtrip, "tstep": tstop / 4000, "tstop": tstop},
+                           "vtrip": vtrip, "tstep": tstop / 4000, "tstop": tstop,
+                           **photodiode},
                    need=("ccore_f",))
     c_core = cap["ccore_f"]
     c_node = c_core + m.C_PD
+    i_offset = m.I_DARK - trip["ileak_a"]
 
     t_det, t_rst, v_start = [], [], []
     for current in currents:
         tag = label(current)
         slow = current < PRE_BELOW
+
         # detector delay: the node crosses the trip at the slope of this current
         ipre = PRE_CURRENT if slow else 0.0
-        tpre = 20.3e-9 + c_core * (vdd - vtrip - PRE_MARGIN_DELAY) / (ipre + current) \
+        tpre = 20.3e-9 + c_node * (vdd - vtrip - PRE_MARGIN_DELAY) / (ipre + current) \
             if slow else 30e-9
-        tail = (c_core * PRE_MARGIN_DELAY if slow else c_core * (vdd - vtrip)) / current
+        tail = (c_node * PRE_MARGIN_DELAY if slow else c_node * (vdd - vtrip)) / current
         tstop = tpre + 1.5 * tail + 100e-9
         ramp = deck.run(os.path.join(BENCHES, "ramp.sp"), folder, f"delay_{tag}", names,
                         params={"iph": current, "ipre": ipre, "tpre": tpre, "va": va,
                                 "vtrip": vtrip, "tstep": min(tail / 500, 1e-9),
-                                "tstop": tstop},
-                        need=("tdet_s",))
+                                "tstop": tstop, **photodiode},
+                        need=("tdet_s", "tedge_s"))
         t_det.append(ramp["tdet_s"])
 
-        # reset: TRIG forced once the node is near the trip
-        ipre = PRE_CURRENT
-        tpre = 25.1e-9 + c_node * (vdd - vtrip - PRE_MARGIN_RESET) / (ipre + current)
-        tfire = tpre + 1e-9
+        # reset: TRIG fired one detector delay after the node reaches the trip
+        charge = c_node * (vdd - vtrip)
+        own = current * (PRE_START_RESET - RELEASE_RESET)
+        if own >= charge:
+            ipre, tpre = 0.0, PRE_START_RESET
+            t_trip = RELEASE_RESET + charge / current
+        else:
+            ipre = PRE_CURRENT
+            tpre = t_trip = PRE_START_RESET + (charge - own) / (ipre + current)
+        edge = min(ramp["tedge_s"], EDGE_MAX)
+        tfire = t_trip + ramp["tdet_s"] - edge / 2
+        tstop = tfire + 15e-9
+        if current >= RAMP_FROM:
+            tstop += 1.5 * charge / current
         reset = deck.run(os.path.join(BENCHES, "reset.sp"), folder, f"reset_{tag}", names,
                          params={"iph": current, "ipre": ipre, "tpre": tpre, "tfire": tfire,
-                                 "tstep": 10e-12, "tstop": tfire + 15e-9},
-                         need=("trst_s", "vstart_v"))
+                                 "tedge": edge, "vtrip": vtrip,
+                                 "tstep": 10e-12, "tstop": tstop},
+                         need=("trst_s", "vstart_v") + (("tramp_s",) if current >= RAMP_FROM
+                                                        else ()))
         t_rst.append(reset["trst_s"])
-        v_start.append(reset["vstart_v"])
+        if current >= RAMP_FROM:
+            # the start of a straight ramp on C_node that reaches the trip in the same time
+            v_start.append(vtrip + (current + i_offset) * reset["tramp_s"] / c_node)
+        else:
+            v_start.append(reset["vstart_v"])
 
     data = {
         "source": "model/bench.py block decks benches/model/{trip,ramp,reset}.sp",
@@ -118,7 +150,7 @@ def block_params(names, folder, currents):
 
 def loop_rate(names, folder, p, current):
     period = 1 / m.rate(p, current)
-    first, periods = 2, 2
+    first, periods = max(2, math.ceil(LOOP_SETTLE / period)), 2
     tstop = 50e-9 + period * (first + periods + 1.5)
     tstep = min(max(period / 2000, 10e-12), 20e-9)
     tag = label(current)

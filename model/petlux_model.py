@@ -14,6 +14,9 @@ pulse add a dead time in which the current is lost to the reset:
 V_start, t_det and t_rst depend on the current (the switch's IR drop, the ramp's slope at the
 trip), so they are tables against I, read in log(I) between the characterised currents and held
 at the ends beyond them. All parameters come from block benches at one corner (model/bench.py).
+From 100 nA up, V_start is where a straight ramp on C_node would start to reach the trip in the
+ramp time that the reset bench measures. The node's capacitance grows towards the trip, and
+less so at a fast slope, so the charge of a fast ramp is not C_node times the real swing.
 
 Noise, per period, as a fraction of the period (the ramp's share of it):
 

@@ -1,7 +1,8 @@
 * Petlux model block: detector delay against the ramp's slope, and the node's capacitance
 * The parameters iph (photocurrent), ipre and tpre (a fast pre-discharge that brings the node
 * near the trip, so that only the last of the swing runs at the slope under test), va (level
-* above the trip for the capacitance), vtrip, tstep and tstop come from model/bench.py.
+* above the trip for the capacitance), vtrip, cpd and idark (the bench photodiode), tstep and
+* tstop come from model/bench.py.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/ibias_source.inc
@@ -21,6 +22,11 @@ vrstb xcore.rstb 0 pwl(0 0 20n 0 20.2n {vdd})
 iph ipd 0 {iph}
 ipre ipd 0 pwl(0 0 20.2n 0 20.3n {ipre} {tpre} {ipre} {tpre+0.1n} 0)
 
+* The bench photodiode stays on the node, because the detector delay depends on the slope at
+* the trip and the loop's slope is iph over the whole node with the photodiode.
+idark ipd 0 {idark}
+cdiode ipd 0 {cpd}
+
 .control
 set num_threads=1
 save ipd vdd xcore.trig
@@ -34,11 +40,18 @@ if (rises = 1) and (trig_up[0] = 0)
   meas tran ta when v(ipd)=$&va fall=1
   meas tran tb when v(ipd)=$&vtrip fall=1
   meas tran ttrig when v(xcore.trig)=$&half rise=1
-  * the node's charge from va to the trip at the test current
-  let ccore_f = iph*(tb - ta)/(va - vtrip)
+  * the node's charge from va to the trip at the test current, less the photodiode
+  let ccore_f = (iph + idark)*(tb - ta)/(va - vtrip) - cpd
   let tdet_s = ttrig - tb
   echo "ccore_f = $&ccore_f"
   echo "tdet_s = $&tdet_s"
+  * TRIG's edge as a straight ramp through its 10 % and 90 % points, for the reset deck
+  let low = 0.1*v(vdd)[0]
+  let high = 0.9*v(vdd)[0]
+  meas tran ttrig_low when v(xcore.trig)=$&low rise=1
+  meas tran ttrig_high when v(xcore.trig)=$&high rise=1
+  let tedge_s = (ttrig_high - ttrig_low)/0.8
+  echo "tedge_s = $&tedge_s"
 end
 .endc
 .end

@@ -1,8 +1,8 @@
 * Petlux model block: reset width and the node's start after the reset
-* The one-shot runs on its own with RST loaded by the output buffer. TRIG is forced with the
-* detector's edge once a fast pre-discharge has brought the node to about the trip, so the
-* reset starts where it does in the loop. The parameters iph, ipre, tpre, tfire, tstep and tstop
-* come from model/bench.py.
+* The one-shot runs on its own with RST loaded by the output buffer. A fast pre-discharge brings
+* the node to the trip, and TRIG is forced with the detector's edge one detector delay later, so
+* the reset starts as deep below the trip as it does in the loop. The parameters iph, ipre, tpre,
+* tfire, tedge, vtrip, tstep and tstop come from model/bench.py.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/ibias_source.inc
@@ -17,8 +17,9 @@
 vpdsrc pdsrc 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
 rpd pdsrc pd 1k
 
-* the detector's TRIG edge, 1 ns wide
-vtrig xcore.trig 0 pwl(0 0 {tfire} 0 {tfire+0.2n} {vdd} {tfire+1.2n} {vdd} {tfire+1.4n} 0)
+* the detector's TRIG edge, 1 ns wide, then held low so that the ramp after the reset runs on
+* past the trip without a second pulse
+vtrig xcore.trig 0 pwl(0 0 {tfire} 0 {tfire+tedge} {vdd} {tfire+1n} {vdd} {tfire+1n+tedge} 0)
 
 * photodiode: the current under test, 50 fA dark current and 30 fF junction
 iph ipd 0 {iph}
@@ -51,6 +52,15 @@ if (rises = 1) and (falls = 1)
   let vstart_v = 2*vearly - vlate
   echo "trst_s = $&trst_s"
   echo "vstart_v = $&vstart_v"
+  * The ramp's own length to the trip, where the run reaches it. The node's capacitance grows
+  * along the ramp and less so at a fast slope, so the straight line above misses the charge
+  * of a fast ramp.
+  let vlast = v(ipd)[last]
+  if vlast lt vtrip
+    meas tran ttrip when v(ipd)=$&vtrip fall=1 from=$&trelease
+    let tramp_s = ttrip - trelease
+    echo "tramp_s = $&tramp_s"
+  end
 end
 .endc
 .end
