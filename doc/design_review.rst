@@ -150,3 +150,47 @@ was reviewed the same way. These are the cases it found.
      - low
      - The pin table states that IBIAS must stay between 1.22 V and VDD, in power-down too.
      - project row ``pd_reverse_current``; ``doc/crossings.rst``
+
+Review of the gain over temperature and supply
+----------------------------------------------
+
+A monitor reads its photocurrent through the gain, so the plan to characterise that gain and
+correct it was reviewed the same way, with the figures of a run on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 38 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The gain at 10 nA rises 18 to 28% from 0 to 70 C and about 3.5% from 1.62 to 1.98 V, and
+       neither figure was stated. The model took one temperature and supply per corner, so it
+       could not correct a reading with the die temperature.
+     - high
+     - The gain is characterised at 0, 27 and 70 C and at 1.62, 1.8 and 1.98 V for each
+       process, and the datasheet states each coefficient. The model interpolates its block
+       parameters in temperature and supply, and its API takes both.
+     - ``make grid`` (``grid_rate_1u``, ``grid_model``), the off-grid row ``off_grid_model``
+       with the process known
+   * - The specification's corners tie the MOS process to res and cap (ss with high, ff with
+       low), so a gain measured once cannot tell a slow MOS process from a large capacitor,
+       and a correction that needs the process cannot be used on a part. With the typical
+       coefficient alone, a part calibrated at 27 C reads up to 3.1% off at ff and 1.9% at ss.
+     - high
+     - The grid characterises the MOS process apart from res and cap (ss, tt and ff at nominal
+       res and cap, tt with both high and with both low). The model takes one calibration
+       count at a known current, temperature and supply, places the part on the ss-tt-ff line
+       by it, and corrects every later reading without being told the process. The datasheet
+       states the error left for each process.
+     - off-grid rows ``off_grid_calibrated_*`` against each process's stated error; the
+       ``vgs`` bench
+   * - A zero-TC bias for the detector input would need a |Vgs| of 1.4 V or more, far beyond
+       the 0.8 V swing that the rate at ss allows.
+     - medium
+     - No temperature target is set on the circuit. The input's |Vgs| is swept against
+       temperature over its current density, and a footer current that cuts the coefficient
+       by a third (about three times the present one) breaks the rate at ss and the 0.8 V
+       swing row, so the bias is unchanged.
+     - ``vgs`` bench in ``make grid`` (``vgs_falls``), datasheet design notes

@@ -167,3 +167,15 @@ def test_missing_and_garbled_grid_files_fail(tmp_path):
     no_points.write_text(json.dumps({"generated_by": "test"}))
     with pytest.raises(m.ParameterError):
         g.load_grid(no_points)
+
+
+def test_shipped_grid_calibrates_each_of_its_processes():
+    grid = g.load_grid(g.GRID_FILE)
+    assert set(grid.processes) == {"ss", "tt", "ff", "tt_rchigh", "tt_rclow"}
+    for process in grid.processes:
+        f = grid.rate(process, 1e-7, 27.0, 1.8)
+        calibration = grid.calibrate(1e-7, 27.0, 1.8, rate=f)
+        assert calibration.current_from_rate(f, 27.0, 1.8) == pytest.approx(1e-7, rel=1e-9)
+        # the gain rises with temperature at every process
+        gains = [grid.rate(process, 1e-8, t, 1.8) for t in g.TEMPS]
+        assert gains == sorted(gains)
