@@ -316,3 +316,15 @@ ss          0.08% (1 nA)             0.06%      0.10%
 The model rows of ``signoff/petlux.toml`` (``signoff sim signoff/petlux.toml model --corner X``)
 read 0.13, 0.09 and 0.08% at 1 nA, 100 nA and 1 uA at ff, 0.00, 0.04 and 0.06% at tt and 0.08,
 0.02 and 0.04% at ss, with a linearity error of 0.09, 0.03 and 0.08%.
+
+The forced TRIG stopped the reset deck at low currents
+------------------------------------------------------
+
+Once the reset deck fired TRIG one detector delay after the node reached the trip, four of the
+25 points of the model's grid failed at 1 nA or 30 nA (ss at 1.8 V and 0 C, ff at 1.62 and
+1.8 V at 27 C, tt with res and cap high), and ngspice stopped with "timestep too small" on the
+forcing source at the instant TRIG began to rise (``signoff run characterise/petlux_grid.toml``).
+At a slow slope the detector is still switching at that moment, and an ideal source held its
+NOR's output. Moving the edge by 10 ps did not help. TRIG is now forced through 10 Ohm, and the
+failing points run. The edge's top also lasts at least 0.1 ns, so that a 1 ns edge no longer
+puts two points of the PWL at one time.

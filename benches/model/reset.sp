@@ -19,7 +19,12 @@ rpd pdsrc pd 1k
 
 * the detector's TRIG edge, 1 ns wide, then held low so that the ramp after the reset runs on
 * past the trip without a second pulse
-vtrig xcore.trig 0 pwl(0 0 {tfire} 0 {tfire+tedge} {vdd} {tfire+1n} {vdd} {tfire+1n+tedge} 0)
+* TRIG is forced through 10 Ohm. A stiff source on the NOR's own output stopped ngspice on its
+* timestep at 1 nA, where the detector is still switching when TRIG is forced. The top lasts
+* 0.1 ns at least, so that no two points share a time when the edge is capped at 1 ns.
+vtrig trigsrc 0 pwl(0 0 {tfire} 0 {tfire+tedge} {vdd} {tfire+max(1n, tedge+0.1n)} {vdd}
++ {tfire+max(1n, tedge+0.1n)+tedge} 0)
+rtrig trigsrc xcore.trig 10
 
 * photodiode: the current under test, 50 fA dark current and 30 fF junction
 iph ipd 0 {iph}
