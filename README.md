@@ -175,7 +175,8 @@ and met1 to met4 over the whole outline except the pins, and leaves met5 free.
 | `make model-test` | Runs the model's tests (pytest). |
 | `make flow` | Takes petlux_ctrl through the stock OpenROAD flow with sky130_fd_sc_hd (`flow/`, about 5 minutes) and prints the route violations and the slow and fast slacks. `doc/flow.rst` has the settings. |
 | `make flow-gatesim` | Runs the self-checking testbench on the routed netlist with the kit's cell models, after `make flow`. |
-| `make characterise` | Compares the model with the extracted core from 100 pA to 10 uA at the three corners and records the wake-up trace (`characterise/petlux_characterise.toml`, about 8 minutes, kept out of CI), then writes the datasheet's plots and `doc/characterisation.rst`. |
+| `make characterise` | Compares the model with the extracted core from 100 pA to 10 uA at the three corners, records the wake-up trace and the supply current from 1 nA to 1 uA (`characterise/petlux_characterise.toml`), writes the datasheet's plots and `doc/characterisation.rst`, and then runs `make grid`. Kept out of CI. |
+| `make grid` | Takes the model's block parameters and the loop's gain at five MOS and res-cap processes, each at 0, 27 and 70 C and at 1.62, 1.8 and 1.98 V (`characterise/petlux_grid.toml`), writes them to `model/petlux_grid.json`, holds that grid against the loop at one point off the grid for each process (`characterise/petlux_off_grid.toml`), and writes `doc/temperature.rst` and its plots. Kept out of CI. |
 
 `.ci/run` installs what these need and calls `make test`.
 
@@ -215,6 +216,7 @@ above VDD, `doc/crossings.rst`).
 | petlux | `cells/petlux.spice`, `layout/petlux.py`, `layout/lef.py`, `layout/top_wiring.py` | the macro: core, bias and buffer joined by the drawn top level, its LEF, and the top's extracted wiring for the benches |
 | petlux_ctrl | `rtl/petlux_ctrl.sv`, `flow/` | window counter and wake sequencing, and its stock-flow configuration |
 | model | `model/petlux_model.py`, `model/bench.py`, `benches/model/` | behavioural model, its block decks and its comparison with the loop |
+| model grid | `model/petlux_grid.py`, `model/petlux_grid.json`, `model/grid_bench.py` | the model over temperature, supply and process, its one-point calibration, and the grid's parameters (written by `model/build_grid.py`) |
 
 The benches are plain ngspice decks in `benches/`. Every whole-circuit deck includes
 `benches/frame.inc`, which holds the bench models of the outside world: the photodiode's 50 fA
