@@ -14,7 +14,9 @@ times the trip swing, so the rate is close to I/Q at low light. At high light th
 and the reset width add a dead time to each period, which compresses the rate by 9 to 13% at
 1 uA. A behavioural model in Python describes the transfer with parameters taken from block
 simulations at each corner, and its inverse turns a rate or a window count back into a
-photocurrent with the compression removed.
+photocurrent with the compression removed. Over temperature and supply the model takes the die
+temperature and the supply, and one calibration count corrects a part without knowing its
+process.
 
 The window counter and wake sequencer (petlux_ctrl) counts PULSE in a prescaler and an upper
 count clocked by PULSE itself, hands both to the CLK domain in codes that change one bit per
@@ -91,10 +93,15 @@ Every figure comes from one of these runs:
   planted faults were caught. Loop and wake-up rows simulate the extracted core, bias and output
   buffer, joined by the top level with the wiring of the drawn macro. Rows with mismatch ran 10
   fixed-seed samples at each corner.
-- **Run C**: ``make characterise`` on commit 9556fc3, on the extracted core. It ended with
-  SIGNOFF FAIL, because its own row that holds the model to 3% over the whole sweep fails at ff
-  and 10 uA (below). That row is now listed in ``signoff/pending``, so the same run ends OPEN. The plots in this datasheet and ``doc/characterisation.rst`` are written by
-  ``model/plots.py`` from this run.
+- **Run J**: ``make characterise`` on commit 0f72226, on the extracted macro (the blocks'
+  extractions joined by the top's wiring). Its first part compares the model with the loop from
+  100 pA to 10 uA at the three corners, records the wake-up trace and the supply current, and
+  ends with SIGNOFF PASS. Its grid part (``characterise/petlux_grid.toml``) takes the model's
+  parameters and the loop's gain at 25 points of process, temperature and supply, and ends with
+  SIGNOFF PASS. ``model/petlux_grid.json`` is written from it. The off-grid part
+  (``characterise/petlux_off_grid.toml``) ran on commit 7c55df2, which adds that file, and ends
+  with SIGNOFF OPEN on the three rows listed below. The plots and ``doc/characterisation.rst``
+  and ``doc/temperature.rst`` are written from this run.
 
 Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high res and cap) and ff (1.98 V, 70 C, low res
 and cap). "Worst" is the worst corner or mismatch sample against the limit.
@@ -211,7 +218,7 @@ of 1.32 and 1.30 ns and low times of 1.18 and 0.64 ns (extracted macro, run G). 
 counter is timed for these with 15% room. The jitter estimate covers the kT/C noise of the reset and the
 detector's input-referred noise up to its own bandwidth. The photocurrent's own shot noise,
 1/sqrt(N) for the N electrons of a packet, belongs to the input and adds 0.14 to 0.20% of a
-period at 1 uA (model, run C).
+period at 1 uA (model, run C on commit 9556fc3).
 
 Transfer and correction
 -----------------------
@@ -241,16 +248,16 @@ at the corner that matches the part's conditions::
     p = m.load_params("model_params.json")        # one corner's parameters
     current = m.current_from_count(p, count=1493, f_clk=50e6, wsel=2)
 
-At tt, 1 uA gives 18.23 MHz, so a 4096-cycle window at 50 MHz holds 1493 pulses. The plain
-packet charge times the rate reads that as 0.900 uA, and the model's inverse gives 0.9996 uA,
-within one LSB (0.07%) of the input (model, run C). The count itself is exact to one pulse,
+At tt, 1 uA gives 18.41 MHz, so a 4096-cycle window at 50 MHz holds 1508 pulses. The plain
+packet charge times the rate reads that as 0.898 uA, and the model's inverse gives 0.9998 uA,
+within one LSB (0.07%) of the input (model, run J). The count itself is exact to one pulse,
 because a window holds either floor or ceiling of f times its length. ``window_count`` gives
 COUNT, OVF and the LSB for a rate, and ``current_from_rate`` inverts a rate measured on PULSE.
 
 Model parameters
 ~~~~~~~~~~~~~~~~
 
-Parameters of the extracted core with the 30 fF photodiode, from run C. The trip noise is an
+Parameters of the extracted macro with the 30 fF photodiode, from run J. The trip noise is an
 estimate from ``.noise`` at the trip, integrated up to the -3 dB frequency of TRIG.
 
 ===============  =======  ======  ======  ======  =======  =======  =====  ======  ========
@@ -258,24 +265,24 @@ Corner           C_node   V_trip  dV      dV      t_det    t_det    t_rst  I_lea
                  (fF)     (V)     1 nA    1 uA    1 nA     1 uA     (ns)   (pA)    noise
                                   (V)     (V)     (ns)     (ns)                    (uV)
 ===============  =======  ======  ======  ======  =======  =======  =====  ======  ========
-tt_1v80_27C      89.3     1.2458  0.5550  0.5532  12.22    3.15     2.32   1.11    274
-ss_1v62_0C       93.0     0.9047  0.7169  0.7143  42.53    3.65     3.50   1.42    202
-ff_1v98_70C      86.8     1.6074  0.3715  0.3701  7.63     2.92     1.64   1.95    354
+tt_1v80_27C      89.4     1.2548  0.5459  0.5416  12.46    3.56     2.38   1.09    270
+ss_1v62_0C       93.1     0.9219  0.6997  0.6953  45.63    4.24     3.62   1.38    195
+ff_1v98_70C      87.0     1.6082  0.3708  0.3663  7.05     3.26     1.66   1.95    351
 ===============  =======  ======  ======  ======  =======  =======  =====  ======  ========
 
 The detector delay is long at 1 nA because the node crosses the trip slowly, but it is under
-0.1% of the 32 to 67 us period there. Every current of the sweep and the model's
+0.1% of the 32 to 65 us period there. Every current of the sweep and the model's
 error at each are in ``doc/characterisation.rst``, which ``model/plots.py`` writes from the run.
 
 Model error over the sweep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In run C the model holds the extracted core's rate within 0.3% from 100 pA to 300 nA and
-within 0.51% at 1 uA, at all three corners. The linearity after correction is 0.22, 0.31 and
-0.27% at tt, ss and ff. Above the specified range the model runs fast. It is 0.95 to 1.34% high at
-3 uA and 1.9, 2.8 and 6.0% high at 10 uA (ss, tt, ff), where the dead time is about half of the
-period, so a small error in it weighs heavily. The cause of that error was not traced. The characterisation row that holds the whole sweep to 3% therefore fails at ff, 10 uA,
-and the model should not be used above 3 uA.
+In run J the model holds the extracted macro's rate within 0.23% from 100 pA to 10 uA at all
+three corners (0.09% at tt, 0.11% at ss, 0.22% at ff, the last at 30 nA), a decade beyond the
+specified range at each end. The linearity after correction is 0.03, 0.08 and 0.09% at tt, ss
+and ff. At 10 uA the dead time is about half the period, and the model holds there because each
+block deck reproduces what the loop does at that slope (``doc/failures.rst``, "The model ran
+fast above the specified range").
 
 .. image:: petlux_rate.png
 
@@ -285,12 +292,227 @@ The compression points of the transistors are one minus the loop's rate over the
 I/(C_node dV) at the same corner. The dashed lines are the 12 MHz and 15% limits, and the shaded
 band is the specified range.
 
+Temperature and supply
+----------------------
+
+The gain is 1/(C_node dV), and the swing dV is one |Vgs| of the detector's lvt input at the
+footer current. That |Vgs| falls by 1.64 mV/K at every MOS process, so the gain rises with
+temperature, and by more where the swing is small: 0.24 %/K at ss, 0.28 %/K at tt and
+0.35 %/K at ff. The supply moves the gain far less, by 8 to 12 %/V, about 3.5% over the whole
+supply range. The table gives the gain at 10 nA, where neither dead time nor leakage counts, on
+the extracted macro with the top level's IPD wiring (run J). The MOS process is characterised
+apart from res and cap, because a part's gain alone cannot tell them apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Gain at 27 C, 1.8 V (kHz/nA)
+     - 0 C
+     - 70 C
+     - Coefficient (ppm/K)
+     - 0 to 70 C
+     - 1.62 V
+     - 1.98 V
+     - Supply (%/V)
+     - Rate at 1 uA, 0 / 27 / 70 C (MHz)
+   * - ss, nominal res and cap
+     - 17.42
+     - 16.39
+     - 19.30
+     - +2390
+     - +17.8%
+     - 17.15
+     - 17.65
+     - +8.0
+     - 14.98 / 15.84 / 17.40
+   * - tt, nominal res and cap
+     - 20.45
+     - 19.04
+     - 23.10
+     - +2832
+     - +21.3%
+     - 20.07
+     - 20.78
+     - +9.6
+     - 17.27 / 18.42 / 20.56
+   * - ff, nominal res and cap
+     - 24.70
+     - 22.68
+     - 28.70
+     - +3486
+     - +26.6%
+     - 24.15
+     - 25.18
+     - +11.5
+     - 20.33 / 21.94 / 25.05
+   * - tt, res and cap high
+     - 19.32
+     - 17.99
+     - 21.83
+     - +2844
+     - +21.4%
+     - 18.96
+     - 19.63
+     - +9.5
+     - 16.29 / 17.38 / 19.41
+   * - tt, res and cap low
+     - 21.58
+     - 20.11
+     - 24.37
+     - +2820
+     - +21.2%
+     - 21.18
+     - 21.93
+     - +9.7
+     - 18.26 / 19.47 / 21.72
+
+The coefficient is the change from 0 to 70 C over 70 K, taken against the gain at 27 C. The
+supply sensitivity is the change from 1.62 to 1.98 V over 0.36 V, at 27 C. The capacitors move
+the gain by about 5.5% either way but leave the coefficient where tt has it, because they
+change C_node and not the swing.
+
+.. image:: petlux_gain_temperature.png
+
+Correcting a count with the die temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``model/petlux_grid.py`` holds the model at five points of each process: 0, 27 and 70 C at
+1.8 V, and 1.62 and 1.98 V at 27 C. Each point is a full parameter set from the block decks
+(``model/petlux_grid.json``, written from run J). Between points each parameter follows the
+temperature curve at 1.8 V plus the supply's own change at 27 C, both as monotone cubics. The
+model raises an error outside 0 to 70 C or 1.62 to 1.98 V.
+
+A part is calibrated once, with a known photocurrent at a known temperature and supply. The
+calibration places the part on the line from ss through tt to ff (nominal res and cap) where the
+model gives the measured rate, and keeps that blend of parameters at every other temperature and
+supply. The process is never given. For example, a tt part calibrated at 100 nA, 27 C and 1.8 V
+with WSEL 3 and a 50 MHz CLK counts 1321. At 70 C the same 100 nA counts 1490, which the
+calibration's own conditions would read as 0.1130 uA and the die temperature corrects to
+0.09999 uA (model, run J)::
+
+    import petlux_grid as g
+
+    grid = g.load_grid(g.GRID_FILE)
+    part = grid.calibrate(100e-9, temp=27, vdd=1.8, count=1321, f_clk=50e6, wsel=3)
+    current = part.current_from_count(1490, f_clk=50e6, wsel=3, temp=70, vdd=1.8)
+
+With the process known, ``grid.rate``, ``grid.current_from_rate`` and ``grid.current_from_count``
+take the process's name, the temperature and the supply.
+
+The table gives the largest error in the corrected photocurrent left over each process's five
+grid points at 10 nA, 100 nA and 1 uA (run J), against the loop's own rates. One count at one
+current calibrates every part, so these figures exclude the count's quantisation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Process known
+     - One-point calibration
+     - tt's coefficients alone
+     - No correction
+   * - ss, nominal res and cap
+     - 0.06%
+     - 0.08%
+     - 1.97%
+     - 11.1%
+   * - tt, nominal res and cap
+     - 0.07%
+     - 0.05%
+     - 0.05%
+     - 13.2%
+   * - ff, nominal res and cap
+     - 0.15%
+     - 0.10%
+     - 3.10%
+     - 16.5%
+   * - tt, res and cap high
+     - 0.07%
+     - 0.86%
+     - 0.17%
+     - 13.0%
+   * - tt, res and cap low
+     - 0.07%
+     - 0.95%
+     - 0.21%
+     - 13.8%
+
+Away from the grid, at one point for each process and at the two far corners of the range,
+the model with the process known holds the loop within 0.25% at 1 nA, 100 nA and 1 uA. After the
+one-point calibration the error is 0.03% or less at ss, 0.11% at tt (45 C, 1.7 V), 0.21% at ff
+(70 C, 1.98 V), 0.58% at tt with res and cap high (60 C, 1.65 V) and 0.78% at tt with both low
+(10 C, 1.95 V). Every point is in ``doc/temperature.rst``. So the calibrated correction holds a
+part whose MOS process sets its gain to 0.21%, and a part whose capacitors alone sit at a
+corner to 0.95%. A single count cannot tell those two apart: they have the same gain and
+temperature curves about 0.9% apart over 0 to 70 C. A second calibration at another temperature
+would measure the part's own coefficient.
+
+Supply current
+~~~~~~~~~~~~~~
+
+VDD carries the photocurrent as well as the blocks' own current, because the reset switch
+returns each packet from VDD. At 1 uA the detector and one-shot also switch 12 to 27 million
+times a second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 nA
+     - 100 nA
+     - 1 uA
+   * - tt_1v80_27C
+     - 3.30 uA
+     - 4.74 uA
+     - 16.57 uA
+   * - ss_1v62_0C
+     - 2.47 uA
+     - 3.57 uA
+     - 12.07 uA
+   * - ff_1v98_70C
+     - 5.20 uA
+     - 7.52 uA
+     - 26.08 uA
+
+.. image:: petlux_supply.png
+
+The figures average whole periods on the extracted macro (``supply`` bench, run J). The dashed
+line is the specification's active limit, which applies at 100 nA.
+
+Design note: the detector's bias and the coefficient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``vgs`` bench sweeps the gate of the lvt input as drawn (W 10 um, L 0.5 um, four fingers)
+with its drain at 0.68 V, where X trips the squaring inverter, at 0, 27 and 70 C (run J,
+1.8 V). The swing's relative coefficient falls as the current density rises, because |Vgs|
+grows towards the device's zero-TC point while its slope falls:
+
+=================  ===========  ===========  ===========  ==========  ==========
+Footer current     tt, 27 C     tt, mV/K     tt, %/K      ss, %/K     ff, %/K
+=================  ===========  ===========  ===========  ==========  ==========
+1.5 uA (0.1x)      0.364 V      -1.98        -0.54        -0.43       -0.74
+4.5 uA (0.3x)      0.438 V      -1.85        -0.42        -0.35       -0.54
+15 uA (as built)   0.540 V      -1.64        -0.30        -0.26       -0.37
+45 uA (3x)         0.671 V      -1.34        -0.20        -0.18       -0.23
+150 uA (10x)       0.900 V      -0.82        -0.09        -0.09       -0.10
+=================  ===========  ===========  ===========  ==========  ==========
+
+A coefficient a third smaller needs about three times the footer current (2.6 to 3.1 times
+across the processes). At ss, 1.62 V and 0 C that raises |Vgs| from 0.68 to about 0.80 V, so the
+swing grows from 0.71 V to 0.83 V or more. That breaks the 0.8 V swing row, and with 93 fF and
+7 ns of dead time it gives 1/(93 fF x 0.83 V / 1 uA + 7 ns) = 11.9 MHz at 1 uA, below the
+specification's 12 MHz. The swing row alone stops the footer near 2.4 times, where the
+coefficient is only 26 to 30% smaller. A larger swing would help compression at ff, but the rate
+and swing at ss bind first, so no bias inside the budgets cuts the coefficient by a third, and
+the detector is unchanged. The correction above takes the coefficient out instead.
+
 Wake-up
 -------
 
 .. image:: petlux_wake.png
 
-The trace is the ``wake`` bench of run C at 1 uA, with PD falling at 0 ns. The first ramp
+The trace is the ``wake`` bench of run J at 1 uA, with PD falling at 0 ns. The first ramp
 starts from VDD, so the first period is a full one, and the second pulse follows 73 to 143 ns
 after PD falls across the corners (run G, on the extracted macro).
 
@@ -360,7 +582,11 @@ rate, which costs about 0.5 fF more, so 44 fF is the limit with mismatch.
 Not met and not built
 ---------------------
 
-- Above 3 uA the model runs 2 to 6% fast (run C). Inside the specified range it holds to 0.51%.
+- The one-point calibration leaves 0.11% at tt (45 C, 1.7 V) and 0.21% at ff (70 C, 1.98 V)
+  between grid points, above the 0.1% that the grid's own points give those processes, and
+  0.58 to 0.95% for a part whose res and cap alone sit at a corner, above the aim of 0.5%
+  (run J). The three rows are listed in ``signoff/pending`` with these figures, and
+  ``doc/failures.rst`` has the attempts.
 - Jitter is an estimate, because ngspice has no periodic noise analysis.
 - The logic has not had a block sign-off of its own layout (timing on its own extraction, layout
   checks and LVS), and it is not placed in the macro's layout.

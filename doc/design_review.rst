@@ -165,7 +165,7 @@ correct it was reviewed the same way, with the figures of a run on the extracted
      - Severity
      - Fix
      - Covered by
-   * - The gain at 10 nA rises 18 to 28% from 0 to 70 C and about 3.5% from 1.62 to 1.98 V, and
+   * - The gain at 10 nA rises 18 to 27% from 0 to 70 C and about 3.5% from 1.62 to 1.98 V, and
        neither figure was stated. The model took one temperature and supply per corner, so it
        could not correct a reading with the die temperature.
      - high
@@ -177,15 +177,16 @@ correct it was reviewed the same way, with the figures of a run on the extracted
    * - The specification's corners tie the MOS process to res and cap (ss with high, ff with
        low), so a gain measured once cannot tell a slow MOS process from a large capacitor,
        and a correction that needs the process cannot be used on a part. With the typical
-       coefficient alone, a part calibrated at 27 C reads up to 3.1% off at ff and 1.9% at ss.
+       coefficient alone, a part calibrated at 27 C reads up to 3.1% off at ff and 2.0% at ss.
      - high
      - The grid characterises the MOS process apart from res and cap (ss, tt and ff at nominal
        res and cap, tt with both high and with both low). The model takes one calibration
        count at a known current, temperature and supply, places the part on the ss-tt-ff line
        by it, and corrects every later reading without being told the process. The datasheet
        states the error left for each process.
-     - off-grid rows ``off_grid_calibrated_*`` against each process's stated error; the
-       ``vgs`` bench
+     - off-grid rows ``off_grid_calibrated_*`` against each process's stated error (tt and ff
+       listed in ``signoff/pending`` at 0.11 and 0.21%, the res-cap corners at 0.58 and 0.78%
+       against the 0.5% aim)
    * - A zero-TC bias for the detector input would need a |Vgs| of 1.4 V or more, far beyond
        the 0.8 V swing that the rate at ss allows.
      - medium

@@ -328,3 +328,50 @@ At a slow slope the detector is still switching at that moment, and an ideal sou
 NOR's output. Moving the edge by 10 ps did not help. TRIG is now forced through 10 Ohm, and the
 failing points run. The edge's top also lasts at least 0.1 ns, so that a 1 ns edge no longer
 puts two points of the PWL at one time.
+
+The calibrated correction between grid points
+---------------------------------------------
+
+The one-point calibration leaves 0.05 to 0.10% on the grid's own points of ss, tt and ff
+(``make grid`` on 0f72226), which the off-grid rows took as the stated error, rounded up to
+0.1%. Off the grid it left 0.110% at tt, 45 C and 1.7 V, and 0.209% at ff, 70 C and 1.98 V, both
+at 1 uA (7c55df2). The model with the process known is 0.13 and 0.14% off at those points, so
+most of it is the grid's interpolation of the dead time, not the calibration. The hot corner at
+the highest supply lies where the temperature and supply curves of the grid meet furthest from
+their centre, and the grid has no point there. We tried three ways to join the two curves, each
+evaluated on the same loop rates of the off-grid run:
+
+==========================================  ==============  ==============
+Interpolation                                tt, 45 C 1.7 V  ff, 70 C 1.98 V
+==========================================  ==============  ==============
+PCHIP, supply change added (kept)            0.110%          0.209%
+PCHIP, supply change as a factor             0.052%          0.377%
+straight lines, supply change added          0.305%          0.209%
+==========================================  ==============  ==============
+
+No form meets 0.1% at both points, and the added form is the best overall, so it stays. Both rows
+are listed in ``signoff/pending`` with these figures. A grid point at each corner of the range
+would remove the largest part.
+
+One calibration count cannot place the capacitors
+-------------------------------------------------
+
+The calibration places a part on the ss-tt-ff line by its rate at 100 nA, 27 C and 1.8 V. A part
+whose res and cap alone sit at a corner has the gain of a part part-way along that line, but the
+temperature curve of tt. Over their grid points tt with res and cap high was left 0.86% off and
+tt with both low 0.95% off, and off the grid 0.58 and 0.78%, against an aim of 0.5%. The gain
+alone cannot tell the two apart, and they differ by about 0.9% over 0 to 70 C, so a single count
+leaves about half of that on one of them whatever it assumes. Three estimates were tried on the
+grid's loop rates:
+
+==========================================  ======  ======  ======  ================  ================
+Estimate                                     ss      tt      ff      res, cap high     res, cap low
+==========================================  ======  ======  ======  ================  ================
+position on the ss-tt-ff line (kept)         0.08%   0.05%   0.10%   0.86%             0.95%
+the typical shape alone, C scaled            1.97%   0.05%   3.10%   0.17%             0.21%
+line position shrunk to 0.77 of its offset   0.48%   0.05%   1.03%   0.82%             0.90%
+==========================================  ======  ======  ======  ================  ================
+
+The line keeps the MOS corners, which move the gain most, within 0.1%, so it stays. The aim's row
+is listed in ``signoff/pending``. A second calibration at another temperature would measure the
+part's own coefficient and remove the ambiguity.

@@ -104,13 +104,41 @@ decks on the extracted blocks (`benches/model`: a forced trip sweep, open-loop r
 node's capacitance and the detector delay at each current, and the one-shot's reset for the
 reset width and the ramp's start), with the top level's wiring on the core's ports, and only
 then runs the whole loop at seven currents from 1 nA to 1 uA to compare. Outside CI, `make
-characterise` takes the same comparison from 100 pA to 10 uA. In its last run (run C, on the core
-before the rest was drawn) the model stayed within 0.3% up to 300 nA and 0.51% at 1 uA, but ran
-1% fast at 3 uA and 2 to 6% fast at 10 uA, so the project's own row that holds the whole sweep to
-3% fails at ff, 10 uA. `doc/datasheet.rst` has that run, the model's parameters and the plots.
+characterise` takes the same comparison from 100 pA to 10 uA. In its last run (run J, on commit
+0f72226) the model held the loop within 0.23% over that whole sweep at all three corners.
 
-Every row of the specification is built and met on the drawn macro. `signoff/pending` holds one
-row, the characterisation's own `model_sweep` at ff and 10 uA, with its figure.
+## Temperature and supply
+
+The gain is 1/(C_node dV), and the swing is one |Vgs| of the lvt input, which falls 1.64 mV/K at
+every process, so the gain rises with temperature. `make grid` characterises it at five
+processes, with the MOS process apart from res and cap, each at 0, 27 and 70 C at 1.8 V and at
+1.62 and 1.98 V at 27 C, on the extracted macro. Run J gave these figures for the gain at 10 nA:
+
+| Process | Gain at 27 C, 1.8 V | Temperature coefficient | 0 to 70 C | Supply | Error after one calibration |
+|---|---|---|---|---|---|
+| ss, nominal res and cap | 17.42 kHz/nA | +2390 ppm/K | +17.8% | +8.0 %/V | 0.08% |
+| tt, nominal res and cap | 20.45 kHz/nA | +2832 ppm/K | +21.3% | +9.6 %/V | 0.05% |
+| ff, nominal res and cap | 24.70 kHz/nA | +3486 ppm/K | +26.6% | +11.5 %/V | 0.10% |
+| tt, res and cap high | 19.32 kHz/nA | +2844 ppm/K | +21.4% | +9.5 %/V | 0.86% |
+| tt, res and cap low | 21.58 kHz/nA | +2820 ppm/K | +21.2% | +9.7 %/V | 0.95% |
+
+The model holds a parameter set from the block decks at each of those 25 points
+(`model/petlux_grid.json`), interpolates in temperature and supply, and takes the die
+temperature and supply in `rate`, `current_from_rate` and `current_from_count`. One count at a
+known current, temperature and supply calibrates a part without its process, and the last
+column is the error left over the grid's points at 10 nA, 100 nA and 1 uA. Off the grid the
+model with the process known holds the loop within 0.25%, and the calibrated correction within
+0.21% for the MOS processes and 0.78% for the res-cap corners. The datasheet shows how to
+correct a count, and gives the supply current from 1 nA to 1 uA.
+
+A footer current about three times the present one would cut the coefficient by a third, but it
+would raise the swing at ss above 0.8 V and the rate at 1 uA below 12 MHz, so the detector's
+bias is unchanged.
+
+Every row of the specification is built and met on the drawn macro. `signoff/pending` holds
+three rows of the off-grid characterisation, none of them in CI: the calibrated correction
+between grid points at tt (0.11%) and ff (0.21%) against the 0.1% that the grid's own points
+give, and the res-cap corners (0.58 and 0.78%) against the aim of 0.5%.
 
 ## Layout
 
@@ -176,7 +204,7 @@ and met1 to met4 over the whole outline except the pins, and leaves met5 free.
 | `make flow` | Takes petlux_ctrl through the stock OpenROAD flow with sky130_fd_sc_hd (`flow/`, about 5 minutes) and prints the route violations and the slow and fast slacks. `doc/flow.rst` has the settings. |
 | `make flow-gatesim` | Runs the self-checking testbench on the routed netlist with the kit's cell models, after `make flow`. |
 | `make characterise` | Compares the model with the extracted core from 100 pA to 10 uA at the three corners, records the wake-up trace and the supply current from 1 nA to 1 uA (`characterise/petlux_characterise.toml`), writes the datasheet's plots and `doc/characterisation.rst`, and then runs `make grid`. Kept out of CI. |
-| `make grid` | Takes the model's block parameters and the loop's gain at five MOS and res-cap processes, each at 0, 27 and 70 C and at 1.62, 1.8 and 1.98 V (`characterise/petlux_grid.toml`), writes them to `model/petlux_grid.json`, holds that grid against the loop at one point off the grid for each process (`characterise/petlux_off_grid.toml`), and writes `doc/temperature.rst` and its plots. Kept out of CI. |
+| `make grid` | Takes the model's block parameters and the loop's gain at five MOS and res-cap processes, each at 0, 27 and 70 C at 1.8 V and at 1.62 and 1.98 V at 27 C (`characterise/petlux_grid.toml`), writes them to `model/petlux_grid.json`, holds that grid against the loop at one point off the grid for each process and at two corners of the range (`characterise/petlux_off_grid.toml`), and writes `doc/temperature.rst` and its plots. Kept out of CI. |
 
 `.ci/run` installs what these need and calls `make test`.
 
