@@ -17,7 +17,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import grid_bench  # noqa: E402
 import petlux_grid as g  # noqa: E402
 import petlux_model as m  # noqa: E402
-from plots import DPI, SIZE  # noqa: E402
+from plots import DPI, SIZE, against_current  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PROCESSES = ("ss", "tt", "ff", "tt_rchigh", "tt_rclow")
@@ -115,22 +115,16 @@ def gain_plot(grid, rates, path):
 
 
 def supply_plot(supply, path):
-    fig, ax = plt.subplots(figsize=SIZE)
     colours = {"tt_1v80_27C": "tab:green", "ss_1v62_0C": "tab:blue", "ff_1v98_70C": "tab:red"}
-    for corner, values in supply.items():
-        currents = [1e-9, 1e-7, 1e-6]
-        ax.semilogx(currents, [values[name] for _, name in SUPPLY_CURRENTS], "o-", ms=3.5,
-                    color=colours[corner], lw=1, label=corner)
-    ax.axhline(30, color="0.4", lw=0.8, ls="--")
-    ax.set_xlabel("photocurrent (A)")
-    ax.set_ylabel("VDD current (uA)")
-    ax.set_ylim(0, 32)
-    ax.set_title("Supply current, photocurrent included (extracted macro)", fontsize=9)
-    ax.legend(fontsize=7, loc="center left")
-    ax.grid(True, which="major", lw=0.3)
-    fig.tight_layout()
-    fig.savefig(path, dpi=DPI)
-    plt.close(fig)
+
+    def draw(ax):
+        for corner, values in supply.items():
+            ax.semilogx([1e-9, 1e-7, 1e-6], [values[name] for _, name in SUPPLY_CURRENTS],
+                        "o-", ms=3.5, color=colours[corner], lw=1, label=corner)
+        ax.set_ylim(0, 32)
+
+    against_current(path, 30, "VDD current (uA)",
+                    "Supply current, photocurrent included (extracted macro)", draw)
 
 
 def table(header, rows):
