@@ -93,6 +93,10 @@ Every figure comes from one of these runs:
   planted faults were caught. Loop and wake-up rows simulate the extracted core, bias and output
   buffer, joined by the top level with the wiring of the drawn macro. Rows with mismatch ran 10
   fixed-seed samples at each corner.
+- **Run K**: CI on a clean clone of commit 30a3234, which holds the model's block decks as they
+  now are. It exited 0 in 1557 s on 8 cores with SIGNOFF PASS on all five configurations and
+  the four faults caught. The other rows of this table were read against run K and gave run
+  G's figures.
 - **Run J**: ``make characterise`` on commit 0f72226, on the extracted macro (the blocks'
   extractions joined by the top's wiring). Its first part compares the model with the loop from
   100 pA to 10 uA at the three corners, records the wake-up trace and the supply current, and
@@ -178,27 +182,27 @@ and cap). "Worst" is the worst corner or mismatch sample against the limit.
    * - Model against the transistors, rate
      - 1 nA
      - within 3%
-     - 0.03%
-     - 0.11% (ss)
-     - model and extracted macro, run G
+     - 0.001%
+     - 0.14% (ff)
+     - model and extracted macro, run K
    * - Model against the transistors, rate
      - 100 nA
      - within 3%
-     - 0.05%
-     - 0.24% (ss)
-     - model and extracted macro, run G
+     - 0.037%
+     - 0.094% (ff)
+     - model and extracted macro, run K
    * - Model against the transistors, rate
      - 1 uA
      - within 3%
-     - 0.29%
-     - 0.53% (ss)
-     - model and extracted macro, run G
+     - 0.058%
+     - 0.081% (ff)
+     - model and extracted macro, run K
    * - Linearity after the model's correction (stretch)
      - 7 currents, 1 nA to 1 uA
      - within 0.5%
-     - 0.23%
-     - 0.33% (ss)
-     - model and extracted macro, run G
+     - 0.035%
+     - 0.091% (ff)
+     - model and extracted macro, run K
    * - Period jitter (stretch, an estimate from .noise)
      - 1 uA
      - below 1%

@@ -47,7 +47,11 @@ else running, exited 0 in 1605 s (26.7 min) with SIGNOFF PASS on all five config
 gave the same analog figures as run G to the last digit, and the logic figures below. Its
 longest benches by CPU time were transfer and fullscale (30 mismatch runs each, about 4060 s
 each), overload (538 s), the model (509 s) and wake (349 s). The flow bench was the longest
-single run (332 s).
+single run (332 s). Run K, the same command on commit 30a3234, exited 0 in 1557 s (26.0 min)
+with SIGNOFF PASS on all five configurations and the four faults caught. Its block decks for the
+model follow the loop more closely (`doc/failures.rst`), so the model rows below come from run K.
+The rate, compression, leakage, wake-up, power-down, active, start-up, overload, monotonic and
+jitter rows of run K were read against the table and gave run G's figures.
 
 | Row | Limit | Worst | Where | Typical (tt) | Source | Status |
 |---|---|---|---|---|---|---|
@@ -66,10 +70,10 @@ single run (332 s).
 | logic_bench, self-checking testbench | 0 failures | 0 | | 0 of 126068 checks | RTL, 02bbe2a | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | 0 | RTL, 02bbe2a | met |
 | jitter, estimated from .noise (stretch) | below 1% | 0.12% | ff | 0.08% | schematic, estimate | met |
-| model_1n, model against the loop at 1 nA | within 3% | 0.11% | ss | 0.03% | model and extracted macro | met |
-| model_100n, at 100 nA | within 3% | 0.24% | ss | 0.05% | model and extracted macro | met |
-| model_1u, at 1 uA | within 3% | 0.53% | ss | 0.29% | model and extracted macro | met |
-| linearity after correction, 7 currents from 1 nA to 1 uA (stretch) | within 0.5% | 0.33% | ss | 0.23% | model and extracted macro | met |
+| model_1n, model against the loop at 1 nA | within 3% | 0.14% | ff | 0.001% | model and extracted macro, run K | met |
+| model_100n, at 100 nA | within 3% | 0.094% | ff | 0.037% | model and extracted macro, run K | met |
+| model_1u, at 1 uA | within 3% | 0.081% | ff | 0.058% | model and extracted macro, run K | met |
+| linearity after correction, 7 currents from 1 nA to 1 uA (stretch) | within 0.5% | 0.091% | ff | 0.035% | model and extracted macro, run K | met |
 | flow_routed, route and antenna violations | 0 | 0 | | | stock flow, 02bbe2a | met |
 | slack_slow, slack_fast, 5% derate | at least 0 ns | 0.124 and 0.086 ns | | | stock flow, 02bbe2a | met |
 
