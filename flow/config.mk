@@ -18,10 +18,26 @@ export SLOW_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
-export CORE_UTILIZATION = 35
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.55
+# The die sits under the analog part in the macro, so its width follows the analog part's and
+# its height sets the utilisation.
+export DIE_AREA = 0 0 80 145.44
+export CORE_AREA = 2 2 78 143.44
+export PLACE_DENSITY = 0.70
+export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
+export PULSE_PIN_X = 22.31
+export PD_PIN_X = 27.37
+
+# power: met1 rails and one pair of met4 straps, right of the analog part in the macro
+export PDN_TCL = $(FLOW_DIR)/pdn.tcl
+export STRAP_WIDTH = 1.6
+export STRAP_SPACING = 1.6
+export STRAP_PITCH = 76
+export STRAP_OFFSET = 52
+export MAX_ROUTING_LAYER = met4
+
+# Decaps fill the spare sites, with fill cells for gaps under three sites.
+export FILL_CELLS = sky130_fd_sc_hd__decap_12 sky130_fd_sc_hd__decap_8 sky130_fd_sc_hd__decap_6 \
+  sky130_fd_sc_hd__decap_4 sky130_fd_sc_hd__decap_3 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1
 
 # repair
 export SETUP_SLACK_MARGIN = 0.1

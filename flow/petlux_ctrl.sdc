@@ -21,6 +21,11 @@ create_clock -name pulse -period $pulse_period -waveform [list 0 $pulse_high] [g
 create_generated_clock -name upper -source [get_ports pulse] -edges {2 6 10} \
   [get_pins upper_clock_gate/X]
 
+# The gate enables of the clk domain come from the phase counter a whole cycle ahead. The latch
+# checks of the kit's gating cells cover them, and these margins apply to any gate that synthesis
+# might infer.
+set_clock_gating_check -setup 0.2 -hold 0.1 [get_clocks clk]
+
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
@@ -51,12 +56,21 @@ set pulse_registers [all_registers -clock {pulse upper}]
 set_max_delay -ignore_clock_latency -from $pulse_registers -to [get_clocks clk] $crossing_bound
 set_false_path -hold -from $pulse_registers -to [get_clocks clk]
 
+# Prescaler to upper count
+# Whether upper steps depends on johnson[2], which changes three pulse edges before each upper
+# edge and one after it. Setup gets those three pulse periods, and the hold check against the
+# upper edge that the same pulse edge makes is false.
+set_max_delay -through [get_nets {johnson[2]}] -to [all_registers -clock upper] \
+  [expr {3 * $pulse_period}]
+set_false_path -hold -through [get_nets {johnson[2]}] -to [all_registers -clock upper]
+
 # PD
 # pd clears both domains asynchronously. It reaches the clk domain through the reset
 # synchroniser, and every pulse-side register within 1.2 ns, less than one pulse period. Only
 # one pulse edge can then fall while the pulse side leaves reset, and at that edge only
-# johnson[0] changes. The input delay only gives the port a clock, and the bounds replace
-# every recovery check it would bring.
+# johnson[0] changes. pd also closes the clk gate in front of the clk domain, whose latch may
+# take it a cycle late, which the reset synchroniser absorbs. The input delay only gives the
+# port a clock, and the bounds replace every recovery and gate check it would bring.
 set_input_delay -clock clk 0.0 [get_ports pd]
 set_max_delay -ignore_clock_latency -from [get_ports pd] 5.0
 set_max_delay -ignore_clock_latency -from [get_ports pd] -to $pulse_registers $release_bound

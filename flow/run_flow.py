@@ -3,6 +3,8 @@
 # the routed netlist
 
 import argparse
+import fcntl
+import hashlib
 import json
 import os
 import re
@@ -16,6 +18,11 @@ CONFIG = ROOT / "flow" / "config.mk"
 WORK = ROOT / "build" / "flow"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 STAGE = "sky130hd/petlux_ctrl/base"
+LOCK = ROOT / "build" / "flow.lock"
+STAMP = WORK / "stamp.json"
+# what a routed result depends on, besides the flow and the kit themselves
+INPUTS = (ROOT / "rtl" / "petlux_ctrl.sv", CONFIG, ROOT / "flow" / "petlux_ctrl.sdc",
+          ROOT / "flow" / "pdn.tcl", ROOT / "flow" / "pins.tcl", ROOT / "flow" / "corner_slack.tcl")
 TIMEOUT_S = 25 * 60
 GATE_TIMEOUT_S = 10 * 60
 GATE_WORK = WORK / "gatesim"
@@ -36,6 +43,38 @@ def read(path):
     if not path.is_file():
         fail(f"missing {path.relative_to(ROOT)}")
     return path.read_text()
+
+
+def inputs_digest():
+    digest = hashlib.sha256()
+    for path in INPUTS:
+        digest.update(path.name.encode())
+        digest.update(read(path).encode())
+    digest.update(str(FLOW_HOME).encode())
+    digest.update(os.environ.get("PDK_ROOT", "").encode())
+    return digest.hexdigest()
+
+
+def stamp_state():
+    """'ok' or 'failed' for a run of the present inputs, or None where there is none."""
+    if not STAMP.is_file():
+        return None
+    stamp = json.loads(STAMP.read_text())
+    if stamp.get("inputs") != inputs_digest():
+        return None
+    return stamp.get("state")
+
+
+def build():
+    """ORFS and the CDL netlist, with a stamp of the inputs that it ran on."""
+    STAMP.unlink(missing_ok=True)
+    try:
+        run_flow()
+        write_cdl()
+    except SystemExit:
+        STAMP.write_text(json.dumps({"inputs": inputs_digest(), "state": "failed"}) + "\n")
+        raise
+    STAMP.write_text(json.dumps({"inputs": inputs_digest(), "state": "ok"}) + "\n")
 
 
 def run_flow():
@@ -62,6 +101,17 @@ def run_flow():
         tail = log_path.read_text().splitlines()[-30:]
         print("\n".join(tail), file=sys.stderr)
         fail(f"ORFS exited with {result.returncode}, see {log_path.relative_to(ROOT)}")
+
+
+def write_cdl():
+    """The routed netlist as SPICE, from the kit's cell netlists, for the macro's LVS."""
+    target = WORK / "results" / STAGE / "6_final.cdl"
+    command = ["make", "--no-print-directory", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={CONFIG}",
+               f"WORK_HOME={WORK}", str(target)]
+    with open(WORK / "cdl.log", "w") as log:
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+    if result.returncode != 0 or not target.is_file():
+        fail(f"write_cdl failed, see {(WORK / 'cdl.log').relative_to(ROOT)}")
 
 
 def route_violations():
@@ -182,8 +232,13 @@ def run_gate_benches():
 
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("step", nargs="?", default="all", choices=("all", "build", "report"),
+                        help="build: the flow and its netlists; report: figures of the present "
+                             "inputs' run, made first if there is none; all: both, afresh")
     parser.add_argument("--gate-only", action="store_true",
                         help="only the testbenches, on the routed netlist of the last run")
+    parser.add_argument("--lock-fd", type=int,
+                        help="a descriptor of build/flow.lock that the caller has locked already")
     options = parser.parse_args()
 
     if options.gate_only:
@@ -191,7 +246,34 @@ def main():
             print(f"{name} = {value}")
         return
 
-    run_flow()
+    # One flow at a time. A build holds the lock throughout, so a report started beside it waits
+    # for the routed files rather than reading a half-written run.
+    WORK.mkdir(parents=True, exist_ok=True)
+    if options.lock_fd is not None:
+        lock = os.fdopen(options.lock_fd, "w")
+    else:
+        lock = open(LOCK, "w")
+        fcntl.flock(lock, fcntl.LOCK_SH if options.step == "report" else fcntl.LOCK_EX)
+
+    if options.step in ("all", "build"):
+        try:
+            build()
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+        if options.step == "build":
+            return
+    else:
+        state = stamp_state()
+        if state is None:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if stamp_state() is None:
+                build()
+            state = stamp_state()
+        fcntl.flock(lock, fcntl.LOCK_UN)
+        if state != "ok":
+            fail("the flow run of the present inputs failed, see build/flow/flow.log")
+
     violations = route_violations()
     worst = corner_slacks()
     gate = run_gate_benches()

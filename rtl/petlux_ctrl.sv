@@ -1,9 +1,10 @@
 // Window counter and wake sequencing for the light-to-frequency converter.
-// Falling edges of pulse step a 4-bit Johnson prescaler, and every fourth one steps a 10-bit Gray
-// upper count, so the pulse side keeps up with periods down to 1.58 ns. The clk domain samples
-// both through two flops, rebuilds the pulse count and adds each cycle's increase into a window
-// sum, which saturates and is published as count with ovf and ready. The first window starts 16
-// cycles after pd falls, once the front end has settled.
+// Falling edges of pulse step a 4-bit Johnson prescaler, and every fourth one steps a 14-bit Gray
+// upper count, so the pulse side keeps up with periods down to 1.58 ns. Every window is a
+// multiple of 64 clk cycles, so the clk side samples the pulse count, rebuilds it and adds the
+// increase into a saturating window sum only once every 64 cycles, behind clock gates, and only
+// the reset synchroniser and a 6-bit phase counter see every clk edge. The first window starts
+// 16 cycles after pd falls, once the front end has settled, and pd stops clk altogether.
 // Nothing resets the logic while pd is low, so pd must be pulsed once VDD is valid.
 
 `timescale 1ns / 1ps
@@ -18,10 +19,17 @@ module petlux_ctrl (
     output logic        ready
 );
 
-  localparam int UpperWidth = 10;
+  localparam int UpperWidth = 14;
   localparam int TotalWidth = UpperWidth + 2;
   localparam int SumWidth = 17;
-  localparam int SettleCycles = 16;
+  localparam int PhaseWidth = 6;
+  localparam int TimerWidth = 9;
+
+  // The first window starts at the 16th clk edge after the reset synchroniser lets go, and every
+  // later boundary falls 64 edges on. The count is captured two edges ahead of a boundary, which
+  // is where the two-flop synchroniser of the earlier design took it.
+  localparam logic [PhaseWidth-1:0] BoundaryPhase = 6'd15;
+  localparam logic [PhaseWidth-1:0] CapturePhase = 6'd13;
 
   function automatic logic [UpperWidth-1:0] gray_to_binary(input logic [UpperWidth-1:0] gray);
     for (int i = 0; i < UpperWidth; i++)
@@ -35,15 +43,17 @@ module petlux_ctrl (
   // Pulse domain
 
   // The prescaler is a 4-bit Johnson counter of N mod 8 (0000, 0001, 0011, 0111, 1111, 1110,
-  // 1100, 1000). Each step changes one bit through a wire or one inverter, which is all that
-  // fits in 1.58 ns at the slow corner. Bit 1 of N, johnson[1] ^ johnson[3], rises every
-  // fourth pulse and clocks upper, which holds (N + 2) / 4 in Gray code. After pd falls only
-  // johnson[0] has a new D value, so a first edge that some flops take and others miss leaves
-  // 0000 or 0001, and the eight states off the cycle are never reached.
+  // 1100, 1000). Each step changes one bit, so a runt edge that some flops take and others miss
+  // leaves it on its cycle. An upset can still leave it in one of the eight states off the
+  // cycle, and the feedback !j3 & (j0 | !j2) leads each of those back within five steps while
+  // giving !j3 on the cycle. Bit 1 of N, johnson[1] ^ johnson[3], rises every fourth pulse and
+  // clocks upper, which holds (N + 2) / 4 in Gray code, so its parity follows johnson[1].
   logic                  pulse_fall;
   logic [3:0]            johnson;
+  logic                  johnson_feedback;
   logic                  upper_clock;
-  logic [UpperWidth-1:0] upper;
+  logic [UpperWidth-1:0] upper, upper_binary;
+  logic                  upper_step;
 
   // Both gates are kit cells so that the SDC can name the XOR output as the upper clock,
   // because CTS fails on a generated clock at a register output. The flops take pulse
@@ -56,44 +66,88 @@ module petlux_ctrl (
   assign upper_clock = johnson[1] ^ johnson[3];
 `endif
 
+  assign johnson_feedback = !johnson[3] && (johnson[0] || !johnson[2]);
+
   always_ff @(posedge pulse_fall or posedge pd) begin
     if (pd) johnson <= '0;
-    else    johnson <= {johnson[2:0], !johnson[3]};
+    else    johnson <= {johnson[2:0], johnson_feedback};
   end
+
+  // On the cycle upper steps where johnson[1] takes the inverse of johnson[2], and johnson[2]
+  // has held still for three pulses by then. A step that would leave upper's parity unequal to
+  // !johnson[2] is skipped, which mends the pairing after an upset within one upper step. A
+  // binary copy keeps the increment short, because converting the Gray code takes too long at
+  // the slow corner.
+  assign upper_step = upper_binary[0] == johnson[2];
 
   always_ff @(posedge upper_clock or posedge pd) begin
-    if (pd) upper <= '0;
-    else    upper <= binary_to_gray(gray_to_binary(upper) + 1'b1);
+    if (pd) begin
+      upper_binary <= '0;
+      upper        <= '0;
+    end else if (upper_step) begin
+      upper_binary <= upper_binary + 1'b1;
+      upper        <= binary_to_gray(upper_binary + 1'b1);
+    end
   end
 
-  // Reset synchroniser
+  // Clock gates
 
-  logic [1:0] reset_sync;
-  logic       run;
+  // clk_on stops in power-down. capture_clk and window_clk each pass one edge in 64.
+  logic                  clk_on, capture_clk, window_clk;
+  logic                  run_enable, capture_enable, window_enable;
+  logic [1:0]            reset_sync;
+  logic                  run;
+  logic [PhaseWidth-1:0] phase;
 
-  always_ff @(posedge clk or posedge pd) begin
+  assign run_enable = !pd;
+  assign capture_enable = run && phase == CapturePhase;
+  assign window_enable = run && phase == BoundaryPhase;
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 run_clock_gate (.CLK(clk), .GATE(run_enable), .GCLK(clk_on));
+  sky130_fd_sc_hd__dlclkp_1 capture_clock_gate (.CLK(clk_on), .GATE(capture_enable),
+                                                .GCLK(capture_clk));
+  sky130_fd_sc_hd__dlclkp_1 window_clock_gate (.CLK(clk_on), .GATE(window_enable),
+                                               .GCLK(window_clk));
+`else
+  logic run_latch, capture_latch, window_latch;
+
+  always_latch if (!clk) run_latch = run_enable;
+  always_latch if (!clk_on) capture_latch = capture_enable;
+  always_latch if (!clk_on) window_latch = window_enable;
+
+  assign clk_on = clk && run_latch;
+  assign capture_clk = clk_on && capture_latch;
+  assign window_clk = clk_on && window_latch;
+`endif
+
+  // Full-rate flops
+
+  always_ff @(posedge clk_on or posedge pd) begin
     if (pd) reset_sync <= 2'b00;
     else    reset_sync <= {reset_sync[0], 1'b1};
   end
 
   assign run = reset_sync[1];
 
-  // Count synchroniser
+  always_ff @(posedge clk_on or negedge run) begin
+    if (!run) phase <= '0;
+    else      phase <= phase + 1'b1;
+  end
 
-  logic [3:0]            johnson_meta, johnson_sync;
-  logic [UpperWidth-1:0] upper_meta, upper_sync;
+  // Count capture
 
-  always_ff @(posedge clk or negedge run) begin
+  // One flop stage is enough, because the captured bits are used two clk cycles later.
+  logic [3:0]            johnson_seen;
+  logic [UpperWidth-1:0] upper_seen;
+
+  always_ff @(posedge capture_clk or negedge run) begin
     if (!run) begin
-      johnson_meta  <= '0;
-      johnson_sync  <= '0;
-      upper_meta    <= '0;
-      upper_sync    <= '0;
+      johnson_seen <= '0;
+      upper_seen   <= '0;
     end else begin
-      johnson_meta  <= johnson;
-      johnson_sync  <= johnson_meta;
-      upper_meta    <= upper;
-      upper_sync    <= upper_meta;
+      johnson_seen <= johnson;
+      upper_seen   <= upper;
     end
   end
 
@@ -103,79 +157,61 @@ module petlux_ctrl (
   // the slow corner, so a sample can catch it one step behind. The rebuild takes it as behind
   // for up to three pulses and as ahead for up to one, and the low bits of N tell which.
   logic [1:0]            low;
-  logic [UpperWidth-1:0] upper_binary, upper_fixed;
+  logic [UpperWidth-1:0] seen_binary, upper_fixed;
   logic [TotalWidth-1:0] total, last_total, step;
 
-  assign low[1] = johnson_sync[1] ^ johnson_sync[3];
-  assign low[0] = ^johnson_sync;
-  assign upper_binary = gray_to_binary(upper_sync);
-  assign upper_fixed = upper_binary[0] == johnson_sync[1] ? upper_binary :
-                       low == 2'b01 ? upper_binary - 1'b1 : upper_binary + 1'b1;
+  assign low[1] = johnson_seen[1] ^ johnson_seen[3];
+  assign low[0] = ^johnson_seen;
+  assign seen_binary = gray_to_binary(upper_seen);
+  assign upper_fixed = seen_binary[0] == johnson_seen[1] ? seen_binary :
+                       low == 2'b01 ? seen_binary - 1'b1 : seen_binary + 1'b1;
 
   // N + 2, whose offset cancels in the step
   assign total = {upper_fixed, !low[1], low[0]};
 
   assign step = total - last_total;
 
-  // Settle and window timers
+  // Windows
 
-  logic [3:0]       settle;
-  logic             settled;
-  logic [14:0]      timer;
-  logic [14:0]      window_last;
-  logic             window_start, window_end;
+  // The window timer counts steps of 64 cycles. The sum stops at 65536, so a window never wraps
+  // however long it is, and a step of 64 cycles holds up to 33,000 pulses at a 1 MHz clk.
+  logic                  started;
+  logic [TimerWidth-1:0] timer, window_last;
+  logic                  window_end;
+  logic [SumWidth-1:0]   sum, sum_raw, sum_next;
 
   always_comb begin
     case (wsel)
-      2'd0:    window_last = 15'd63;
-      2'd1:    window_last = 15'd511;
-      2'd2:    window_last = 15'd4095;
-      default: window_last = 15'd32767;
+      2'd0:    window_last = 9'd0;
+      2'd1:    window_last = 9'd7;
+      2'd2:    window_last = 9'd63;
+      default: window_last = 9'd511;
     endcase
   end
 
-  assign window_start = !settled && settle == 4'(SettleCycles - 1);
-  assign window_end   = settled && timer == '0;
+  assign window_end = started && timer == '0;
+  assign sum_raw    = sum + SumWidth'(step);
+  assign sum_next   = sum_raw[16] ? SumWidth'(17'h10000) : sum_raw;
 
-  always_ff @(posedge clk or negedge run) begin
+  always_ff @(posedge window_clk or negedge run) begin
     if (!run) begin
-      settle  <= '0;
-      settled <= 1'b0;
-      timer   <= '0;
-    end else begin
-      if (!settled)
-        settle <= settle + 1'b1;
-      if (window_start)
-        settled <= 1'b1;
-      if (window_start || window_end)
-        timer <= window_last;
-      else if (settled)
-        timer <= timer - 1'b1;
-    end
-  end
-
-  // Window sum
-
-  // The sum stops at 65536, so a window never wraps however long it is. A step is below 4096
-  // down to pulse periods of 0.25 ns at a 1 MHz clk.
-  logic [SumWidth-1:0] sum, sum_raw, sum_next;
-
-  assign sum_raw  = sum + SumWidth'(step);
-  assign sum_next = sum_raw[16] ? SumWidth'(17'h10000) : sum_raw;
-
-  always_ff @(posedge clk or negedge run) begin
-    if (!run) begin
+      started    <= 1'b0;
+      timer      <= '0;
       last_total <= TotalWidth'(2);
       sum        <= '0;
       count      <= '0;
       ovf        <= 1'b0;
       ready      <= 1'b0;
     end else begin
+      started    <= 1'b1;
       last_total <= total;
-      if (window_start || window_end)
-        sum <= '0;
-      else
-        sum <= sum_next;
+      if (!started || window_end) begin
+        timer <= window_last;
+        sum   <= '0;
+      end else begin
+        timer <= timer - 1'b1;
+        sum   <= sum_next;
+      end
       if (window_end) begin
         ovf   <= sum_next[16];
         count <= sum_next[16] ? 16'hffff : sum_next[15:0];

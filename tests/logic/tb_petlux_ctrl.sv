@@ -110,6 +110,7 @@ module tb_petlux_ctrl;
   event        window_done;
   bit          armed = 1'b0;
   bit          tolerant = 1'b0;
+  bit          upset = 1'b0;
 
   always @(negedge pulse) pulses++;
 
@@ -170,7 +171,7 @@ module tb_petlux_ctrl;
 
   // Outputs against the model on every falling clk edge, from the first pd pulse on
   always @(negedge clk) begin
-    if (armed)
+    if (armed && !upset)
       check(outputs_match(), $sformatf("outputs %0d/%b/%b, model %0d/%b/%b", count, ovf, ready,
                                        expect_pulses, expect_ovf, expect_ready));
   end
@@ -220,6 +221,34 @@ module tb_petlux_ctrl;
     if (case_failures != 0)
       missed_cases++;
     case_failures = 0;
+  endtask
+
+  // Prescaler upset
+
+  localparam logic [31:0] OffCycle = {4'b0010, 4'b0101, 4'b1011, 4'b0110,
+                                      4'b1101, 4'b1010, 4'b0100, 4'b1001};
+
+  // The RTL's register takes the state at once. The routed netlist's flops are forced at their
+  // outputs across one falling pulse edge, so they take the state's successor from it.
+  task force_prescaler(input logic [3:0] state);
+    @(posedge pulse);
+`ifdef SDF_FILE
+    force dut.\johnson[0] = state[0];
+    force dut.\johnson[1] = state[1];
+    force dut.\johnson[2] = state[2];
+    force dut.\johnson[3] = state[3];
+    @(negedge pulse);
+    #500;
+    release dut.\johnson[0] ;
+    release dut.\johnson[1] ;
+    release dut.\johnson[2] ;
+    release dut.\johnson[3] ;
+`else
+    #200;
+    force dut.johnson = state;
+    #100;
+    release dut.johnson;
+`endif
   endtask
 
   // Sequence
@@ -345,6 +374,24 @@ module tb_petlux_ctrl;
     wait_windows(2);
     check(count === 16'hffff && ovf === 1'b1, "no saturation at 1 MHz, wsel 1");
     show("1.82 ns, 1 MHz, wsel 1");
+
+    // Each of the prescaler's eight states off its cycle, put there from the testbench early in
+    // a window. That window's count is not checked, and the next one must be exact. The period
+    // puts a number of pulses that is no multiple of 8 into each window.
+    set_rate(13_700);
+    wsel = 2'd0;
+    clk_half = 10_000;
+    power_down(100_000);
+    wait_windows(2);
+    for (int i = 0; i < 8; i++) begin
+      repeat (4) @(negedge clk);
+      upset = 1'b1;
+      force_prescaler(OffCycle[31 - 4 * i -: 4]);
+      repeat (2) @(window_done);
+      upset = 1'b0;
+      wait_windows(1);
+      show($sformatf("prescaler upset to %b", OffCycle[31 - 4 * i -: 4]));
+    end
 
     $display("missed_cases = %0d", missed_cases);
     $display("checks = %0d", checks);
