@@ -86,7 +86,7 @@ $(LAYOUT)/petlux.gds: layout/petlux.py $(BLOCK_GDS)
 	$(PYTHON_EXE) layout/petlux.py
 
 $(LAYOUT)/petlux.lef: layout/lef.py $(LAYOUT)/petlux.gds
-	$(PYTHON_EXE) layout/lef.py
+	$(PYTHON_EXE) layout/lef.py petlux
 
 # The benches take the top's wiring from signoff's extraction of the drawn macro, less what the
 # blocks' own extractions hold.

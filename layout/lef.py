@@ -1,12 +1,15 @@
-# Abstract view of the Petlux macro, written from build/layout/petlux.gds into build/layout/petlux.lef
+# Abstract view of a drawn Petlux cell, from build/layout/CELL.gds into build/layout/CELL.lef
 import os
 import sys
 
 import klayout.db as db
 
+if len(sys.argv) != 2:
+    sys.exit(f"usage: {sys.argv[0]} CELL")
+CELL = sys.argv[1]
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "layout", "petlux.gds")
-LEF = os.path.join(ROOT, "build", "layout", "petlux.lef")
+GDS = os.path.join(ROOT, "build", "layout", f"{CELL}.gds")
+LEF = os.path.join(ROOT, "build", "layout", f"{CELL}.lef")
 
 # routing layers: drawing, pin and label purposes
 METALS = {
@@ -38,7 +41,9 @@ def rect(b):
 
 layout = db.Layout()
 layout.read(GDS)
-top = layout.top_cell()
+top = layout.cell(CELL)
+if top is None:
+    sys.exit(f"{GDS} holds no cell {CELL}")
 outline = db.Region(top.shapes(layout.layer(*BOUNDARY))).bbox()
 if outline.empty() or outline.left != 0 or outline.bottom != 0:
     sys.exit(f"{GDS}: the top cell needs a boundary with its lower-left corner at the origin")
