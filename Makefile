@@ -4,8 +4,8 @@ SIGNOFF_CONFIG := signoff/petlux.toml
 CORE_CONFIG := signoff/petlux_core.toml
 BIAS_CONFIG := signoff/petlux_bias.toml
 OBUF_CONFIG := signoff/petlux_obuf.toml
-MACRO_CONFIG := signoff/petlux_macro.toml
-ANALOG_CONFIGS := $(CORE_CONFIG) $(BIAS_CONFIG) $(OBUF_CONFIG) $(MACRO_CONFIG)
+ANALOG_TOP_CONFIG := signoff/petlux_analog.toml
+ANALOG_CONFIGS := $(CORE_CONFIG) $(BIAS_CONFIG) $(OBUF_CONFIG) $(ANALOG_TOP_CONFIG)
 LAYOUT := build/layout
 BLOCK_GDS := $(LAYOUT)/petlux_core.gds $(LAYOUT)/petlux_bias.gds $(LAYOUT)/petlux_obuf.gds
 TYPICAL := tt_1v80_27C
@@ -70,8 +70,8 @@ grid: logic layout
 	python3 model/grid_plots.py --commit $$(git describe --always --dirty) || status=1; \
 	exit $$status
 
-# drawn blocks, the macro top level with its LEF, and the top's wiring for the benches
-layout: $(LAYOUT)/petlux.lef $(LAYOUT)/petlux_top.spice
+# drawn blocks, the analog top level with its LEF, and the top's wiring for the benches
+layout: $(LAYOUT)/petlux_analog.lef $(LAYOUT)/petlux_top.spice
 
 $(LAYOUT)/petlux_core.gds: layout/petlux_core.py
 	$(PYTHON_EXE) layout/petlux_core.py
@@ -82,24 +82,24 @@ $(LAYOUT)/petlux_bias.gds: layout/petlux_bias.py layout/petlux_core.py
 $(LAYOUT)/petlux_obuf.gds: layout/petlux_obuf.py layout/petlux_core.py
 	$(PYTHON_EXE) layout/petlux_obuf.py
 
-$(LAYOUT)/petlux.gds: layout/petlux.py $(BLOCK_GDS)
-	$(PYTHON_EXE) layout/petlux.py
+$(LAYOUT)/petlux_analog.gds: layout/petlux_analog.py $(BLOCK_GDS)
+	$(PYTHON_EXE) layout/petlux_analog.py
 
-$(LAYOUT)/petlux.lef: layout/lef.py $(LAYOUT)/petlux.gds
-	$(PYTHON_EXE) layout/lef.py petlux
+$(LAYOUT)/petlux_analog.lef: layout/lef.py $(LAYOUT)/petlux_analog.gds
+	$(PYTHON_EXE) layout/lef.py petlux_analog
 
-# The benches take the top's wiring from signoff's extraction of the drawn macro, less what the
-# blocks' own extractions hold.
-$(LAYOUT)/petlux_top.spice: layout/top_wiring.py cells/petlux.spice $(LAYOUT)/petlux.gds
+# The benches take the top's wiring from signoff's extraction of the drawn analog top, less what
+# the blocks' own extractions hold.
+$(LAYOUT)/petlux_top.spice: layout/top_wiring.py cells/petlux_analog.spice $(LAYOUT)/petlux_analog.gds
 	signoff extract $(CORE_CONFIG) petlux_core
 	signoff extract $(BIAS_CONFIG) petlux_bias
 	signoff extract $(OBUF_CONFIG) petlux_obuf
-	signoff extract $(MACRO_CONFIG) petlux
+	signoff extract $(ANALOG_TOP_CONFIG) petlux_analog
 	$(PYTHON_EXE) layout/top_wiring.py
 
-# pictures of the drawn macro and core for the documents
+# pictures of the drawn analog top and core for the documents
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot_layout.py petlux
+	$(PYTHON_EXE) layout/plot_layout.py petlux_analog
 	$(PYTHON_EXE) layout/plot_layout.py petlux_core
 
 # whole converter at the typical corner

@@ -21,4 +21,4 @@ rpd pdsrc pd 1k
 * output load
 cpulse pulse 0 100f
 
-xdut ipd ibias pd pulse vdd 0 petlux
+xdut ipd ibias pd pulse vdd 0 petlux_analog

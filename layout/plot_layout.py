@@ -1,4 +1,4 @@
-# Pictures of the drawn macro and core for the documents, from their GDS in build/layout
+# Pictures of the drawn analog top and core for the documents, from their GDS in build/layout
 import os
 import sys
 
@@ -6,7 +6,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELL = sys.argv[1] if len(sys.argv) > 1 else "petlux"
+CELL = sys.argv[1] if len(sys.argv) > 1 else "petlux_analog"
 GDS = os.path.join(ROOT, "build", "layout", f"{CELL}.gds")
 PNG = os.path.join(ROOT, "doc", f"{CELL}_layout.png")
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")

@@ -6,11 +6,12 @@ from collections import defaultdict
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 EXTRACTED = os.path.join(ROOT, "build", "extracted")
-TOP_SCHEMATIC = os.path.join(ROOT, "cells", "petlux.spice")
+TOP = "petlux_analog"
+TOP_SCHEMATIC = os.path.join(ROOT, "cells", f"{TOP}.spice")
 OUT = os.path.join(ROOT, "build", "layout", "petlux_top.spice")
 
 # The core's nets go into their own subcircuit, so that the model's block decks can load the core
-# with the same wiring as the whole macro does.
+# with the same wiring as the analog top does.
 CORE_NETS = ("IPD", "NB", "PD", "RST")
 OTHER_NETS = ("IBIAS", "PULSE")
 SUPPLIES = ("VDD", "VSS")
@@ -57,7 +58,7 @@ def read_top():
 
 
 header, body, instances = read_top()
-_, top_ports, top_total = read_netlist(os.path.join(EXTRACTED, "petlux.spice"))
+_, top_ports, top_total = read_netlist(os.path.join(EXTRACTED, f"{TOP}.spice"))
 
 # what the blocks bring to each top net on their own
 blocks = defaultdict(float)
@@ -77,7 +78,7 @@ for net in CORE_NETS + OTHER_NETS:
           f"{blocks[net.lower()] * 1e15:.3f} fF inside the blocks)")
 
 lines = ["* Petlux analog top with the wiring of the drawn top level",
-         "* Written by layout/top_wiring.py from the extraction of build/layout/petlux.gds, less what the",
+         f"* Written by layout/top_wiring.py from the extraction of build/layout/{TOP}.gds, less what the",
          "* blocks' own extractions hold on the same nets. Coupling to other nets is taken to VSS.",
          "",
          ".subckt petlux_wiring " + " ".join(CORE_NETS) + " VSS"]
@@ -88,7 +89,7 @@ lines += [".ends petlux_wiring", "", header, *body,
           "xwiring " + " ".join(CORE_NETS) + " VSS petlux_wiring"]
 for net in OTHER_NETS:
     lines.append(f"cw{net.lower()} {net} VSS {max(wiring[net], 0.0) * 1e15:.4g}f")
-lines += [".ends petlux", ""]
+lines += [f".ends {TOP}", ""]
 
 with open(OUT, "w") as out:
     out.write("\n".join(lines))

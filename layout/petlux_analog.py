@@ -1,4 +1,4 @@
-# Petlux macro top level (sky130A): the core, bias and output buffer as cells, joined, into build/layout/petlux.gds
+# Petlux analog top level (sky130A): the core, bias and output buffer as cells, joined, into build/layout/petlux_analog.gds
 import os
 import sys
 
@@ -26,7 +26,7 @@ core.begin("petlux_core")
 core_geometry = core.draw()
 tracks = core_geometry["tracks"]
 
-top = core.begin("petlux")
+top = core.begin("petlux_analog")
 layout = core.layout
 cells = {}
 for name in BLOCKS:
@@ -246,4 +246,4 @@ for layer in (PINS["met3"], PINS["met4"], PIN_TEXT["met3"], PIN_TEXT["met4"]):
     top.shapes(layout.layer(*layer)).transform(shift)
 core.shapes["boundary"].insert(frame.transformed(shift))
 
-core.finish(os.path.join(BUILD, "petlux.gds"))
+core.finish(os.path.join(BUILD, "petlux_analog.gds"))
