@@ -71,7 +71,7 @@ grid: logic layout
 	exit $$status
 
 # drawn blocks, the analog top level with its LEF, and the top's wiring for the benches
-layout: $(LAYOUT)/petlux_analog.lef $(LAYOUT)/petlux_top.spice
+layout: $(LAYOUT)/petlux_analog.lef $(LAYOUT)/petlux_analog_wiring.spice
 
 $(LAYOUT)/petlux_core.gds: layout/petlux_core.py
 	$(PYTHON_EXE) layout/petlux_core.py
@@ -90,7 +90,7 @@ $(LAYOUT)/petlux_analog.lef: layout/lef.py $(LAYOUT)/petlux_analog.gds
 
 # The benches take the top's wiring from signoff's extraction of the drawn analog top, less what
 # the blocks' own extractions hold.
-$(LAYOUT)/petlux_top.spice: layout/top_wiring.py cells/petlux_analog.spice $(LAYOUT)/petlux_analog.gds
+$(LAYOUT)/petlux_analog_wiring.spice: layout/top_wiring.py cells/petlux_analog.spice $(LAYOUT)/petlux_analog.gds
 	signoff extract $(CORE_CONFIG) petlux_core
 	signoff extract $(BIAS_CONFIG) petlux_bias
 	signoff extract $(OBUF_CONFIG) petlux_obuf

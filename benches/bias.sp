@@ -19,7 +19,7 @@ vpd pdsrc 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0)
 rpd pdsrc pd 1k
 
 xdut ibias pd nb vdd 0 petlux_bias
-.include $ROOT/build/layout/petlux_top.spice
+.include $ROOT/build/layout/petlux_analog_wiring.spice
 xwiring vddload nb pd 0 0 petlux_wiring
 
 * replica of the detector footer (xfooter), drain held at vdd/2 through an ammeter

@@ -1,5 +1,5 @@
 * Petlux under bright light: least PULSE period, high and low time at 100 uA and 1 mA
-.include $ROOT/build/layout/petlux_top.spice
+.include $ROOT/build/layout/petlux_analog_wiring.spice
 .include $ROOT/benches/frame.inc
 
 vsupply vddsrc 0 {vdd}

@@ -3,7 +3,7 @@
 * alone. Where they are listed cells, signoff supplies them instead.
 .include $ROOT/cells/petlux_bias.spice
 .include $ROOT/cells/petlux_obuf.spice
-.include $ROOT/build/layout/petlux_top.spice
+.include $ROOT/build/layout/petlux_analog_wiring.spice
 .include $ROOT/benches/frame.inc
 
 vsupply vddsrc 0 {vdd}

@@ -26,7 +26,7 @@ cdiode in 0 30f
 .include $ROOT/benches/ibias_source.inc
 xibias ibias 0 ibias_source
 xbias ibias pd nb vdd 0 petlux_bias
-.include $ROOT/build/layout/petlux_top.spice
+.include $ROOT/build/layout/petlux_analog_wiring.spice
 xwiring in nb pd rst 0 petlux_wiring
 
 * detector, awake and not cleared

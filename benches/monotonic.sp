@@ -1,5 +1,5 @@
 * Petlux monotonic transfer: pulse rate over a rising photocurrent sweep, 1 nA to 10 uA
-.include $ROOT/build/layout/petlux_top.spice
+.include $ROOT/build/layout/petlux_analog_wiring.spice
 .include $ROOT/benches/frame.inc
 
 vsupply vddsrc 0 {vdd}

@@ -1,5 +1,5 @@
 * Petlux overload recovery: pulsing resumes at 1 uA after 100 uA
-.include $ROOT/build/layout/petlux_top.spice
+.include $ROOT/build/layout/petlux_analog_wiring.spice
 .include $ROOT/benches/frame.inc
 
 vsupply vddsrc 0 {vdd}

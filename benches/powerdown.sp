@@ -1,5 +1,5 @@
 * Petlux power-down: dark supply current, and no pulses with light while PD is high
-.include $ROOT/build/layout/petlux_top.spice
+.include $ROOT/build/layout/petlux_analog_wiring.spice
 .include $ROOT/benches/frame.inc
 
 vsupply vddsrc 0 {vdd}

@@ -1,5 +1,5 @@
 * Petlux reset of the integration node in the running loop at 1 uA
-.include $ROOT/build/layout/petlux_top.spice
+.include $ROOT/build/layout/petlux_analog_wiring.spice
 .include $ROOT/benches/frame.inc
 
 * The reference integration node stays schematic while the loop's core may be extracted.

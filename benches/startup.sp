@@ -1,5 +1,5 @@
 * Petlux start-up: supply ramp with PD low and the integration node discharged, at 1 uA
-.include $ROOT/build/layout/petlux_top.spice
+.include $ROOT/build/layout/petlux_analog_wiring.spice
 .include $ROOT/benches/frame.inc
 
 * 1 us supply ramp from zero, so every node starts discharged

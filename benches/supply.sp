@@ -1,5 +1,5 @@
 * Petlux supply current against photocurrent: 1 nA, 100 nA and 1 uA
-.include $ROOT/build/layout/petlux_top.spice
+.include $ROOT/build/layout/petlux_analog_wiring.spice
 .include $ROOT/benches/frame.inc
 
 vsupply vddsrc 0 {vdd}

@@ -1,5 +1,5 @@
 * Petlux whole circuit with its window logic at 1 uA
-.include $ROOT/build/layout/petlux_top.spice
+.include $ROOT/build/layout/petlux_analog_wiring.spice
 .include $ROOT/benches/frame.inc
 .include $ROOT/benches/ctrl_cosim.inc
 

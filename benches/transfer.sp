@@ -1,5 +1,5 @@
 * Petlux transfer: compression at 1 uA against the 10 nA slope, and the dead time
-.include $ROOT/build/layout/petlux_top.spice
+.include $ROOT/build/layout/petlux_analog_wiring.spice
 .include $ROOT/benches/frame.inc
 
 vsupply vddsrc 0 {vdd}

@@ -1,5 +1,5 @@
 * Petlux wake-up at 1 uA: second pulse and first full period after PD falls
-.include $ROOT/build/layout/petlux_top.spice
+.include $ROOT/build/layout/petlux_analog_wiring.spice
 .include $ROOT/benches/frame.inc
 
 vsupply vddsrc 0 {vdd}

@@ -1,5 +1,5 @@
 * Petlux wake-up trace at 1 uA, written for the datasheet
-.include $ROOT/build/layout/petlux_top.spice
+.include $ROOT/build/layout/petlux_analog_wiring.spice
 .include $ROOT/benches/frame.inc
 
 vsupply vddsrc 0 {vdd}

@@ -1,4 +1,4 @@
-# Wiring of the drawn top level, from its extraction, into build/layout/petlux_top.spice for the benches
+# Wiring of the drawn analog top, from its extraction, into build/layout/petlux_analog_wiring.spice
 import os
 import re
 import sys
@@ -8,7 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 EXTRACTED = os.path.join(ROOT, "build", "extracted")
 TOP = "petlux_analog"
 TOP_SCHEMATIC = os.path.join(ROOT, "cells", f"{TOP}.spice")
-OUT = os.path.join(ROOT, "build", "layout", "petlux_top.spice")
+OUT = os.path.join(ROOT, "build", "layout", f"{TOP}_wiring.spice")
 
 # The core's nets go into their own subcircuit, so that the model's block decks can load the core
 # with the same wiring as the analog top does.

@@ -3,7 +3,7 @@
 * come from model/bench.py.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/build/layout/petlux_top.spice
+.include $ROOT/build/layout/petlux_analog_wiring.spice
 .include $ROOT/benches/frame.inc
 
 * The default current tolerance, 1 pA plus 0.1 %, lets the charge of a 1 nA ramp drift by up to

@@ -6,7 +6,7 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/ibias_source.inc
-.include $ROOT/build/layout/petlux_top.spice
+.include $ROOT/build/layout/petlux_analog_wiring.spice
 .include $ROOT/benches/model/block.inc
 
 * The default current tolerance, 1 pA plus 0.1 %, lets the charge of a 1 nA ramp drift by up to

@@ -2,7 +2,7 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/ibias_source.inc
-.include $ROOT/build/layout/petlux_top.spice
+.include $ROOT/build/layout/petlux_analog_wiring.spice
 .include $ROOT/benches/model/block.inc
 
 * the tolerances of the other model decks, which a 1 nA ramp needs (see loop.sp)
