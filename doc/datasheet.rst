@@ -550,13 +550,13 @@ PD toggled under light.
 Layout
 ------
 
-.. image:: petlux_layout.png
+.. image:: petlux_analog_layout.png
 
 The whole macro is drawn and signed off: the converter core, the bias, the output buffer and the
 top level that joins them. DRC is clean in KLayout and Magic and LVS matches on each block
 (``signoff/petlux_core.toml``, ``petlux_bias.toml``, ``petlux_obuf.toml``) and on the macro
-(``signoff/petlux_macro.toml``). The outline and pins below are read from the macro's LEF,
-``build/layout/petlux.lef``, which ``make layout`` writes from the drawn top level.
+(``signoff/petlux_analog.toml``). The outline and pins below are read from the macro's LEF,
+``build/layout/petlux_analog.lef``, which ``make layout`` writes from the drawn top level.
 
 ==========  =====  ==========================================  ==============================
 Pin         Metal  Position (um from the lower-left corner)    Size (um)

@@ -148,12 +148,12 @@ give, and the res-cap corners (0.58 and 0.78%) against the aim of 0.5%.
 
 The macro is drawn by four short klayout.db scripts, one for each block and one for the top
 level. `layout/petlux_core.py` holds the drawing primitives (boxes, contacts, vias, rails, finger
-strips and MIMs), and the bias and buffer scripts import them. `layout/petlux.py` reads the three
+strips and MIMs), and the bias and buffer scripts import them. `layout/petlux_analog.py` reads the three
 block GDS files, places them as cells and draws what joins them: NB from the bias to the
 detector footer, RST from the one-shot to the buffer, PD from its pin to all three blocks, and
 the VDD and VSS straps. `layout/lef.py` writes the macro's LEF from the drawn top.
 
-![petlux layout](doc/petlux_layout.png)
+![petlux_analog layout](doc/petlux_analog_layout.png)
 
 `make layout-plot` writes this picture and the core's (`doc/petlux_core_layout.png`) from the GDS
 that `make layout` draws.
@@ -177,7 +177,7 @@ under the VSS rail.
 
 | Figure | Value | Source |
 |---|---|---|
-| Macro outline | 49.475 x 24.255 um (1200 um^2) | `build/layout/petlux.lef` |
+| Macro outline | 49.475 x 24.255 um (1200 um^2) | `build/layout/petlux_analog.lef` |
 | Core, bias, buffer | 585.7, 59.5 and 58.6 um^2 | sign-off of each block, run G |
 | Top-level wiring on IPD, NB, RST and PD | 0.12, 0.67, 0.85 and 3.6 fF | `make layout` (layout/top_wiring.py) |
 | DRC (KLayout deck and Magic) | 0 errors on each block and on the macro | sign-off of each configuration, run G |
@@ -200,10 +200,10 @@ and met1 to met4 over the whole outline except the pins, and leaves met5 free.
 | Command | What it does |
 |---|---|
 | `make run` | Simulates the whole converter at the typical corner and prints the rate from 1 nA to 10 uA and the window count of the circuit with its logic. |
-| `make layout` | Draws the core, bias and buffer and the macro's top level into `build/layout/`, writes the macro's LEF, and writes `build/layout/petlux_top.spice`, the top schematic with the wiring of the drawn top level, which every bench of the whole converter includes. |
-| `make test` | Builds the logic and the layout, runs the logic testbenches and the model's tests, then `signoff run` on the four drawn levels (`signoff/petlux_core.toml`, `petlux_bias.toml`, `petlux_obuf.toml`, `petlux_macro.toml`) beside `signoff/petlux.toml`, and prints `signoff/pending`. |
+| `make layout` | Draws the core, bias and buffer and the macro's top level into `build/layout/`, writes the macro's LEF, and writes `build/layout/petlux_analog_wiring.spice`, the top schematic with the wiring of the drawn top level, which every bench of the whole converter includes. |
+| `make test` | Builds the logic and the layout, runs the logic testbenches and the model's tests, then `signoff run` on the four drawn levels (`signoff/petlux_core.toml`, `petlux_bias.toml`, `petlux_obuf.toml`, `petlux_analog.toml`) beside `signoff/petlux.toml`, and prints `signoff/pending`. |
 | `make crossings` | Runs the blocks' shortest benches at the crossings of the supply, temperature and process ranges (`crossings/petlux_crossings.toml`, about 17 minutes, kept out of CI). The record is in `doc/crossings.rst`. |
-| `make layout-plot` | Writes the pictures of the drawn macro and core, `doc/petlux_layout.png` and `doc/petlux_core_layout.png`. |
+| `make layout-plot` | Writes the pictures of the drawn macro and core, `doc/petlux_analog_layout.png` and `doc/petlux_core_layout.png`. |
 | `make model-test` | Runs the model's tests (pytest). |
 | `make flow` | Takes petlux_ctrl through the stock OpenROAD flow with sky130_fd_sc_hd (`flow/`, about 5 minutes) and prints the route violations and the slow and fast slacks. `doc/flow.rst` has the settings. |
 | `make flow-gatesim` | Runs the self-checking testbench on the routed netlist with the kit's cell models, after `make flow`. |
@@ -245,7 +245,7 @@ above VDD, `doc/crossings.rst`).
 | petlux_bias | `cells/petlux_bias.spice`, `layout/petlux_bias.py` | power-gated mirror from IBIAS, common-gate input, drawn |
 | petlux_obuf | `cells/petlux_obuf.spice`, `layout/petlux_obuf.py` | PULSE driver for 100 fF, held low by PD, drawn |
 | petlux_core | `cells/petlux_core.spice`, `layout/petlux_core.py` | integ, det and oneshot, drawn |
-| petlux | `cells/petlux.spice`, `layout/petlux.py`, `layout/lef.py`, `layout/top_wiring.py` | the macro: core, bias and buffer joined by the drawn top level, its LEF, and the top's extracted wiring for the benches |
+| petlux_analog | `cells/petlux_analog.spice`, `layout/petlux_analog.py`, `layout/lef.py`, `layout/top_wiring.py` | the macro: core, bias and buffer joined by the drawn top level, its LEF, and the top's extracted wiring for the benches |
 | petlux_ctrl | `rtl/petlux_ctrl.sv`, `flow/` | window counter and wake sequencing, and its stock-flow configuration |
 | model | `model/petlux_model.py`, `model/bench.py`, `benches/model/` | behavioural model, its block decks and its comparison with the loop |
 | model grid | `model/petlux_grid.py`, `model/petlux_grid.json`, `model/grid_bench.py` | the model over temperature, supply and process, its one-point calibration, and the grid's parameters (written by `model/build_grid.py`) |
