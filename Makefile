@@ -6,13 +6,15 @@ BIAS_CONFIG := signoff/petlux_bias.toml
 OBUF_CONFIG := signoff/petlux_obuf.toml
 ANALOG_TOP_CONFIG := signoff/petlux_analog.toml
 ANALOG_CONFIGS := $(CORE_CONFIG) $(BIAS_CONFIG) $(OBUF_CONFIG) $(ANALOG_TOP_CONFIG)
+MACRO_CONFIG := signoff/petlux_macro.toml
+ROUTED := build/flow/results/sky130hd/petlux_ctrl/base
 LAYOUT := build/layout
 BLOCK_GDS := $(LAYOUT)/petlux_core.gds $(LAYOUT)/petlux_bias.gds $(LAYOUT)/petlux_obuf.gds
 TYPICAL := tt_1v80_27C
 LOGIC := build/logic
 PYTHON_EXE ?= python3
 
-.PHONY: all logic logic-test cosim-smoke layout layout-plot run test signoff crossings pending flow flow-gatesim model-test characterise grid clean
+.PHONY: all logic logic-test cosim-smoke layout layout-plot macro macro-branch run test signoff crossings pending flow flow-build flow-report flow-gatesim model-test characterise grid clean
 
 all: logic
 
@@ -97,8 +99,16 @@ $(LAYOUT)/petlux_analog_wiring.spice: layout/top_wiring.py cells/petlux_analog.s
 	signoff extract $(ANALOG_TOP_CONFIG) petlux_analog
 	$(PYTHON_EXE) layout/top_wiring.py
 
-# pictures of the drawn analog top and core for the documents
+# The delivered macro: the analog top and the routed logic of the last flow run, with its LEF
+macro: layout
+	@test -f $(ROUTED)/6_final.gds || { echo "no routed logic: run make flow-build first"; exit 1; }
+	$(PYTHON_EXE) layout/petlux.py
+	signoff extract $(MACRO_CONFIG) petlux
+	$(PYTHON_EXE) layout/lef.py petlux
+
+# pictures of the drawn macro, analog top and core for the documents
 layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py petlux
 	$(PYTHON_EXE) layout/plot_layout.py petlux_analog
 	$(PYTHON_EXE) layout/plot_layout.py petlux_core
 
@@ -117,7 +127,22 @@ crossings: layout
 # stock ORFS flow of the logic, its route and timing figures, and the logic testbenches on the
 # routed netlist
 flow:
-	$(PYTHON_EXE) flow/run_flow.py
+	$(PYTHON_EXE) flow/run_flow.py all
+
+# the flow and its netlists alone, and the figures of a run of the present sources (made first
+# if there is none), as the flow bench reads them
+flow-build:
+	$(PYTHON_EXE) flow/run_flow.py build
+
+flow-report:
+	$(PYTHON_EXE) flow/run_flow.py report
+
+# flow, macro and the macro's sign-off, one after the other. make test runs it beside the analog
+# configurations, holding the flow's lock from the start so that the flow bench waits for it.
+macro-branch: logic layout
+	$(PYTHON_EXE) flow/run_flow.py build $(if $(FLOW_LOCK_FD),--lock-fd $(FLOW_LOCK_FD))
+	$(MAKE) --no-print-directory macro
+	signoff run -j 3 $(MACRO_CONFIG)
 
 # both logic testbenches again on the routed netlist of the last make flow, with its slow-corner
 # SDF, as make flow runs them
@@ -133,7 +158,12 @@ test: logic layout
 	$(MAKE) --no-print-directory model-test
 	$(MAKE) --no-print-directory cosim-smoke
 	status=0; \
-	mkdir -p build/test; \
+	mkdir -p build/test build/flow; \
+	rm -f build/flow/stamp.json; \
+	exec 9>build/flow.lock; flock 9; \
+	( $(MAKE) --no-print-directory macro-branch FLOW_LOCK_FD=9 > build/test/macro-branch.log 2>&1; \
+	  echo $$? > build/test/macro-branch.rc ) & \
+	exec 9>&-; \
 	for config in $(ANALOG_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( signoff run -j 2 $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.rc ) & \
@@ -145,6 +175,8 @@ test: logic layout
 	  echo "== signoff run $$config"; cat build/test/$$name.log; \
 	  [ "$$(cat build/test/$$name.rc)" = 0 ] || status=1; \
 	done; \
+	echo "== make macro-branch"; cat build/test/macro-branch.log; \
+	[ "$$(cat build/test/macro-branch.rc)" = 0 ] || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
