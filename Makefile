@@ -104,7 +104,7 @@ macro: layout
 	@test -f $(ROUTED)/6_final.gds || { echo "no routed logic: run make flow-build first"; exit 1; }
 	$(PYTHON_EXE) layout/petlux.py
 	signoff extract $(MACRO_CONFIG) petlux
-	$(PYTHON_EXE) layout/lef.py petlux
+	$(PYTHON_EXE) layout/lef.py petlux --antenna build/extracted/petlux.spice
 
 # pictures of the drawn macro, analog top and core for the documents
 layout-plot: layout

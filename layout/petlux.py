@@ -107,8 +107,8 @@ if inner.left - ring - 0.125 < EDGE:
     raise SystemExit("no room for the tap ring left of the analog part")
 tap_bar(inner.left - ring, inner.bottom - ring, inner.right + ring, inner.bottom)
 tap_bar(inner.left - ring, inner.top, inner.right + ring, inner.top + ring)
-tap_bar(inner.left - ring, inner.bottom, inner.left, inner.top)
-tap_bar(inner.right, inner.bottom, inner.right + ring, inner.top)
+tap_bar(inner.left - ring, inner.bottom - ring, inner.left, inner.top + ring)
+tap_bar(inner.right, inner.bottom - ring, inner.right + ring, inner.top + ring)
 outline = db.DBox(0, 0, die.right, snap(inner.top + ring + 0.125 + EDGE))
 
 # supply straps: the logic's met4 pair, the height of the macro
@@ -179,6 +179,7 @@ for dx in (-0.2, 0.2):
     via2(x_tie + dx, y_tie)
     via3(x_tie + dx, y_tie)
 box("met2", x_tie - 0.4, y_tie - 0.14, x_tie + 0.4, y_tie + 0.14)
+box("met3", x_tie - 0.45, y_tie - 0.17, x_tie + 0.45, y_tie + 0.17)
 
 # IPD: the analog part's met4 stub carried out to the macro's edge
 ipd = analog_pin("IPD")
