@@ -26,11 +26,15 @@ INPUTS = (ROOT / "rtl" / "petlux_ctrl.sv", CONFIG, ROOT / "flow" / "petlux_ctrl.
 TIMEOUT_S = 25 * 60
 GATE_TIMEOUT_S = 10 * 60
 GATE_WORK = WORK / "gatesim"
-# testbench, and the figures it must print with their names in this script's output
+# testbench, whether it runs with the slow-corner SDF, and the figures it must print with their
+# names in this script's output. The zero-delay run holds the prescaler upset cases, which Icarus
+# cannot force through annotated interconnect.
 GATE_BENCHES = (
-    ("tb_petlux_ctrl", {"checks": "gate_checks", "failures": "gate_failures",
-                        "missed_cases": "gate_missed_cases"}),
-    ("tb_reset", {"reset_unknowns": "gate_reset_unknowns"}),
+    ("tb_petlux_ctrl", True, {"checks": "gate_checks", "failures": "gate_failures",
+                              "missed_cases": "gate_missed_cases"}),
+    ("tb_reset", True, {"reset_unknowns": "gate_reset_unknowns"}),
+    ("tb_petlux_ctrl", False, {"failures": "gate_zero_delay_failures",
+                               "missed_cases": "gate_zero_delay_missed_cases"}),
 )
 
 
@@ -199,17 +203,19 @@ def run_gate_benches():
     read(netlist)
     primitives, cells, sdf = gate_sources()
     figures = {}
-    for bench, names in GATE_BENCHES:
-        program = GATE_WORK / f"{bench}.vvp"
-        compile_command = ["iverilog", "-g2012", "-gspecify", "-ginterconnect",
-                           f"-DSDF_FILE=\"{sdf}\"", "-o", str(program), str(primitives),
-                           str(cells), str(netlist), str(ROOT / "tests" / "logic" / f"{bench}.sv")]
+    for bench, with_sdf, names in GATE_BENCHES:
+        run = bench if with_sdf else f"{bench}_zero_delay"
+        program = GATE_WORK / f"{run}.vvp"
+        timing = ["-gspecify", "-ginterconnect", f"-DSDF_FILE=\"{sdf}\""] if with_sdf else []
+        compile_command = ["iverilog", "-g2012", "-DGATE", *timing, "-o", str(program),
+                           str(primitives), str(cells), str(netlist),
+                           str(ROOT / "tests" / "logic" / f"{bench}.sv")]
         result = subprocess.run(compile_command, capture_output=True, text=True)
         if result.returncode != 0:
             print(result.stderr[-3000:], file=sys.stderr)
             fail(f"{bench} does not compile on the routed netlist")
 
-        log_path = GATE_WORK / f"{bench}.log"
+        log_path = GATE_WORK / f"{run}.log"
         with open(log_path, "w") as log:
             try:
                 result = subprocess.run(["vvp", "-n", str(program)], stdout=log,
@@ -219,7 +225,7 @@ def run_gate_benches():
         text = log_path.read_text()
         if result.returncode != 0:
             fail(f"{bench} exited with {result.returncode}, see {log_path.relative_to(ROOT)}")
-        if "SDF ERROR" in text:
+        if with_sdf and "SDF ERROR" in text:
             fail(f"the SDF did not annotate, see {log_path.relative_to(ROOT)}")
 
         for printed, name in names.items():

@@ -229,25 +229,49 @@ module tb_petlux_ctrl;
                                       4'b1101, 4'b1010, 4'b0100, 4'b1001};
 
   // The RTL's register takes the state at once. The routed netlist's flops are forced at their
-  // outputs across one falling pulse edge, so they take the state's successor from it.
+  // UDP outputs across one falling pulse edge, so every load sees the state for one step and the
+  // flops take its successor. Either way the state is read back, so that a force that misses
+  // shows as a failure.
+  logic [3:0] prescaler_state;
+
+  function automatic logic [3:0] successor(input logic [3:0] state);
+    return {state[2:0], !state[3] && (state[1] || !state[2])};
+  endfunction
+
+  // the prescaler's look-ahead bit that goes with a state
+  function automatic logic hold_of(input logic [3:0] state);
+    return !state[1] && state[2];
+  endfunction
+
   task force_prescaler(input logic [3:0] state);
     @(posedge pulse);
-`ifdef SDF_FILE
-    force dut.\johnson[0] = state[0];
-    force dut.\johnson[1] = state[1];
-    force dut.\johnson[2] = state[2];
-    force dut.\johnson[3] = state[3];
+`ifdef GATE
+    force dut.\johnson[0]$_DFF_PP0_ .buf_Q = state[0];
+    force dut.\johnson[1]$_DFF_PP0_ .buf_Q = state[1];
+    force dut.\johnson[2]$_DFF_PP0_ .buf_Q = state[2];
+    force dut.\johnson[3]$_DFF_PP0_ .buf_Q = state[3];
+    force dut.\johnson_hold$_DFF_PP0_ .buf_Q = hold_of(state);
     @(negedge pulse);
     #500;
-    release dut.\johnson[0] ;
-    release dut.\johnson[1] ;
-    release dut.\johnson[2] ;
-    release dut.\johnson[3] ;
+    release dut.\johnson[0]$_DFF_PP0_ .buf_Q;
+    release dut.\johnson[1]$_DFF_PP0_ .buf_Q;
+    release dut.\johnson[2]$_DFF_PP0_ .buf_Q;
+    release dut.\johnson[3]$_DFF_PP0_ .buf_Q;
+    release dut.\johnson_hold$_DFF_PP0_ .buf_Q;
+    #10;
+    prescaler_state = {dut.\johnson[3] , dut.\johnson[2] , dut.\johnson[1] , dut.\johnson[0] };
+    check(prescaler_state === successor(state),
+          $sformatf("prescaler holds %b after %b", prescaler_state, state));
 `else
     #200;
     force dut.johnson = state;
+    force dut.johnson_hold = hold_of(state);
     #100;
     release dut.johnson;
+    release dut.johnson_hold;
+    prescaler_state = dut.johnson;
+    check(prescaler_state === state, $sformatf("prescaler holds %b, not the forced %b",
+                                               prescaler_state, state));
 `endif
   endtask
 
@@ -377,7 +401,10 @@ module tb_petlux_ctrl;
 
     // Each of the prescaler's eight states off its cycle, put there from the testbench early in
     // a window. That window's count is not checked, and the next one must be exact. The period
-    // puts a number of pulses that is no multiple of 8 into each window.
+    // puts a number of pulses that is no multiple of 8 into each window. Icarus cannot force the
+    // routed netlist's nets once SDF interconnect delays are annotated, so with SDF these cases
+    // are left to the zero-delay run of the same netlist.
+`ifndef SDF_FILE
     set_rate(13_700);
     wsel = 2'd0;
     clk_half = 10_000;
@@ -392,6 +419,7 @@ module tb_petlux_ctrl;
       wait_windows(1);
       show($sformatf("prescaler upset to %b", OffCycle[31 - 4 * i -: 4]));
     end
+`endif
 
     $display("missed_cases = %0d", missed_cases);
     $display("checks = %0d", checks);
