@@ -61,18 +61,19 @@ def met3_line(points, width=WIRE):
         box("met3", min(x1, x2) - width / 2, min(y1, y2) - width / 2, max(x1, x2) + width / 2, max(y1, y2) + width / 2)
 
 
-def tap_bar(x1, y1, x2, y2):
-    """A p-tap strip with contacts all along, up to met1."""
+def tap_bar(x1, y1, x2, y2, contacts=None):
+    """A p-tap strip up to met1, with contacts all along or over the span given."""
     box("tap", x1, y1, x2, y2)
     box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
     across, along = (x2 - x1, y2 - y1)
     if along >= across:
         cx = (x1 + x2) / 2
-        for c in spread(along, 0.17, 0.34, 0.12):
-            square("licon", cx, y1 + c, 0.085)
-        box("li", cx - 0.165, y1 + 0.04, cx + 0.165, y2 - 0.04)
-        for c in spread(along - 0.08, 0.17, 0.38, 0.0):
-            square("mcon", cx, y1 + 0.04 + c, 0.085)
+        low, high = contacts or (y1, y2)
+        for c in spread(high - low, 0.17, 0.34, 0.12):
+            square("licon", cx, low + c, 0.085)
+        box("li", cx - 0.165, y1, cx + 0.165, y2)
+        for c in spread(high - low - 0.08, 0.17, 0.38, 0.0):
+            square("mcon", cx, low + 0.04 + c, 0.085)
         box("met1", cx - 0.24, y1, cx + 0.24, y2)
     else:
         cy = (y1 + y2) / 2
@@ -107,8 +108,11 @@ if inner.left - ring - 0.125 < EDGE:
     raise SystemExit("no room for the tap ring left of the analog part")
 tap_bar(inner.left - ring, inner.bottom - ring, inner.right + ring, inner.bottom)
 tap_bar(inner.left - ring, inner.top, inner.right + ring, inner.top + ring)
-tap_bar(inner.left - ring, inner.bottom - ring, inner.left, inner.top + ring)
-tap_bar(inner.right, inner.bottom - ring, inner.right + ring, inner.top + ring)
+# The side bars run the ring's full height, with their contacts clear of the corners that the
+# top and bottom bars already contact.
+sides = (inner.bottom + 0.2, inner.top - 0.2)
+tap_bar(inner.left - ring, inner.bottom - ring, inner.left, inner.top + ring, sides)
+tap_bar(inner.right, inner.bottom - ring, inner.right + ring, inner.top + ring, sides)
 outline = db.DBox(0, 0, die.right, snap(inner.top + ring + 0.125 + EDGE))
 
 # supply straps: the logic's met4 pair, the height of the macro
