@@ -9,10 +9,11 @@ ilight ipd 0 {iph}
 vpd pdsrc 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
 
 * Under heavy light the photodiode's own junction clamps IPD below VSS. The kit's diode takes
-* its area in um2 (the kit's scale is 1u), so this is a 1 x 1 um junction. Its 0.9 fF adds about
-* 1% to the node. A 30 fF photodiode holds 20 to 40 um2 of junction and clamps about 0.1 V
-* higher, so the lowest IPD here errs low.
-xjunction 0 ipd sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+* its area in um2 (the kit's scale is 1u), so this is a 1 x 1 um junction, which adds 0.9 fF to
+* the node. A 30 fF photodiode holds 20 to 40 um2 of junction and clamps about 0.1 V higher, so
+* the lowest IPD here errs low. The perimeter stays at zero because the kit's sidewall term
+* stops the transient (timestep too small) as the junction passes 0.1 V forward.
+xjunction 0 ipd sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=0
 
 .control
 set num_threads=1
