@@ -83,6 +83,104 @@ PULSE load                                                         100      fF
 The photodiode is a bench model. Its capacitance adds to the node capacitance and enters the
 model as C_pd, so a different diode only needs that parameter changed.
 
+Absolute maximum ratings
+------------------------
+
+Beyond these ratings the macro may be damaged, and its behaviour there is not specified. The
+photocurrent rating is the current up to which IPD stays within VSS - 0.3 V and VDD + 0.3 V at
+every corner, from power-down through wake-up and the loop's first periods. The figures marked
+"run" come from the ``absmax`` bench on the extracted macro (the blocks' extractions joined by
+the top's wiring), all on commit 18f838a:
+
+- **Sweep**: ``signoff run -j 2 characterise/petlux_absmax.toml``, at 1, 3, 10, 30, 100 and
+  300 uA and 1 mA at each corner and at 0 and 70 C for each. It ends with SIGNOFF PASS.
+- **Bisection**: ``python3 characterise/absmax_threshold.py ss_1v62_0C tt_1v80_27C
+  tt_1v80_27C:0 --low 30u --high 100u`` and ``python3 characterise/absmax_threshold.py
+  ff_1v98_70C ff_1v98_70C:0 --low 100u --high 300u``, which narrow the photocurrent at which
+  IPD leaves its range to within 10%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+     - Source
+   * - Supply VDD
+     -
+     - 1.98
+     - V
+     - run, sweep (the highest supply simulated)
+   * - Photocurrent out of IPD, continuous
+     -
+     - 30
+     - uA
+     - run, bisection (32.3 to 34.9 uA at ss_1v62_0C)
+   * - Voltage on IPD, PD, CLK, WSEL[1:0] and the outputs
+     - VSS - 0.3
+     - VDD + 0.3
+     - V
+     - kit, sky130_fd_pr__diode_pw2nd_05v5 model
+   * - Voltage on IBIAS
+     - VSS - 0.3
+     - VDD
+     - V
+     - schematic, ``cells/petlux_bias.spice``
+   * - Temperature
+     - 0
+     - 70
+     - C
+     - run, sweep (the range simulated)
+
+The kit's files on this machine give no voltage limit for the 1.8 V devices. Its device list
+(``libs.tech/xschem/sky130_fd_pr/README.md``, "XSCHEM Device symbols for the Google-Skywater
+SKY130 Process Design Kit", section "Device list") names pfet_01v8, pfet_01v8_lvt and nfet_01v8
+as 1.8 V devices, and gives figures only for the higher-voltage ones (for example 5 V gate and
+10.5 V drain for the g5v0d10v5 devices). The supply and temperature ratings are therefore the
+highest supply and the temperature range that the macro has been simulated at. The kit's
+standard-cell Liberty files go from -40 to 100 C, which does not rate the analog blocks.
+
+The 0.3 V beyond the rails stays below the knee of the kit's junctions. With js and n of
+sky130_fd_pr__diode_pw2nd_05v5 (the n+ to p-well model in ``libs.ref/sky130_fd_pr/spice``, whose
+area is in um2 under the kit's scale) a junction passes about 20 pA per um2 at 0.3 V forward and
+27 C. IBIAS must stay at or below VDD, because the bias block's input PMOS has its p+ source on
+the pin and its n-well on VDD.
+
+Photocurrent
+~~~~~~~~~~~~
+
+Each run of the sweep starts in power-down, lets PD fall at 50 ns and runs to 600 ns, which
+holds at least five periods of the loop. The table gives the photocurrent at which the lowest IPD
+first falls below VSS - 0.3 V (bisection) and the lowest IPD at three currents (sweep).
+
+=====================  =====================  ==========  ==========  ==========
+Corner                 IPD leaves its range   Lowest IPD  Lowest IPD  Lowest IPD
+                                              at 30 uA    at 100 uA   at 1 mA
+=====================  =====================  ==========  ==========  ==========
+ss_1v62_0C             32.3 to 34.9 uA        -0.18 V     -0.85 V     -0.92 V
+ss_1v62_0C, 70 C                              -0.10 V     -0.78 V     -0.87 V
+tt_1v80_27C            63.7 to 68.6 uA        0.31 V      -0.79 V     -0.90 V
+tt_1v80_27C, 0 C       63.7 to 68.6 uA        0.30 V      -0.84 V     -0.92 V
+tt_1v80_27C, 70 C                             0.34 V      -0.65 V     -0.87 V
+ff_1v98_70C, 0 C       107.1 to 114.7 uA      0.66 V      -0.17 V     -0.92 V
+ff_1v98_70C            122.9 to 131.6 uA      0.68 V      -0.06 V     -0.87 V
+=====================  =====================  ==========  ==========  ==========
+
+ss at 0 C is the worst corner. The order follows the trip point (V_trip under "Model
+parameters": 0.92 V at ss, 1.25 V at tt, 1.61 V at ff), which leaves the node less room to fall
+during the dead time, and cold is worse at every process. IPD is lowest in the first period
+after PD falls. From the third pulse on it stays higher, at 100 uA 0.07 V at tt and 0.53 V at
+ff, but -0.59 V at ss. The highest IPD, 30 to 50 mV above VDD, comes as PD falls, so the upper
+limit never binds. Over the same runs PULSE stayed within -0.03 V and VDD + 0.05 V, and IBIAS sat
+at 1.03 to 1.16 V while awake. In power-down IBIAS rose to the bench source's 1.80 V compliance,
+which is 0.18 V above VDD at ss.
+
+Above the photocurrent rating the photodiode's own junction clamps IPD. The bench models it as a
+1 x 1 um n+ junction, which clamps lower than a full-size photodiode, and holds IPD at -0.87 to
+-0.92 V at 1 mA. That puts up to 2.9 V across the detector's lvt gate oxide (4.23 nm, ``toxe`` in
+the kit's pfet_01v8_lvt models) and from drain to source of the reset switch at 1.98 V.
+
 Electrical characteristics
 --------------------------
 
@@ -594,7 +692,7 @@ Not met and not built
 - Jitter is an estimate, because ngspice has no periodic noise analysis.
 - The logic has not had a block sign-off of its own layout (timing on its own extraction, layout
   checks and LVS), and it is not placed in the macro's layout.
-- Under 1 mA of photocurrent IPD falls about 1.6 V below VSS, held there by the photodiode's own
-  junction in the ``bright`` bench, which puts about 3.6 V across the detector's lvt gate oxide
-  and the integration MIM. Reliability under such overload was not assessed.
+- Above the 30 uA photocurrent rating IPD falls below VSS, to -0.87 to -0.92 V at 1 mA, which
+  puts up to 2.9 V across the detector's lvt gate oxide (absmax characterisation on commit
+  18f838a). Reliability under such overload was not assessed.
 - A second integration capacitor for a low-light range is planned and not built.

@@ -375,3 +375,19 @@ line position shrunk to 0.77 of its offset   0.48%   0.05%   1.03%   0.82%      
 The line keeps the MOS corners, which move the gain most, within 0.1%, so it stays. The aim's row
 is listed in ``signoff/pending``. A second calibration at another temperature would measure the
 part's own coefficient and remove the ambiguity.
+
+The kit's junction stopped the absmax bench at 0.1 V forward
+------------------------------------------------------------
+
+The ``absmax`` bench clamps IPD with the kit's n+/p-well junction
+(sky130_fd_pr__diode_pw2nd_05v5), as a photodiode would clamp it. In its first run, on commit
+5dfe690, a 1 x 1 um junction with its 4 um perimeter stopped the transient at ss, 70 C and
+30 uA with a too-small timestep as IPD passed -0.1 V. The same junction alone on a capacitor and
+a current source stops at the same voltage, and it runs through with its perimeter at zero. The
+bench now leaves the perimeter at zero, so the bottom junction sets the clamp.
+
+The kit takes a diode's area in um2 under its 1u scale. The ``bright`` bench's junction
+(``area=100e-12``) is therefore 1e-10 um2 and not the 10 x 10 um that its comment and "An ideal
+photocurrent drove IPD to -73 V at 1 mA" give, and the -1.6 V that it gives at 1 mA belongs to
+that far smaller diode. With the 1 um2 junction of the ``absmax`` bench IPD sits at -0.87 to
+-0.92 V at 1 mA (characterisation on commit 18f838a).

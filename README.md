@@ -15,7 +15,9 @@ VDD. Each pulse removes a charge packet of C_int times the trip swing, so the ra
 where the dead time t_dead is the detector delay plus the reset width. At 1 uA the dead time
 compresses the rate by 9 to 13%. A behavioural model in Python, with its parameters taken from
 block simulations of the extracted core at each corner, describes the transfer and corrects it.
-The datasheet is `doc/datasheet.rst`.
+The datasheet is `doc/datasheet.rst`. Its absolute maximum ratings allow 30 uA of photocurrent,
+below the 32 to 35 uA at which IPD leaves VSS - 0.3 V at ss, 1.62 V and 0 C (extracted macro,
+`characterise/petlux_absmax.toml` and `characterise/absmax_threshold.py` on commit 18f838a).
 
 ```
    IPD ---+------------------------------+
