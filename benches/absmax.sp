@@ -1,5 +1,5 @@
 * Petlux pin voltages under a steady photocurrent, for the absolute maximum ratings
-.include $ROOT/build/layout/petlux_top.spice
+.include $ROOT/build/layout/petlux_analog_wiring.spice
 .include $ROOT/benches/frame.inc
 
 .param iph=100u
