@@ -195,3 +195,75 @@ correct it was reviewed the same way, with the figures of a run on the extracted
        by a third (about three times the present one) breaks the rate at ss and the 0.8 V
        swing row, so the bias is unchanged.
      - ``vgs`` bench in ``make grid`` (``vgs_falls``), datasheet design notes
+
+Review of the macro with its logic
+----------------------------------
+
+Putting the routed window logic inside the drawn macro was reviewed by reading the plan and the
+project's records, with the kit's Liberty figures for the clock energy, before the logic moved.
+A later review of the drawn macro added the prescaler's states off its cycle and the voltage on
+IPD under bright light. The rows named below are in ``signoff/petlux_macro.toml`` unless another
+file is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 38 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Each flip-flop takes about 0.04 pJ on its clock pin every cycle, so 110 of them on a
+       50 MHz CLK would draw about 0.13 mA, thirty times the analog part, in power-down too.
+     - high
+     - The clk domain samples the pulse count and adds it into the window sum once every 64
+       cycles, behind two kit clock gates, and only the reset synchroniser and a 6-bit phase
+       counter see every CLK edge. A third gate stops CLK while PD is high.
+     - ``macro_active_ua`` at tt (ss and ff printed by ``macro_active_all_ua``),
+       ``macro_pd_stopped_ua`` and ``macro_pd_clocked_ua`` at every corner, on the whole
+       extraction; the logic testbenches in RTL and on the routed netlist
+   * - Magic joins every p-tap into one substrate node, so LVS of the whole macro would match
+       even with no metal from the logic's ground to VSS.
+     - high
+     - The substrate-cut marker (81/53) covers the logic's die, so its taps get a node of their
+       own and only the metal of its grid reaches VSS.
+     - LVS of ``petlux`` against the analog schematics and the routed logic's CDL netlist
+   * - The stock grid puts straps and pins on met5, which would block the chip's grid over the
+       whole macro, while a free met5 lets chip wires cross IPD. The LEF had no antenna areas.
+     - high
+     - The logic's grid has met1 rails and one pair of met4 straps, which run the height of the
+       macro and are its VDD and VSS pins, and the routes stay at or below met4. The LEF
+       obstructs met5 over the analog part with 5 um of margin and gives every signal pin the
+       gate and diffusion area that the flat extraction finds on it.
+     - LEF check of ``petlux``; ``build/layout/petlux.lef``
+   * - The loop had never run beside the switching logic on the same supply.
+     - medium
+     - The logic's spare rows are filled with decap cells. A run on the whole extraction starts
+       the node just above the trip at the 1 nA slope and compares the crossing with CLK at
+       50 MHz, at four phases, against CLK stopped.
+     - ``characterise/petlux_trip_shift.toml`` (``doc/characterisation.rst``, "Trip with the
+       logic running")
+   * - A flow that must end before any layout check, and a flow bench that reruns it beside
+       the whole macro's LVS, would push CI past 30 minutes and empty the files that LVS reads.
+     - medium
+     - The analog part and the benches' wiring do not depend on the flow. The flow runs once,
+       on a branch with the macro's assembly and its configuration beside the analog
+       configurations, and holds a lock while it runs. The ``flow`` bench waits for that lock
+       and reads the run of the present sources.
+     - ``make test``, ``flow/run_flow.py``
+   * - The Johnson prescaler's eight states off its cycle formed a second cycle, so an upset
+       left every later window wrong, with OVF clear, until the next PD.
+     - high
+     - The feedback !j3 & (j1 | !j2) leads every state off the cycle back within five steps,
+       and it is one NOR gate on a look-ahead bit, so it still fits the least PULSE period. The
+       upper count skips a step whose parity would disagree with the prescaler, which mends
+       their pairing.
+     - testbench cases that force each off-cycle state (``logic_cases`` in RTL,
+       ``gate_zero_delay_cases`` on the routed netlist, ``signoff/petlux.toml``), planted fault
+       ``prescaler_no_return``
+   * - At 1 mA the photodiode holds IPD near -1.6 V, about 3.6 V across the lvt input's gate
+       oxide at 1.98 V, and the datasheet gave no rating.
+     - medium
+     - The datasheet gives absolute maximum ratings, with the photocurrent above which IPD
+       leaves VSS - 0.3 V to VDD + 0.3 V at some corner.
+     - ``characterise/petlux_absmax.toml`` (datasheet, "Absolute maximum ratings")

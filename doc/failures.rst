@@ -391,3 +391,81 @@ The kit takes a diode's area in um2 under its 1u scale. The ``bright`` bench's j
 photocurrent drove IPD to -73 V at 1 mA" give, and the -1.6 V that it gives at 1 mA belongs to
 that far smaller diode. With the 1 um2 junction of the ``absmax`` bench IPD sits at -0.87 to
 -0.92 V at 1 mA (characterisation on commit 18f838a).
+
+The 14-bit Gray increment missed the upper clock
+------------------------------------------------
+
+With the upper count widened to 14 bits, its next state went from Gray to binary, added one and
+went back to Gray. At the slow corner that took about 5 ns after a 0.87 ns clock-to-output, and
+setup failed by 0.09 ns against the 6.32 ns upper period. A binary copy of the count now steps
+beside the Gray register, so the increment is a carry chain and the Gray code one XOR row on top.
+
+The parity mend first watched a bit that moves one pulse before the upper edge
+-------------------------------------------------------------------------------
+
+The upper count's step was first gated on johnson[0], which changes one pulse before every upper
+edge, so the path had 1.58 ns and failed by 0.83 ns at the slow corner. johnson[2] gives the same
+answer on the cycle and has held still for three pulses by then. The SDC gives that path three
+pulse periods and no hold check against the upper edge that the same pulse edge makes.
+
+The prescaler's loop sits at the slow corner's limit
+----------------------------------------------------
+
+The self-correcting feedback adds a gate to the prescaler's loop, and each Johnson bit now
+drives four loads, one of them a capture flop far off in the clk domain. At the slow corner
+(ss, 100 C, 1.6 V) a dfrtp_1 then takes 0.78 to 0.85 ns to fall, and the router's repair puts a
+0.24 to 0.30 ns buffer between johnson[1] and the next stage, so the least PULSE period of
+1.58 ns leaves almost nothing. Five flow runs at 60 to 70% utilisation, with the feedback
+!j3 & (j0 | !j2) or !j3 & (j1 | !j2), gave a worst slow-corner slack of -0.030 to +0.044 ns,
+by placement alone. Four changes were tried and dropped:
+
+- a look-ahead flop holding !j1 & j2, so that the feedback is one NOR gate: the critical path
+  moved to the look-ahead's own gate and the shift behind it (nine runs at 55 to 70%, -0.031
+  to +0.015 ns);
+- the kit's dfrtp_4 for the prescaler: its clock-to-output is 1.02 ns there (-0.18 ns);
+- buffers of their own in front of the capture flops (-0.024 ns);
+- timing-driven global placement off, or a setup repair margin of 0.3 ns (-0.031 and
+  -0.015 ns).
+
+The flow is deterministic, and the run kept (!j3 & (j1 | !j2) at 70%) meets setup with
+0.014 ns at the slow corner. Any change of the RTL or the flow settings draws a new placement,
+so a change that fails the slack rows by a few ps is this limit and not a logic error. The
+Liberty corner lies outside the specification's range (1.62 V, 0 to 70 C).
+
+The kit's clkdlybuf4s cells fail Magic's licon.8a
+-------------------------------------------------
+
+The first whole-macro DRC found 42 licon.8a errors (poly enclosure of a poly contact), all inside
+``sky130_fd_sc_hd__clkdlybuf4s15_1``, which the flow had used as output buffers. The flow now
+leaves the clkdlybuf4s family out (``DONT_USE_CELLS`` in ``flow/config.mk``).
+
+The tap ring's corners and its via stack
+----------------------------------------
+
+The first ring drew its vertical bars between the horizontal ones, which left li gaps of 0.08 um
+at the corners (li.3), and its met1-to-met4 stack had two met3 pads 0.02 um apart (met3.2 and
+met3.6). The vertical bars now run the ring's full height and one met3 plate covers the stack.
+
+The first upset case could not fail
+-----------------------------------
+
+The prescaler upset cases first ran at a 10 ns pulse period, so every window held 128 pulses. A
+prescaler stuck on its second cycle of eight states still counts every eighth pulse right, so
+windows of a multiple of 8 pulses read exactly, and the case passed with the correction taken
+out. At 13.7 ns a window holds about 93 pulses, and the same mutants now fail 8 of 8 and 4 of 8
+cases.
+
+Forces do not reach the routed netlist under SDF interconnect
+-------------------------------------------------------------
+
+On the routed netlist with the slow-corner SDF, forcing the prescaler's nets, its flops' D
+inputs or their UDP outputs changed nothing that the loads saw, because Icarus feeds each load
+from its own interconnect copy of the driver. The case read its state back and failed, rather
+than passing on an unforced netlist. The upset cases now run on the same routed netlist at zero
+delay, where the forces reach the loads, and the SDF run leaves them out.
+
+80% utilisation failed in CTS
+-----------------------------
+
+With the core cut to 80% utilisation, detailed placement inside CTS failed (DPL-0036) once the
+clock buffers were added. The logic stays at 70%.

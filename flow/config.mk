@@ -19,10 +19,11 @@ export FAST_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
 # The die sits under the analog part in the macro, so its width follows the analog part's and
-# its height sets the utilisation.
-export DIE_AREA = 0 0 80 145.44
-export CORE_AREA = 2 2 78 143.44
-export PLACE_DENSITY = 0.70
+# its height sets the utilisation, 70% of the core (44 rows). At 75% the slow corner fails setup
+# and at 80% CTS cannot place its buffers.
+export DIE_AREA = 0 0 80 123.68
+export CORE_AREA = 2 2 78 121.68
+export PLACE_DENSITY = 0.80
 export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
 export PULSE_PIN_X = 22.31
 export PD_PIN_X = 27.37

@@ -46,13 +46,10 @@ module petlux_ctrl (
   // 1100, 1000). Each step changes one bit, so a runt edge that some flops take and others miss
   // leaves it on its cycle. An upset can still leave it in one of the eight states off the
   // cycle, and the feedback !j3 & (j1 | !j2) leads each of those back within five steps while
-  // giving !j3 on the cycle. johnson_hold holds !j1 & j2, worked out a step ahead, so that the
-  // feedback is one NOR gate, which is all that fits in 1.58 ns at the slow corner. Bit 1 of N,
-  // johnson[1] ^ johnson[3], rises every fourth pulse and clocks upper, which holds (N + 2) / 4
-  // in Gray code, so its parity follows johnson[1].
+  // giving !j3 on the cycle. Bit 1 of N, johnson[1] ^ johnson[3], rises every fourth pulse and
+  // clocks upper, which holds (N + 2) / 4 in Gray code, so its parity follows johnson[1].
   logic                  pulse_fall;
   logic [3:0]            johnson;
-  logic                  johnson_hold;
   logic                  johnson_feedback;
   logic                  upper_clock;
   logic [UpperWidth-1:0] upper, upper_binary;
@@ -69,16 +66,11 @@ module petlux_ctrl (
   assign upper_clock = johnson[1] ^ johnson[3];
 `endif
 
-  assign johnson_feedback = !(johnson[3] || johnson_hold);
+  assign johnson_feedback = !johnson[3] && (johnson[1] || !johnson[2]);
 
   always_ff @(posedge pulse_fall or posedge pd) begin
-    if (pd) begin
-      johnson      <= '0;
-      johnson_hold <= 1'b0;
-    end else begin
-      johnson      <= {johnson[2:0], johnson_feedback};
-      johnson_hold <= !johnson[0] && johnson[1];
-    end
+    if (pd) johnson <= '0;
+    else    johnson <= {johnson[2:0], johnson_feedback};
   end
 
   // On the cycle upper steps where johnson[1] takes the inverse of johnson[2], and johnson[2]

@@ -238,11 +238,6 @@ module tb_petlux_ctrl;
     return {state[2:0], !state[3] && (state[1] || !state[2])};
   endfunction
 
-  // the prescaler's look-ahead bit that goes with a state
-  function automatic logic hold_of(input logic [3:0] state);
-    return !state[1] && state[2];
-  endfunction
-
   task force_prescaler(input logic [3:0] state);
     @(posedge pulse);
 `ifdef GATE
@@ -250,14 +245,12 @@ module tb_petlux_ctrl;
     force dut.\johnson[1]$_DFF_PP0_ .buf_Q = state[1];
     force dut.\johnson[2]$_DFF_PP0_ .buf_Q = state[2];
     force dut.\johnson[3]$_DFF_PP0_ .buf_Q = state[3];
-    force dut.\johnson_hold$_DFF_PP0_ .buf_Q = hold_of(state);
     @(negedge pulse);
     #500;
     release dut.\johnson[0]$_DFF_PP0_ .buf_Q;
     release dut.\johnson[1]$_DFF_PP0_ .buf_Q;
     release dut.\johnson[2]$_DFF_PP0_ .buf_Q;
     release dut.\johnson[3]$_DFF_PP0_ .buf_Q;
-    release dut.\johnson_hold$_DFF_PP0_ .buf_Q;
     #10;
     prescaler_state = {dut.\johnson[3] , dut.\johnson[2] , dut.\johnson[1] , dut.\johnson[0] };
     check(prescaler_state === successor(state),
@@ -265,10 +258,8 @@ module tb_petlux_ctrl;
 `else
     #200;
     force dut.johnson = state;
-    force dut.johnson_hold = hold_of(state);
     #100;
     release dut.johnson;
-    release dut.johnson_hold;
     prescaler_state = dut.johnson;
     check(prescaler_state === state, $sformatf("prescaler holds %b, not the forced %b",
                                                prescaler_state, state));
