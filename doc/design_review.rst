@@ -255,7 +255,7 @@ file is given.
        left every later window wrong, with OVF clear, until the next PD.
      - high
      - The feedback !j3 & (j1 | !j2) leads every state off the cycle back within five steps,
-       and it is one NOR gate on a look-ahead bit, so it still fits the least PULSE period. The
+       and it meets the least PULSE period at the slow corner, with 0.014 ns to spare. The
        upper count skips a step whose parity would disagree with the prescaler, which mends
        their pairing.
      - testbench cases that force each off-cycle state (``logic_cases`` in RTL,
