@@ -23,10 +23,10 @@ export FAST_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # and at 80% CTS cannot place its buffers.
 export DIE_AREA = 0 0 80 123.68
 export CORE_AREA = 2 2 78 121.68
-export PLACE_DENSITY = 0.80
+export PLACE_DENSITY = 0.78
 export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
-export PULSE_PIN_X = 22.31
-export PD_PIN_X = 27.37
+export PULSE_PIN_X = 21.39
+export PD_PIN_X = 26.45
 
 # power: met1 rails and one pair of met4 straps, right of the analog part in the macro
 export PDN_TCL = $(FLOW_DIR)/pdn.tcl
@@ -36,8 +36,10 @@ export STRAP_PITCH = 76
 export STRAP_OFFSET = 52
 export MAX_ROUTING_LAYER = met4
 
-# Magic finds licon.8a errors inside the kit's clkdlybuf4s cells, so the flow leaves them out.
-export DONT_USE_CELLS = sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2 \
+# Magic finds licon.8a errors inside the kit's clkdlybuf4s and buf_16 cells, so the flow leaves
+# them out.
+export DONT_USE_CELLS = sky130_fd_sc_hd__buf_16 \
+  sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2 \
   sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__clkdlybuf4s18_2 \
   sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s25_2 \
   sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2

@@ -16,8 +16,8 @@ METALS = {"met2": 69, "met3": 70, "met4": 71}
 SUBSTRATE_CUT = (81, 53)
 
 CHANNEL = 6.0  # logic die to analog part, so that no logic wire comes within 5 um of it
-RING_GAP = 0.6  # analog part to its tap ring
-EDGE = 0.3  # ring to the macro's edge
+RING_GAP = 0.3  # analog part to its tap ring, beyond the analog part's own 0.3 um margin
+EDGE = 0.0  # ring's implant to the macro's edge
 WIRE = 0.3
 SUPPLY = 0.6
 LOGIC_PINS = ["clk", "wsel[0]", "wsel[1]", "ovf", "ready"] + [f"count[{n}]" for n in range(16)]
@@ -61,20 +61,25 @@ def met3_line(points, width=WIRE):
         box("met3", min(x1, x2) - width / 2, min(y1, y2) - width / 2, max(x1, x2) + width / 2, max(y1, y2) + width / 2)
 
 
-def tap_bar(x1, y1, x2, y2, contacts=None):
-    """A p-tap strip up to met1, with contacts all along or over the span given."""
+def tap_bar(x1, y1, x2, y2, contacts=None, gap=None):
+    """A p-tap strip up to met1, with contacts all along or over the span given. A vertical strip
+    may leave a gap in its li and met1, where only the tap runs on."""
     box("tap", x1, y1, x2, y2)
     box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
     across, along = (x2 - x1, y2 - y1)
     if along >= across:
         cx = (x1 + x2) / 2
         low, high = contacts or (y1, y2)
-        for c in spread(high - low, 0.17, 0.34, 0.12):
-            square("licon", cx, low + c, 0.085)
-        box("li", cx - 0.165, y1, cx + 0.165, y2)
-        for c in spread(high - low - 0.08, 0.17, 0.38, 0.0):
-            square("mcon", cx, low + 0.04 + c, 0.085)
-        box("met1", cx - 0.24, y1, cx + 0.24, y2)
+        pieces = [(y1, y2, low, high)]
+        if gap:
+            pieces = [(y1, gap[0], low, gap[0]), (gap[1], y2, gap[1], high)]
+        for start, end, first, last in pieces:
+            for c in spread(last - first, 0.17, 0.34, 0.12):
+                square("licon", cx, first + c, 0.085)
+            box("li", cx - 0.165, start, cx + 0.165, end)
+            for c in spread(last - first - 0.08, 0.17, 0.38, 0.0):
+                square("mcon", cx, first + 0.04 + c, 0.085)
+            box("met1", cx - 0.24, start, cx + 0.24, end)
     else:
         cy = (y1 + y2) / 2
         for c in spread(across, 0.17, 0.34, 0.12):
@@ -110,8 +115,11 @@ tap_bar(inner.left - ring, inner.bottom - ring, inner.right + ring, inner.bottom
 tap_bar(inner.left - ring, inner.top, inner.right + ring, inner.top + ring)
 # The side bars run the ring's full height, with their contacts clear of the corners that the
 # top and bottom bars already contact.
+# The left bar runs under the IPD stub as bare tap, so that the stub couples to no ring metal.
 sides = (inner.bottom + 0.2, inner.top - 0.2)
-tap_bar(inner.left - ring, inner.bottom - ring, inner.left, inner.top + ring, sides)
+ipd = analog_pin("IPD")
+tap_bar(inner.left - ring, inner.bottom - ring, inner.left, inner.top + ring, sides,
+        gap=(snap(ipd.bottom - 0.8), snap(ipd.top + 0.8)))
 tap_bar(inner.right, inner.bottom - ring, inner.right + ring, inner.top + ring, sides)
 outline = db.DBox(0, 0, die.right, snap(inner.top + ring + 0.125 + EDGE))
 
@@ -186,7 +194,6 @@ box("met2", x_tie - 0.4, y_tie - 0.14, x_tie + 0.4, y_tie + 0.14)
 box("met3", x_tie - 0.45, y_tie - 0.17, x_tie + 0.45, y_tie + 0.17)
 
 # IPD: the analog part's met4 stub carried out to the macro's edge
-ipd = analog_pin("IPD")
 pin("met4", "IPD", db.DBox(0, ipd.bottom, ipd.right, ipd.top))
 
 # the logic's digital pins are the macro's, on its bottom edge

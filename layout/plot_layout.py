@@ -1,4 +1,4 @@
-# Pictures of the drawn analog top and core for the documents, from their GDS in build/layout
+# Pictures of the drawn macro, analog top and core for the documents, from their GDS in build/layout
 import os
 import sys
 
@@ -10,7 +10,7 @@ CELL = sys.argv[1] if len(sys.argv) > 1 else "petlux_analog"
 GDS = os.path.join(ROOT, "build", "layout", f"{CELL}.gds")
 PNG = os.path.join(ROOT, "doc", f"{CELL}_layout.png")
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-WIDTH = 1400
+WIDTH = 450 if CELL == "petlux" else 1400
 
 view = lay.LayoutView()
 view.load_layout(GDS, True)
