@@ -622,39 +622,108 @@ Logic
 -----
 
 petlux_ctrl counts PULSE on its falling edges. A 4-bit Johnson prescaler takes every edge, and
-every fourth one steps a 10-bit Gray upper count. The CLK domain samples both codes, rebuilds
-the pulse count and adds each cycle's increase into a window sum that stops at 65536, so COUNT is
-within 1 LSB of the pulses of its window, or OVF is set, at every photocurrent up to 1 mA. It
-goes through the stock OpenROAD flow on sky130_fd_sc_hd with ``make flow``, at a 50 MHz CLK and a
-PULSE clock of 1.58 ns with 1.05 ns high, with slow (ss, 100 C, 1.6 V) and fast (ff, -40 C,
-1.95 V) Liberty and a 5% derate. ``doc/flow.rst`` has the constraints and settings.
+every fourth one steps a 14-bit Gray upper count. Every window is a multiple of 64 CLK cycles,
+so the CLK domain samples both codes only once every 64 cycles, two cycles ahead of each window
+boundary, rebuilds the pulse count and adds the increase into a window sum that stops at 65536.
+COUNT is within 1 LSB of the pulses of its window, or OVF is set, at every photocurrent up to
+1 mA and every CLK from 1 to 50 MHz. Kit clock gates pass those two edges in 64 to the sampling
+and window flops, and a third gate stops CLK while PD is high, so only the reset synchroniser
+and a 6-bit phase counter see every CLK edge. The prescaler's eight states off its cycle lead
+back to it within five pulses, and the upper count skips a step that would break its pairing
+with the prescaler, so an upset corrupts at most the window it falls in.
 
-===================================  ===================  ===================
-Figure                               Value                Source
-===================================  ===================  ===================
-Detailed-route and antenna errors    0                    ``make flow``, 02bbe2a
-Worst slack, slow corner             0.124 ns             ``make flow``, 02bbe2a
-Worst slack, fast corner             0.086 ns             ``make flow``, 02bbe2a
-Pulse-width slack, slow and fast     0.140 and 0.429 ns   ``make flow``, 02bbe2a
-Standard cells after routing         711, 188 of them taps  ``make flow``, 02bbe2a
-Standard-cell area, taps included    6411 um2             ``make flow``, 02bbe2a
-===================================  ===================  ===================
+The logic goes through the stock OpenROAD flow on sky130_fd_sc_hd, at a 50 MHz CLK and a PULSE
+clock of 1.58 ns with 1.05 ns high, with slow (ss, 100 C, 1.6 V) and fast (ff, -40 C, 1.95 V)
+Liberty and a 5% derate. ``doc/flow.rst`` has the constraints and settings.
+
+===================================  ======================  ===================
+Figure                               Value                   Source
+===================================  ======================  ===================
+Detailed-route and antenna errors    0                       ``make flow``, feb82b0
+Worst slack, slow corner             0.020 ns                ``make flow``, feb82b0
+Worst slack, fast corner             0.116 ns                ``make flow``, feb82b0
+Pulse-width slack, slow and fast     0.140 and 0.429 ns      ``make flow``, feb82b0
+Flip-flops and clock gates           117 and 3               ``make flow``, feb82b0
+Cells after routing                  836, 112 taps, 104      ``make flow``, feb82b0
+                                     decaps
+===================================  ======================  ===================
 
 The self-checking testbench passes on the RTL and on the routed netlist with the slow-corner SDF
-(0 failures in 126068 checks on each), and the reset test leaves no output unknown on either.
-It covers pulse periods down to 1.82 ns at random phases against CLK, at CLK 1 and 50 MHz, with
-PD toggled under light.
+(0 failures in 126068 checks on the netlist), and the reset test leaves no output unknown on
+either. It covers pulse periods down to 1.82 ns at random phases against CLK, at CLK 1 and
+50 MHz, with PD toggled under light. Its prescaler upset cases, which force each state off the
+cycle, pass on the RTL and on the routed netlist at zero delay.
 
 Layout
 ------
 
+.. image:: petlux_layout.png
+
+The delivered macro ``petlux`` is 80 x 154.77 um (12382 um2). The drawn analog part sits at the
+top left inside a VSS tap ring, and the routed window logic fills the lower 123.68 um, 6.0 um
+below the analog part, so no wire of the logic comes within 5 um of IPD, NB or the detector.
+The analog part's PULSE and PD pins drop straight onto the logic's pins on its top edge, and
+the top level's own wires (PULSE, PD and IBIAS to the left edge, the supplies to the straps)
+run in the channel between them. The outline and pins below are read from the macro's LEF,
+``build/layout/petlux.lef``, which ``make macro`` writes from the drawn macro and its flat
+extraction (``signoff extract``), on commit feb82b0.
+
+=============  =====  =============================================  ==========================
+Pin            Metal  Position (um from the lower-left corner)       Antenna area (um2)
+=============  =====  =============================================  ==========================
+IPD            met4   left edge, y 151.205 to 152.205, 2.28 long     gate 5.0, diffusion 2.57
+IBIAS          met3   left edge, y 126.73 to 127.03                  diffusion 3.73
+PULSE          met3   left edge, y 125.73 to 126.03                  gate 0.85, diffusion 3.96
+PD             met2   left edge, y 124.73 to 125.03                  gate 15.4
+CLK            met2   bottom edge, x 11.20 to 11.34                  gate 0.32
+WSEL[1:0]      met2   bottom edge, x 63.64 and 64.56 (0.14 wide)     gate 0.126 each
+COUNT[15:0]    met2   bottom edge, x 59.96 to 77.58                  diffusion 0.34 each
+OVF, READY     met2   bottom edge, x 73.76 and 74.68                 diffusion 0.34 each
+VDD            met4   strap x 53.5 to 55.1, the macro's full height
+VSS            met4   strap x 56.7 to 58.3, the macro's full height
+=============  =====  =============================================  ==========================
+
+The bottom-edge pins are 0.14 x 0.485 um on the flow's met2 tracks, and COUNT's bits lie in the
+order that the flow chose (COUNT[10] at 59.96 um, COUNT[15] at 77.44 um); the LEF gives each
+one. The LEF obstructs li1 and met1 to met4 over the whole outline except the pins, and met5
+over the analog part with a 5 um margin (x 0 to 55.33, y 124.68 to the top). Below that met5 is
+free for the chip's grid, which can land on the VDD and VSS straps. The antenna areas are the
+gate and diffusion areas that the flat extraction finds on each pin's net.
+
+===================================  ==================  =======================================
+Part                                 Area                Share of the macro
+===================================  ==================  =======================================
+Whole macro                          12382 um2           100%
+Window logic (die of the flow)       9894 um2            79.9%
+Analog part (core, bias, buffer)     1200 um2            9.7%
+Channel, tap ring and straps         1288 um2            10.4%
+===================================  ==================  =======================================
+
+The logic's die holds 8823 um2 of core rows at 70% utilisation, with 104 decap cells in its
+spare sites. Its grid is met1 rails and one pair of met4 straps, which the macro carries up past
+the analog part as its VDD and VSS pins, so the logic's current reaches the pins by its own
+metal and meets the analog part's only there. The substrate-cut marker (81/53) covers the
+logic's die, so in extraction its taps form a node of their own and LVS needs the metal from its
+ground to VSS. The whole macro is signed off by ``signoff/petlux_macro.toml``: DRC clean in
+KLayout and Magic, LVS against the analog schematics and the logic's CDL netlist, extraction and
+the LEF check.
+
+On IPD the macro adds 0.11 fF to the 0.12 fF of the analog part's own top level (flat
+extractions of ``petlux`` and ``petlux_analog``, commit feb82b0), because the IPD stub must cross
+the tap ring's left bar to reach the macro's edge. The ring runs under it as bare tap, and the
+analog part sits 0.86 um from the edge.
+
+Analog part
+~~~~~~~~~~~
+
 .. image:: petlux_analog_layout.png
 
-The whole macro is drawn and signed off: the converter core, the bias, the output buffer and the
-top level that joins them. DRC is clean in KLayout and Magic and LVS matches on each block
-(``signoff/petlux_core.toml``, ``petlux_bias.toml``, ``petlux_obuf.toml``) and on the macro
-(``signoff/petlux_analog.toml``). The outline and pins below are read from the macro's LEF,
-``build/layout/petlux_analog.lef``, which ``make layout`` writes from the drawn top level.
+The analog part is drawn and signed off on its own: the converter core, the bias, the output
+buffer and the top level that joins them. DRC is clean in KLayout and Magic and LVS matches on
+each block (``signoff/petlux_core.toml``, ``petlux_bias.toml``, ``petlux_obuf.toml``) and on
+the analog part (``signoff/petlux_analog.toml``). Its outline and pins below are read from its
+own LEF, ``build/layout/petlux_analog.lef``, which ``make layout`` writes. Inside the macro
+these pins are joined by the macro's top level, as above.
 
 ==========  =====  ==========================================  ==============================
 Pin         Metal  Position (um from the lower-left corner)    Size (um)
@@ -668,18 +737,20 @@ VSS         met3   bottom edge, x 48.675 to 49.475             0.8 x 0.8
 ==========  =====  ==========================================  ==============================
 
 The outline is 49.475 x 24.255 um (1200 um2). Of that the core takes 585.7 um2, the bias
-59.5 um2 and the buffer 58.6 um2. The LEF obstructs li1 and met1 to met4 over the whole outline
-except the pins, and leaves met5 free for routing over the macro.
+59.5 um2 and the buffer 58.6 um2.
 
-The IPD pin lands straight on the integration capacitor's top plate, and the top level adds
-0.12 fF to the integration node (``make layout``, from the extraction of the drawn macro). Every
+The IPD pin lands straight on the integration capacitor's top plate, and the analog part's top
+level adds 0.12 fF to the integration node (``make layout``, from the extraction of the drawn
+analog part). Every
 fF on IPD lowers the full-scale rate by about 1.1%, so the capacitance outside the macro on IPD,
 the photodiode and its wiring together, sets the rate at ss. The full-scale rate row holds at
 ss with up to 44 fF outside the macro on IPD, 14 fF more than the 30 fF photodiode of the
 benches. With the photodiode's capacitance raised in a copy of the ``fullscale`` deck, the
 extracted macro gives 13.79, 12.33 and 12.01 MHz at ss with 30, 42 and 45 fF (``signoff sim`` on
 commit 02bbe2a, nominal). The worst mismatch sample of run G lies 0.06 MHz below the nominal
-rate, which costs about 0.5 fF more, so 44 fF is the limit with mismatch.
+rate, which costs about 0.5 fF more, so 44 fF is the limit with mismatch. Outside the delivered macro
+the limit is 0.11 fF lower, the share of the IPD stub across the tap ring, which still rounds
+to 44 fF.
 
 Not met and not built
 ---------------------
