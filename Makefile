@@ -107,7 +107,7 @@ macro: layout
 	$(PYTHON_EXE) layout/lef.py petlux --antenna build/extracted/petlux.spice
 
 # pictures of the drawn macro, analog top and core for the documents
-layout-plot: layout
+layout-plot: macro
 	$(PYTHON_EXE) layout/plot_layout.py petlux
 	$(PYTHON_EXE) layout/plot_layout.py petlux_analog
 	$(PYTHON_EXE) layout/plot_layout.py petlux_core

@@ -154,17 +154,56 @@ give, and the res-cap corners (0.58 and 0.78%) against the aim of 0.5%.
 
 ## Layout
 
-The macro is drawn by four short klayout.db scripts, one for each block and one for the top
-level. `layout/petlux_core.py` holds the drawing primitives (boxes, contacts, vias, rails, finger
-strips and MIMs), and the bias and buffer scripts import them. `layout/petlux_analog.py` reads the three
-block GDS files, places them as cells and draws what joins them: NB from the bias to the
-detector footer, RST from the one-shot to the buffer, PD from its pin to all three blocks, and
-the VDD and VSS straps. `layout/lef.py` writes the macro's LEF from the drawn top.
+![petlux layout](doc/petlux_layout.png)
+
+The delivered macro, 80 x 154.77 um (12382 um^2), is drawn by `layout/petlux.py`. It places the
+analog part's GDS at the top left and the routed logic's GDS (`6_final.gds` of the flow) below
+it as cells, and draws the few straight wires that join them in a 6 um channel: PULSE from the
+buffer straight down onto the logic's pin and out to the left edge, PD from the left edge to the
+logic and up to the analog part, IBIAS to the left edge, and the analog part's supplies across to
+the straps. A VSS tap ring encloses the analog part. The logic's grid is met1 rails and one pair
+of met4 straps, which the macro carries up past the analog part to its top as the VDD and VSS
+pins, so the logic's current meets the analog part's only at the pins. The substrate-cut marker
+(81/53) covers the logic's die, so that LVS must find the metal from the logic's ground to VSS.
+`layout/lef.py` writes the LEF with each pin's antenna gate and diffusion area from the flat
+extraction, and obstructs met5 over the analog part with a 5 um margin only.
+
+| Part | Area | Share |
+|---|---|---|
+| Whole macro | 12382 um^2 | 100% |
+| Window logic, the flow's die at 70% utilisation | 9894 um^2 | 79.9% |
+| Analog part (core, bias, buffer) | 1200 um^2 | 9.7% |
+| Channel, tap ring and straps | 1288 um^2 | 10.4% |
+
+| Pin | Metal | Position (um, from the lower-left corner) |
+|---|---|---|
+| IPD | met4 | left edge, y 151.205 to 152.205 |
+| IBIAS | met3 | left edge, y 126.73 to 127.03 |
+| PULSE | met3 | left edge, y 125.73 to 126.03 |
+| PD | met2 | left edge, y 124.73 to 125.03 |
+| CLK | met2 | bottom edge, x 11.20 to 11.34 |
+| WSEL[1:0], COUNT[15:0], OVF, READY | met2 | bottom edge, x 59.96 to 77.58, each 0.14 wide (the LEF gives each one) |
+| VDD | met4 | strap, x 53.5 to 55.1, full height |
+| VSS | met4 | strap, x 56.7 to 58.3, full height |
+
+The figures are from `make flow` and `make macro` on commit feb82b0. The macro passes DRC
+(KLayout and Magic), LVS against the analog schematics and the logic's CDL netlist, extraction
+and the LEF check in `signoff/petlux_macro.toml`. On IPD the macro adds 0.11 fF to the analog
+part's 0.12 fF, because the stub crosses the tap ring to reach the edge.
+
+### Analog part
+
+The analog part is drawn by four short klayout.db scripts, one for each block and one for its
+top level. `layout/petlux_core.py` holds the drawing primitives (boxes, contacts, vias, rails,
+finger strips and MIMs), and the bias and buffer scripts import them.
+`layout/petlux_analog.py` reads the three block GDS files, places them as cells and draws what
+joins them: NB from the bias to the detector footer, RST from the one-shot to the buffer, PD
+from its pin to all three blocks, and the VDD and VSS straps.
 
 ![petlux_analog layout](doc/petlux_analog_layout.png)
 
-`make layout-plot` writes this picture and the core's (`doc/petlux_core_layout.png`) from the GDS
-that `make layout` draws.
+`make layout-plot` writes the pictures of the macro, the analog part and the core
+(`doc/petlux_core_layout.png`) from the GDS that `make layout` and `make macro` draw.
 
 The core runs along the top. Its integration capacitor sits at the left end, and the IPD pin is
 a short met4 stub at the macro's left edge straight onto that capacitor's top plate, so the top
@@ -185,11 +224,11 @@ under the VSS rail.
 
 | Figure | Value | Source |
 |---|---|---|
-| Macro outline | 49.475 x 24.255 um (1200 um^2) | `build/layout/petlux_analog.lef` |
+| Analog part's outline | 49.475 x 24.255 um (1200 um^2) | `build/layout/petlux_analog.lef` |
 | Core, bias, buffer | 585.7, 59.5 and 58.6 um^2 | sign-off of each block, run G |
 | Top-level wiring on IPD, NB, RST and PD | 0.12, 0.67, 0.85 and 3.6 fF | `make layout` (layout/top_wiring.py) |
-| DRC (KLayout deck and Magic) | 0 errors on each block and on the macro | sign-off of each configuration, run G |
-| LVS (Magic and netgen) | match on each block and on the macro | sign-off of each configuration, run G |
+| DRC (KLayout deck and Magic) | 0 errors on each block and on the analog part | sign-off of each configuration, run G |
+| LVS (Magic and netgen) | match on each block and on the analog part | sign-off of each configuration, run G |
 
 | Pin | Metal | Position (um, from the lower-left corner) |
 |---|---|---|
@@ -200,8 +239,8 @@ under the VSS rail.
 | VDD | met3 | bottom edge, x 47.275 to 48.075 |
 | VSS | met3 | bottom edge, x 48.675 to 49.475 |
 
-The bottom-edge pins are 0.6 um (signals) and 0.8 um (supplies) tall. The LEF obstructs li1
-and met1 to met4 over the whole outline except the pins, and leaves met5 free.
+These are the analog part's own pins, which the macro's top level joins. Its bottom-edge pins
+are 0.6 um (signals) and 0.8 um (supplies) tall.
 
 ## Use
 
@@ -209,11 +248,12 @@ and met1 to met4 over the whole outline except the pins, and leaves met5 free.
 |---|---|
 | `make run` | Simulates the whole converter at the typical corner and prints the rate from 1 nA to 10 uA and the window count of the circuit with its logic. |
 | `make layout` | Draws the core, bias and buffer and the macro's top level into `build/layout/`, writes the macro's LEF, and writes `build/layout/petlux_analog_wiring.spice`, the top schematic with the wiring of the drawn top level, which every bench of the whole converter includes. |
-| `make test` | Builds the logic and the layout, runs the logic testbenches and the model's tests, then `signoff run` on the four drawn levels (`signoff/petlux_core.toml`, `petlux_bias.toml`, `petlux_obuf.toml`, `petlux_analog.toml`) beside `signoff/petlux.toml`, and prints `signoff/pending`. |
+| `make macro` | Draws the delivered macro from the analog part and the last routed logic (`layout/petlux.py`), extracts it and writes its LEF, `build/layout/petlux.lef`. |
+| `make test` | Builds the logic and the layout, runs the logic testbenches and the model's tests, then `signoff run` on the four drawn analog levels (`signoff/petlux_core.toml`, `petlux_bias.toml`, `petlux_obuf.toml`, `petlux_analog.toml`) and, on a branch beside them, the flow, the macro and its configuration (`make macro-branch`, `signoff/petlux_macro.toml`), beside `signoff/petlux.toml`, and prints `signoff/pending`. |
 | `make crossings` | Runs the blocks' shortest benches at the crossings of the supply, temperature and process ranges (`crossings/petlux_crossings.toml`, about 17 minutes, kept out of CI). The record is in `doc/crossings.rst`. |
-| `make layout-plot` | Writes the pictures of the drawn macro and core, `doc/petlux_analog_layout.png` and `doc/petlux_core_layout.png`. |
+| `make layout-plot` | Writes the pictures of the drawn macro, analog part and core, `doc/petlux_layout.png`, `doc/petlux_analog_layout.png` and `doc/petlux_core_layout.png`. |
 | `make model-test` | Runs the model's tests (pytest). |
-| `make flow` | Takes petlux_ctrl through the stock OpenROAD flow with sky130_fd_sc_hd (`flow/`, about 5 minutes) and prints the route violations and the slow and fast slacks. `doc/flow.rst` has the settings. |
+| `make flow` | Takes petlux_ctrl through the stock OpenROAD flow with sky130_fd_sc_hd (`flow/`, about 5 minutes), writes its CDL netlist and prints the route violations, the slow and fast slacks and the gate-level testbenches' figures. `make flow-build` runs the flow alone, and `make flow-report` prints the figures of the present sources' run. `doc/flow.rst` has the settings. |
 | `make flow-gatesim` | Runs the self-checking testbench on the routed netlist with the kit's cell models, after `make flow`. |
 | `make characterise` | Compares the model with the extracted core from 100 pA to 10 uA at the three corners, records the wake-up trace and the supply current from 1 nA to 1 uA (`characterise/petlux_characterise.toml`), writes the datasheet's plots and `doc/characterisation.rst`, and then runs `make grid`. Kept out of CI. |
 | `make grid` | Takes the model's block parameters and the loop's gain at five MOS and res-cap processes, each at 0, 27 and 70 C at 1.8 V and at 1.62 and 1.98 V at 27 C (`characterise/petlux_grid.toml`), writes them to `model/petlux_grid.json`, holds that grid against the loop at one point off the grid for each process and at two corners of the range (`characterise/petlux_off_grid.toml`), and writes `doc/temperature.rst` and its plots. Kept out of CI. |
@@ -228,7 +268,7 @@ and met1 to met4 over the whole outline except the pins, and leaves met5 free.
 | IPD | analog input | photodiode cathode and integration node (the photocurrent flows out of the pin) |
 | IBIAS | analog input | 5 uA reference current, sunk while PD is low. The macro holds the pin at 1.03 to 1.22 V while PD is low. It must never rise above VDD, in power-down too, so the source's compliance must lie between 1.22 V and VDD |
 | PD | digital input | power-down, active high and asynchronous, also resets the logic |
-| CLK | digital input | bench clock, 1 to 50 MHz |
+| CLK | digital input | window clock, 1 to 50 MHz, stopped inside the macro while PD is high |
 | WSEL[1:0] | digital input | static window select, 2^(6+3*WSEL) CLK cycles (64, 512, 4096 or 32768) |
 | PULSE | digital output | one pulse per integration period, low while PD is high |
 | COUNT[15:0] | digital output | pulses in the last complete window, saturating at 65535 |
@@ -253,7 +293,8 @@ above VDD, `doc/crossings.rst`).
 | petlux_bias | `cells/petlux_bias.spice`, `layout/petlux_bias.py` | power-gated mirror from IBIAS, common-gate input, drawn |
 | petlux_obuf | `cells/petlux_obuf.spice`, `layout/petlux_obuf.py` | PULSE driver for 100 fF, held low by PD, drawn |
 | petlux_core | `cells/petlux_core.spice`, `layout/petlux_core.py` | integ, det and oneshot, drawn |
-| petlux_analog | `cells/petlux_analog.spice`, `layout/petlux_analog.py`, `layout/lef.py`, `layout/top_wiring.py` | the macro: core, bias and buffer joined by the drawn top level, its LEF, and the top's extracted wiring for the benches |
+| petlux_analog | `cells/petlux_analog.spice`, `layout/petlux_analog.py`, `layout/lef.py`, `layout/top_wiring.py` | the analog part: core, bias and buffer joined by the drawn top level, its LEF, and the top's extracted wiring for the benches |
+| petlux | `cells/petlux.spice`, `layout/petlux.py`, `layout/lef.py` | the delivered macro: the analog part and the routed logic, their wires, the tap ring, every pin and the LEF |
 | petlux_ctrl | `rtl/petlux_ctrl.sv`, `flow/` | window counter and wake sequencing, and its stock-flow configuration |
 | model | `model/petlux_model.py`, `model/bench.py`, `benches/model/` | behavioural model, its block decks and its comparison with the loop |
 | model grid | `model/petlux_grid.py`, `model/petlux_grid.json`, `model/grid_bench.py` | the model over temperature, supply and process, its one-point calibration, and the grid's parameters (written by `model/build_grid.py`) |
