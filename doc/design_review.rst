@@ -219,9 +219,10 @@ file is given.
      - The clk domain samples the pulse count and adds it into the window sum once every 64
        cycles, behind two kit clock gates, and only the reset synchroniser and a 6-bit phase
        counter see every CLK edge. A third gate stops CLK while PD is high.
-     - ``macro_active_ua`` at tt (ss and ff printed by ``macro_active_all_ua``),
-       ``macro_pd_stopped_ua`` and ``macro_pd_clocked_ua`` at every corner, on the whole
-       extraction; the logic testbenches in RTL and on the routed netlist
+     - ``macro_pd_stopped_ua`` and ``macro_pd_clocked_ua`` at every corner, on the whole
+       extraction; ``macro_active_ua`` at tt (ss and ff printed) in
+       ``characterise/petlux_macro_active.toml``, out of CI because one run takes more than
+       30 minutes; the logic testbenches in RTL and on the routed netlist
    * - Magic joins every p-tap into one substrate node, so LVS of the whole macro would match
        even with no metal from the logic's ground to VSS.
      - high
