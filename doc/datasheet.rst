@@ -579,8 +579,32 @@ times a second.
 
 .. image:: petlux_supply.png
 
-The figures average whole periods on the extracted macro (``supply`` bench, run J). The dashed
-line is the specification's active limit, which applies at 100 nA.
+The figures average whole periods on the extracted analog part (``supply`` bench, run J). The
+dashed line is the specification's active limit, which applies at 100 nA.
+
+The whole macro adds the logic. In power-down the run gate stops CLK at the macro's pin, so the
+logic draws only its leakage and the gate's own clock pin. These figures come from the
+``macro_powerdown`` bench on the whole flat extraction (``signoff/petlux_macro.toml``, dark,
+commit 2b4b586):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Power-down, CLK stopped
+     - Power-down, CLK at 50 MHz
+   * - tt_1v80_27C
+     - 0.010 uA
+     - 0.79 uA
+   * - ss_1v62_0C
+     - 0.57 uA
+     - 1.23 uA
+   * - ff_1v98_70C
+     - 0.053 uA
+     - 0.91 uA
+
+The limits are 2 uA with CLK stopped and 3 uA with CLK at 50 MHz at every corner. The analog
+part alone draws 0.24 nA or less in power-down, so nearly all of this is the logic.
 
 Design note: the detector's bias and the coefficient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -761,8 +785,11 @@ Not met and not built
   (run J). The three rows are listed in ``signoff/pending`` with these figures, and
   ``doc/failures.rst`` has the attempts.
 - Jitter is an estimate, because ngspice has no periodic noise analysis.
-- The logic has not had a block sign-off of its own layout (timing on its own extraction, layout
-  checks and LVS), and it is not placed in the macro's layout.
+- The logic has no block sign-off of its own. Its layout is checked inside the macro's
+  configuration (DRC, LVS and extraction), and its timing by STA in the flow at the kit's slow
+  and fast Liberty corners, with 0.020 ns of setup slack at the slow one.
+- The macro adds 0.11 fF on IPD to the analog part's 0.12 fF, because the IPD stub must cross the
+  tap ring to reach the macro's edge. This is listed in ``signoff/pending``.
 - Above the 30 uA photocurrent rating IPD falls below VSS, to -0.87 to -0.92 V at 1 mA, which
   puts up to 2.9 V across the detector's lvt gate oxide (absmax characterisation on commit
   18f838a). Reliability under such overload was not assessed.
