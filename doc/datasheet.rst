@@ -20,8 +20,10 @@ process.
 
 The window counter and wake sequencer (petlux_ctrl) counts PULSE in a prescaler and an upper
 count clocked by PULSE itself, hands both to the CLK domain in codes that change one bit per
-step, and publishes the pulses of each window of 64, 512, 4096 or 32768 CLK cycles on COUNT. PD powers the analog blocks down, holds
-the integration node in reset and resets the logic.
+step, and publishes the pulses of each window of 64, 512, 4096 or 32768 CLK cycles on COUNT. PD
+powers the analog blocks down, holds the integration node in reset, stops CLK inside the macro
+and resets the logic. The routed logic sits inside the macro, so a chip places one hard macro,
+``petlux``, 80 x 154.77 um, with every pin and its LEF.
 
 Block diagram
 -------------
