@@ -469,3 +469,19 @@ delay, where the forces reach the loads, and the SDF run leaves them out.
 
 With the core cut to 80% utilisation, detailed placement inside CTS failed (DPL-0036) once the
 clock buffers were added. The logic stays at 70%.
+
+The clock tree undid the clock gating
+-------------------------------------
+
+With the clk domain behind three clock gates, the whole macro still drew 104.6 uA at 100 nA with
+CLK at 50 MHz at tt, against 30 uA, and 5.6 uA with CLK stopped in the same run
+(``characterise/petlux_macro_active.toml`` on commit 2b4b586, one 64-cycle frame on the whole
+extraction). The 99 uA that CLK adds is 3.6 pJ a cycle. The gated trees are quiet, but CTS
+balanced their latency against the ungated branch: the run gate's output drives a root
+clkbuf_16, two leaf clkbuf_16 and a chain of three clkbuf_16 delay buffers before the eight
+full-rate flops, and each clkbuf_16 stage with its load takes about 0.25 pJ a cycle. The flow's
+CTS is to be run without insertion delay and dummy loads, and with small buffers on the clk
+tree (``clock_tree_synthesis -no_insertion_delay -dont_use_dummy_load`` and a ``-buf_list`` of
+clkbuf_2 and clkbuf_4 through ``CTS_ARGS``), which leaves the pulse tree to be checked against
+its 1.58 ns period. That run and its whole-extraction current are not done yet, and the row is
+listed in ``signoff/pending``.
