@@ -61,6 +61,18 @@ model follow the loop more closely (`doc/failures.rst`), so the model rows below
 The rate, compression, leakage, wake-up, power-down, active, start-up, overload, monotonic and
 jitter rows of run K were read against the table and gave run G's figures.
 
+Run L, `.ci/run` with `CI=true` and an empty HOME on a clean clone of commit ee0cc46, is the
+first with the logic inside the macro. It exited 0 in 2216 s (36.9 min) with SIGNOFF PASS on all
+six configurations: `signoff/petlux.toml` (51 of 51 rows, the five planted faults caught), the
+four analog levels and the whole macro (`signoff/petlux_macro.toml`: DRC, LVS, extraction, LEF
+and its two power-down rows). That is over the 30 minutes allowed. Two other simulation jobs
+shared the machine throughout, and the `system` bench, which runs the new RTL in d_cosim beside
+the extracted loop, took 1710 to 1730 s at each corner, against under two minutes in run K, so
+it set the run's length. Its five longest benches, by the wall time of their runs summed, were
+transfer (30 runs, 6075 s), fullscale (30 runs, 5979 s), system (3 runs, 5150 s), the whole
+macro's power-down bench (3 runs, 1374 s) and the model (3 runs, 978 s). The rows below that run
+K measured gave the same figures in run L. The whole macro's rows are in "Layout" below.
+
 | Row | Limit | Worst | Where | Typical (tt) | Source | Status |
 |---|---|---|---|---|---|---|
 | rate_1u, pulse rate at 1 uA | at least 12 MHz | 13.73 MHz | ss, sample 7 | 18.3 to 18.9 MHz | extracted macro | met, 14% margin |
@@ -75,15 +87,15 @@ jitter rows of run K were read against the table and gave run G's figures.
 | function_tt and function, window count error | at most 1 LSB | 0 LSB | all | 0 LSB | extracted macro, logic in Icarus | met |
 | monotonic, least ratio of successive rates, 1 nA to 10 uA | at least 1 | 2.29 | ff | 2.41 | extracted macro | met |
 | startup, second pulse after the supply ramp | at most 5 us | 0.75 us | ss | 0.64 us | extracted macro | met |
-| logic_bench, self-checking testbench | 0 failures | 0 | | 0 of 126068 checks | RTL, 02bbe2a | met |
+| logic_bench, self-checking testbench | 0 failures | 0 | | 0 failures, with the prescaler upset cases | RTL, run L | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | 0 | RTL, 02bbe2a | met |
 | jitter, estimated from .noise (stretch) | below 1% | 0.12% | ff | 0.08% | schematic, estimate | met |
 | model_1n, model against the loop at 1 nA | within 3% | 0.14% | ff | 0.001% | model and extracted macro, run K | met |
 | model_100n, at 100 nA | within 3% | 0.094% | ff | 0.037% | model and extracted macro, run K | met |
 | model_1u, at 1 uA | within 3% | 0.081% | ff | 0.058% | model and extracted macro, run K | met |
 | linearity after correction, 7 currents from 1 nA to 1 uA (stretch) | within 0.5% | 0.091% | ff | 0.035% | model and extracted macro, run K | met |
-| flow_routed, route and antenna violations | 0 | 0 | | | stock flow, 02bbe2a | met |
-| slack_slow, slack_fast, 5% derate | at least 0 ns | 0.124 and 0.086 ns | | | stock flow, 02bbe2a | met |
+| flow_routed, route and antenna violations | 0 | 0 | | | stock flow, run L | met |
+| slack_slow, slack_fast, 5% derate | at least 0 ns | 0.020 and 0.116 ns | | | stock flow, run L | met, 20 ps at the slow corner |
 
 The rate at ss and the compression at ff move against each other through the integration
 capacitor, so both keep margin on the extracted macro: 14% on the rate and 2.15 points on
