@@ -65,13 +65,13 @@ Run L, `.ci/run` with `CI=true` and an empty HOME on a clean clone of commit ee0
 first with the logic inside the macro. It exited 0 in 2216 s (36.9 min) with SIGNOFF PASS on all
 six configurations: `signoff/petlux.toml` (51 of 51 rows, the five planted faults caught), the
 four analog levels and the whole macro (`signoff/petlux_macro.toml`: DRC, LVS, extraction, LEF
-and its two power-down rows). That is over the 30 minutes allowed. Two other simulation jobs
-shared the machine throughout, and the `system` bench, which runs the new RTL in d_cosim beside
-the extracted loop, took 1710 to 1730 s at each corner, against under two minutes in run K, so
-it set the run's length. Its five longest benches, by the wall time of their runs summed, were
-transfer (30 runs, 6075 s), fullscale (30 runs, 5979 s), system (3 runs, 5150 s), the whole
-macro's power-down bench (3 runs, 1374 s) and the model (3 runs, 978 s). The rows below that run
-K measured gave the same figures in run L. The whole macro's rows are in "Layout" below.
+and its two power-down rows). That is over the 30 minutes allowed. Two to four other simulation
+jobs shared the machine throughout, and the runs of transfer and fullscale took 60% longer each
+than in run K, so the run does not say what a quiet machine gives. Its five longest benches, by
+the wall time of their runs summed, were transfer (30 runs, 6075 s), fullscale (30 runs,
+5978 s), the whole macro's power-down bench (3 runs, 1374 s), the analog part's fullscale
+(3 runs, 731 s) and wake (3 runs, 714 s). The rows below that run K measured gave the same
+figures in run L. The whole macro's rows are in "Layout" below.
 
 | Row | Limit | Worst | Where | Typical (tt) | Source | Status |
 |---|---|---|---|---|---|---|
