@@ -483,5 +483,8 @@ full-rate flops, and each clkbuf_16 stage with its load takes about 0.25 pJ a cy
 CTS is to be run without insertion delay and dummy loads, and with small buffers on the clk
 tree (``clock_tree_synthesis -no_insertion_delay -dont_use_dummy_load`` and a ``-buf_list`` of
 clkbuf_2 and clkbuf_4 through ``CTS_ARGS``), which leaves the pulse tree to be checked against
-its 1.58 ns period. That run and its whole-extraction current are not done yet, and the row is
+its 1.58 ns period. A flow run with those settings and clkbuf_8 added to the list (branch
+``cts-no-insertion-delay``, commit 29a45fc, not merged) drew no delay buffers or dummy loads,
+three clkbuf_8 on the ungated branch instead of the clkbuf_16 stages, and met setup at the slow
+corner with 0.032 ns. Its macro and whole-extraction current have not been run, so the row is
 listed in ``signoff/pending``.
