@@ -792,6 +792,12 @@ Not met and not built
   and fast Liberty corners, with 0.020 ns of setup slack at the slow one.
 - The macro adds 0.11 fF on IPD to the analog part's 0.12 fF, because the IPD stub must cross the
   tap ring to reach the macro's edge. This is listed in ``signoff/pending``.
+- With the logic running, the whole macro draws 104.6 uA at 100 nA with CLK at 50 MHz at tt,
+  against the 30 uA that the specification's active figure allows, and 5.6 uA of that with CLK
+  stopped (``characterise/petlux_macro_active.toml`` on commit 2b4b586, whole extraction, one
+  64-cycle frame; ss and ff not run, because one run takes 47 minutes). The clock tree's
+  latency-balancing buffers on the ungated branch of CLK draw most of it
+  (``doc/failures.rst``). The row is listed in ``signoff/pending``.
 - Above the 30 uA photocurrent rating IPD falls below VSS, to -0.87 to -0.92 V at 1 mA, which
   puts up to 2.9 V across the detector's lvt gate oxide (absmax characterisation on commit
   18f838a). Reliability under such overload was not assessed.

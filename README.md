@@ -203,6 +203,16 @@ The figures are from `make flow` and `make macro` on commit feb82b0. The macro p
 and the LEF check in `signoff/petlux_macro.toml`. On IPD the macro adds 0.11 fF to the analog
 part's 0.12 fF, because the stub crosses the tap ring to reach the edge.
 
+| Whole macro's supply current (whole extraction, dark) | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Power-down, CLK stopped | at most 2 uA | 0.010 uA | 0.57 uA | 0.053 uA | `signoff/petlux_macro.toml`, run L |
+| Power-down, CLK at 50 MHz | at most 3 uA | 0.79 uA | 1.23 uA | 0.91 uA | `signoff/petlux_macro.toml`, run L |
+| 100 nA, CLK at 50 MHz | at most 30 uA at tt | 104.6 uA, missed | not run | not run | `characterise/petlux_macro_active.toml`, 2b4b586 |
+| the same, CLK stopped in that run | | 5.6 uA | | | the same |
+
+The active figure is listed in `signoff/pending`: the clock tree balances the gated trees'
+latency with clkbuf_16 delay buffers on the ungated branch of CLK (`doc/failures.rst`).
+
 ### Analog part
 
 The analog part is drawn by four short klayout.db scripts, one for each block and one for its
