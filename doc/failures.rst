@@ -341,13 +341,13 @@ the highest supply lies where the temperature and supply curves of the grid meet
 their centre, and the grid has no point there. We tried three ways to join the two curves, each
 evaluated on the same loop rates of the off-grid run:
 
-==========================================  ==============  ================
-Interpolation                                tt, 45 C 1.7 V  ff, 70 C 1.98 V
-==========================================  ==============  ================
-PCHIP, supply change added (kept)            0.110%          0.209%
-PCHIP, supply change as a factor             0.052%          0.377%
-straight lines, supply change added          0.305%          0.209%
-==========================================  ==============  ================
+==========================================  ================  ================
+Interpolation                               tt, 45 C 1.7 V    ff, 70 C 1.98 V
+==========================================  ================  ================
+PCHIP, supply change added (kept)           0.110%            0.209%
+PCHIP, supply change as a factor            0.052%            0.377%
+straight lines, supply change added         0.305%            0.209%
+==========================================  ================  ================
 
 No form meets 0.1% at both points, and the added form is the best overall, so it stays. Both rows
 are listed in ``signoff/pending`` with these figures. A grid point at each corner of the range
