@@ -488,3 +488,14 @@ its 1.58 ns period. A flow run with those settings and clkbuf_8 added to the lis
 three clkbuf_8 on the ungated branch instead of the clkbuf_16 stages, and met setup at the slow
 corner with 0.032 ns. Its macro and whole-extraction current have not been run, so the row is
 listed in ``signoff/pending``.
+
+Two of the kit's cells side by side broke npc.2
+-----------------------------------------------
+
+After the clock tree was rebuilt with small buffers, the placement put a conb_1 tie cell beside
+an and3_1, and KLayout's DRC of the whole macro found their nitride poly cut shapes 0.255 um
+apart against npc.2's 0.27 um (one marker at 61.05, 61.78 um, in
+``characterise/petlux_macro_active.toml``'s DRC on the macro of that flow run). Each cell is clean
+alone; the rule asks for such gaps to be merged. ``layout/petlux.py`` now closes the logic's NPC
+by half the spacing, which fills only gaps below 0.27 um, and the macro's DRC passes
+(``signoff run signoff/petlux_macro.toml --only drc``).

@@ -14,6 +14,7 @@ LOGIC_GDS = os.path.join(ROOT, "build", "flow", "results", "sky130hd", "petlux_c
 
 METALS = {"met2": 69, "met3": 70, "met4": 71}
 SUBSTRATE_CUT = (81, 53)
+NPC_HALF_SPACE = 135  # nm, half of npc.2's 0.27 um
 
 CHANNEL = 6.0  # logic die to analog part, so that no logic wire comes within 5 um of it
 RING_GAP = 0.3  # analog part to its tap ring, beyond the analog part's own 0.3 um margin
@@ -206,6 +207,14 @@ for name in LOGIC_PINS:
 # The logic's taps get a substrate node of their own in extraction, so that LVS must find the
 # metal from its ground to VSS.
 top.shapes(layout.layer(*SUBSTRATE_CUT)).insert(die)
+
+# Some pairs of the kit's cells, placed side by side, leave their nitride poly cut (NPC) less
+# than npc.2's 0.27 um apart, a gap that the rule asks to be merged. Closing the logic's NPC by
+# half that spacing fills those gaps and adds nothing elsewhere.
+npc = layout.layer(*core.LAYERS["npc"])
+npc_logic = db.Region(logic.begin_shapes_rec(npc)).merged()
+npc_gaps = npc_logic.sized(NPC_HALF_SPACE).sized(-NPC_HALF_SPACE) - npc_logic
+top.shapes(npc).insert(npc_gaps)
 
 core.shapes["boundary"].insert(db.Box(0, 0, round(outline.right * 1000), round(outline.top * 1000)))
 core.finish(os.path.join(BUILD, "petlux.gds"))
