@@ -62,4 +62,5 @@ export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
 # clock trees: no latency balancing across the clock gates, no dummy loads and small buffers, so
 # that the ungated branch of clk stays a couple of small stages
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
-  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8}
+  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8} \
+  -clk_nets {capture_clk window_clk pulse upper_clock}
