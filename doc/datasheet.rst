@@ -654,7 +654,8 @@ boundary, rebuilds the pulse count and adds the increase into a window sum that 
 COUNT is within 1 LSB of the pulses of its window, or OVF is set, at every photocurrent up to
 1 mA and every CLK from 1 to 50 MHz. Kit clock gates pass those two edges in 64 to the sampling
 and window flops, and a third gate stops CLK while PD is high, so only the reset synchroniser
-and a 6-bit phase counter see every CLK edge. The prescaler's eight states off its cycle lead
+and a 6-bit phase counter see every CLK edge, driven by that gate with no clock buffer
+between. The prescaler's eight states off its cycle lead
 back to it within five pulses, and the upper count skips a step that would break its pairing
 with the prescaler, so an upset corrupts at most the window it falls in.
 

@@ -218,7 +218,8 @@ file is given.
      - high
      - The clk domain samples the pulse count and adds it into the window sum once every 64
        cycles, behind two kit clock gates, and only the reset synchroniser and a 6-bit phase
-       counter see every CLK edge. A third gate stops CLK while PD is high.
+       counter see every CLK edge. A third gate stops CLK while PD is high and drives those
+       flops and the two gates itself, with no clock buffer between.
      - ``macro_pd_stopped_ua`` and ``macro_pd_clocked_ua`` at every corner, on the whole
        extraction; ``macro_active_ua`` at tt (ss and ff printed) in
        ``characterise/petlux_macro_active.toml``, out of CI because one run takes more than
@@ -242,8 +243,8 @@ file is given.
      - The logic's spare rows are filled with decap cells. A run on the whole extraction starts
        the node just above the trip at the 1 nA slope and compares the crossing with CLK at
        50 MHz, at four phases, against CLK stopped.
-     - ``characterise/petlux_trip_shift.toml`` (``doc/characterisation.rst``, "Trip with the
-       logic running")
+     - ``characterise/petlux_trip_shift.toml`` and ``characterise/trip_shift.py``, out of CI
+       (``doc/trip_shift.rst``; datasheet, "Trip with the logic running")
    * - A flow that must end before any layout check, and a flow bench that reruns it beside
        the whole macro's LVS, would push CI past 30 minutes and empty the files that LVS reads.
      - medium

@@ -474,20 +474,50 @@ The clock tree undid the clock gating
 -------------------------------------
 
 With the clk domain behind three clock gates, the whole macro still drew 104.6 uA at 100 nA with
-CLK at 50 MHz at tt, against 30 uA, and 5.6 uA with CLK stopped in the same run
-(``characterise/petlux_macro_active.toml`` on commit 2b4b586, one 64-cycle frame on the whole
-extraction). The 99 uA that CLK adds is 3.6 pJ a cycle. The gated trees are quiet, but CTS
-balanced their latency against the ungated branch: the run gate's output drives a root
-clkbuf_16, two leaf clkbuf_16 and a chain of three clkbuf_16 delay buffers before the eight
-full-rate flops, and each clkbuf_16 stage with its load takes about 0.25 pJ a cycle. The flow's
-CTS is to be run without insertion delay and dummy loads, and with small buffers on the clk
-tree (``clock_tree_synthesis -no_insertion_delay -dont_use_dummy_load`` and a ``-buf_list`` of
-clkbuf_2 and clkbuf_4 through ``CTS_ARGS``), which leaves the pulse tree to be checked against
-its 1.58 ns period. A flow run with those settings and clkbuf_8 added to the list (branch
-``cts-no-insertion-delay``, commit 29a45fc, not merged) drew no delay buffers or dummy loads,
-three clkbuf_8 on the ungated branch instead of the clkbuf_16 stages, and met setup at the slow
-corner with 0.032 ns. Its macro and whole-extraction current have not been run, so the row is
-listed in ``signoff/pending``.
+CLK at 50 MHz at tt, against 30 uA (``characterise/petlux_macro_active.toml`` on commit 2b4b586,
+one 64-cycle frame on the whole extraction). The gated trees were quiet, but CTS balanced their
+latency against the ungated branch: the run gate's output drove a root clkbuf_16, two leaf
+clkbuf_16 and a chain of three clkbuf_16 delay buffers before the eight full-rate flops, about
+3.6 pJ a cycle in all. Four attempts followed, each measured with the same bench at tt
+(``signoff run`` or ``signoff sim characterise/petlux_macro_active.toml macro_active``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Whole macro
+     - Added by CLK
+     - Run
+   * - 1. Stock CTS
+     - 104.6 uA
+     - 99 uA
+     - commit 2b4b586
+   * - 2. CTS without insertion delay or dummy loads, clkbuf_2, 4 and 8 only: three clkbuf_8 stay
+       on clk_on
+     - 44.7 uA (55.0 uA at ff)
+     - 38.6 uA, 1.39 pJ a cycle
+     - commit b818dbc
+   * - 3. As 2, with trees only on the gated and pulse clocks (``-clk_nets``): the run gate
+       drives its ten sinks itself
+     - 32.9 uA
+     - 29.1 uA, 1.05 pJ a cycle
+     - b818dbc with the ``CTS_ARGS`` of the macro, branch ``cts-small-buffers``; kept
+   * - 4. As 3, with only the phase counter's two low bits at the full rate, its high bits behind
+       a fourth gate once in four cycles and the reset synchroniser's clock stopped after it
+       lets go
+     - 34.3 uA
+     - 29.5 uA
+     - commit aa98917; not kept
+
+Attempt 4 halved the Liberty clock-pin energy of the full-rate sinks (the kit gives a dfrtp_1
+clock pin 0.041 pJ an edge and a disabled dlclkp about 0.027 pJ) and measured no lower, so the
+rest of the 1.05 pJ a cycle is not in those flops. What it is was not found: the candidates are
+the run gate's output stage driving clk_on's wire, and the capture and window edges once in 64
+cycles. The bench's current with CLK stopped, one PULSE period right after the wake-up, read
+6.1, 3.8 and 4.8 uA in runs 2 to 4 of the same analog part, so the CLK share is only as good as
+that period; the row judges the whole frame. The row stays in ``signoff/pending`` at 32.9 uA.
+The next step is the logic alone at transistor level with its supply split by cell group, to
+place the energy that the Liberty does not account for.
 
 Two of the kit's cells side by side broke npc.2
 -----------------------------------------------

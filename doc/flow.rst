@@ -77,6 +77,8 @@ MAX_ROUTING_LAYER       met4
 IO_CONSTRAINTS          ``flow/pins.tcl``
 FILL_CELLS              decap_12, 8, 6, 4 and 3, with fill_2 and fill_1 for the last sites
 DONT_USE_CELLS          the platform's list, buf_16 and the clkdlybuf4s cells
+CTS_ARGS                ``-no_insertion_delay -dont_use_dummy_load``, buffers clkbuf_2, 4, 8,
+                        trees on capture_clk, window_clk, pulse and upper_clock only
 SETUP_SLACK_MARGIN      0.1 ns
 HOLD_SLACK_MARGIN       0.1 ns
 TNS_END_PERCENT         100
@@ -89,6 +91,15 @@ them up to its top as its VDD and VSS pins. Routes stay at or below met4, so met
 chip. Utilisation was raised from 60% until the flow failed: at 75% the slow corner misses setup
 by 0.34 ns, and at 80% CTS cannot place its buffers. Magic's DRC finds licon.8a errors inside
 the kit's buf_16 and clkdlybuf4s cells, which is why they are left out.
+
+The clock trees are built only on the gated and pulse clocks, without latency balancing across
+the clock gates and without dummy loads, from clkbuf_2, 4 and 8. The run gate drives clk_on's
+ten sinks (eight flops and two gates) itself, so no buffer switches at the full CLK rate. With the stock settings, CTS
+balanced the gated trees against the ungated branch of clk with a chain of clkbuf_16 delay
+buffers, and later three clkbuf_8 stages stood there; they drew most of the macro's supply
+current (``doc/failures.rst``, "The clock tree undid the clock gating"). The gated trees need
+no balance with clk_on: their flops take data from the full-rate flops at most once in 64
+cycles, and the hold checks cover the skew.
 
 The two Liberty corners are the kit's usual sign-off pair. They lie outside the specification's
 range (1.62 to 1.98 V, 0 to 70 C) on both sides, so the slacks are on the safe side. The stock
@@ -109,7 +120,7 @@ upper      upper_clock_gate/X              6.32 ns   3.16 ns    generated from p
 
 The clk domain runs behind three kit clock gates (dlclkp). ``run_clock_gate`` stops clk while pd
 is high. Behind it only the two flops of the reset synchroniser and a 6-bit phase counter take
-every edge. ``capture_clock_gate`` passes the edge two cycles ahead of each window boundary,
+every edge, with no clock buffer between them and the gate. ``capture_clock_gate`` passes the edge two cycles ahead of each window boundary,
 where 18 flops capture the Johnson code and the upper Gray count, and ``window_clock_gate``
 passes the boundary edge itself, where the rebuild, the window timer (in steps of 64 cycles),
 the window sum and the outputs update. Every window length is a multiple of 64 cycles, so
@@ -143,16 +154,16 @@ the reset synchroniser absorbs. It has a 5 ns bound to the rest of the design an
 Results
 -------
 
-The figures below come from ``make flow`` on commit feb82b0, which is the flow of CI.
+The figures below come from ``make flow`` on commit FLOWCOMMIT, which is the flow of CI.
 
 ======================  ==========  =====================================================
 Figure                  Value       Limiting path
 ======================  ==========  =====================================================
 route_violations        0
-slack_slow_ns           0.020 ns    setup, johnson[1] to johnson[0] (the feedback)
-slack_fast_ns           0.116 ns    hold
-width_slack_slow_ns     0.140 ns
-width_slack_fast_ns     0.429 ns
+slack_slow_ns           0.033 ns    setup, johnson[1] to johnson[0] (the feedback)
+slack_fast_ns           0.153 ns    hold, johnson_seen[1] to last_total[2]
+width_slack_slow_ns     0.162 ns
+width_slack_fast_ns     0.436 ns
 gate_checks             126068
 gate_failures           0
 gate_missed_cases       0
@@ -167,9 +178,9 @@ sits at the slow corner's limit").
 ============================  ===========================================================
 Item                          Value
 ============================  ===========================================================
-Cells after synthesis         541 (117 flip-flops, 3 clock gates), 6360 um2
-Cells after routing           836, with 112 taps, 104 decaps and 194 fill cells
-Standard-cell area            8499 um2 with fill, of a core of 8823 um2
+Cells after synthesis         541 (118 flip-flops, 3 clock gates), 6360 um2
+Cells after routing           891, with 112 taps, 181 decaps and 198 fill cells
+Standard-cell area            8486 um2 with fill, of a core of 8823 um2
 Die                           9894 um2 (80 x 123.68 um)
 ============================  ===========================================================
 

@@ -59,8 +59,9 @@ export NUM_CORES = 4
 # per-corner slack report after extraction
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
 
-# clock trees: no latency balancing across the clock gates, no dummy loads and small buffers, so
-# that the ungated branch of clk stays a couple of small stages
+# Clock trees only on the gated and pulse clocks, with no latency balancing across the gates, no
+# dummy loads and small buffers. clk_on gets no tree: the run gate drives its ten sinks (eight
+# flops and two gates) itself, so no clock buffer switches at the full CLK rate.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
   -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8} \
   -clk_nets {capture_clk window_clk pulse upper_clock}

@@ -3,8 +3,8 @@
 // upper count, so the pulse side keeps up with periods down to 1.58 ns. Every window is a
 // multiple of 64 clk cycles, so the clk side samples the pulse count, rebuilds it and adds the
 // increase into a saturating window sum only once every 64 cycles, behind clock gates, and only
-// the two low bits of a 6-bit phase counter and four gates see every clk edge. The first window
-// starts 16 cycles after pd falls, once the front end has settled, and pd stops clk altogether.
+// the reset synchroniser and a 6-bit phase counter see every clk edge. The first window starts
+// 16 cycles after pd falls, once the front end has settled, and pd stops clk altogether.
 // Nothing resets the logic while pd is low, so pd must be pulsed once VDD is valid.
 
 `timescale 1ns / 1ps
@@ -92,11 +92,9 @@ module petlux_ctrl (
 
   // Clock gates
 
-  // clk_on stops in power-down. capture_clk and window_clk each pass one edge in 64, high_clk
-  // one in four, and sync_clk only until the reset synchroniser has let go. Each flop's clock pin
-  // takes about 0.04 pJ an edge, so clk_on drives only two flops and the four gates.
-  logic                  clk_on, capture_clk, window_clk, high_clk, sync_clk;
-  logic                  run_enable, capture_enable, window_enable, high_enable, sync_enable;
+  // clk_on stops in power-down. capture_clk and window_clk each pass one edge in 64.
+  logic                  clk_on, capture_clk, window_clk;
+  logic                  run_enable, capture_enable, window_enable;
   logic [1:0]            reset_sync;
   logic                  run;
   logic [PhaseWidth-1:0] phase;
@@ -104,8 +102,6 @@ module petlux_ctrl (
   assign run_enable = !pd;
   assign capture_enable = run && phase == CapturePhase;
   assign window_enable = run && phase == BoundaryPhase;
-  assign high_enable = run && phase[1:0] == 2'b11;
-  assign sync_enable = !run;
 
 `ifdef SYNTHESIS
   sky130_fd_sc_hd__dlclkp_1 run_clock_gate (.CLK(clk), .GATE(run_enable), .GCLK(clk_on));
@@ -113,44 +109,30 @@ module petlux_ctrl (
                                                 .GCLK(capture_clk));
   sky130_fd_sc_hd__dlclkp_1 window_clock_gate (.CLK(clk_on), .GATE(window_enable),
                                                .GCLK(window_clk));
-  sky130_fd_sc_hd__dlclkp_1 high_clock_gate (.CLK(clk_on), .GATE(high_enable), .GCLK(high_clk));
-  sky130_fd_sc_hd__dlclkp_1 sync_clock_gate (.CLK(clk_on), .GATE(sync_enable), .GCLK(sync_clk));
 `else
-  logic run_latch, capture_latch, window_latch, high_latch, sync_latch;
+  logic run_latch, capture_latch, window_latch;
 
   always_latch if (!clk) run_latch = run_enable;
   always_latch if (!clk_on) capture_latch = capture_enable;
   always_latch if (!clk_on) window_latch = window_enable;
-  always_latch if (!clk_on) high_latch = high_enable;
-  always_latch if (!clk_on) sync_latch = sync_enable;
 
   assign clk_on = clk && run_latch;
   assign capture_clk = clk_on && capture_latch;
   assign window_clk = clk_on && window_latch;
-  assign high_clk = clk_on && high_latch;
-  assign sync_clk = clk_on && sync_latch;
 `endif
 
-  // Reset synchroniser and phase counter
+  // Full-rate flops
 
-  // The synchroniser's clock stops once run is high, and pd opens it again as it clears it.
-  always_ff @(posedge sync_clk or posedge pd) begin
+  always_ff @(posedge clk_on or posedge pd) begin
     if (pd) reset_sync <= 2'b00;
     else    reset_sync <= {reset_sync[0], 1'b1};
   end
 
   assign run = reset_sync[1];
 
-  // The two low bits count every clk edge, and the four high bits step on the edge that takes
-  // the low bits from 3 to 0.
   always_ff @(posedge clk_on or negedge run) begin
-    if (!run) phase[1:0] <= '0;
-    else      phase[1:0] <= phase[1:0] + 1'b1;
-  end
-
-  always_ff @(posedge high_clk or negedge run) begin
-    if (!run) phase[PhaseWidth-1:2] <= '0;
-    else      phase[PhaseWidth-1:2] <= phase[PhaseWidth-1:2] + 1'b1;
+    if (!run) phase <= '0;
+    else      phase <= phase + 1'b1;
   end
 
   // Count capture

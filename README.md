@@ -5,7 +5,7 @@ pulse rate and a 16-bit window count, for optical-power monitoring in transceive
 covers 1 nA to 1 uA with a full-scale rate above 12 MHz, and it gives its second pulse 70 to
 150 ns after leaving power-down, so it can follow a link's power-saving states.
 
-The macro that a chip places is `petlux`, 80 x 155.37 um. It holds the drawn analog part
+The macro that a chip places is `petlux`, 80 x 154.77 um. It holds the drawn analog part
 (`petlux_analog`: converter core, bias and output buffer) and the window logic (`petlux_ctrl`,
 routed by the stock OpenROAD flow) with every pin: IPD, IBIAS, PD and PULSE on the left edge,
 CLK, WSEL[1:0], COUNT[15:0], OVF and READY on the bottom edge, and VDD and VSS as met4 straps
