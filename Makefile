@@ -14,7 +14,7 @@ TYPICAL := tt_1v80_27C
 LOGIC := build/logic
 PYTHON_EXE ?= python3
 
-.PHONY: all logic logic-test cosim-smoke layout layout-plot macro macro-branch run test signoff crossings pending flow flow-build flow-report flow-gatesim model-test characterise grid clean
+.PHONY: all logic logic-test cosim-smoke layout layout-plot macro macro-branch macro-active trip-shift run test signoff crossings pending flow flow-build flow-report flow-gatesim model-test characterise grid clean
 
 all: logic
 
@@ -111,6 +111,17 @@ layout-plot: macro
 	$(PYTHON_EXE) layout/plot_layout.py petlux
 	$(PYTHON_EXE) layout/plot_layout.py petlux_analog
 	$(PYTHON_EXE) layout/plot_layout.py petlux_core
+
+# The whole macro's supply current with the logic clocked, and the detector's trip with the logic
+# clocked against CLK stopped, on the whole extraction. Kept out of CI: a run takes 30 to 60
+# minutes, and the flat macro takes about 5.4 GB a run, so no more than four run at once.
+macro-active: macro
+	signoff run -j 3 characterise/petlux_macro_active.toml
+
+trip-shift: macro
+	signoff run -j 2 characterise/petlux_trip_shift.toml
+	$(PYTHON_EXE) characterise/trip_shift.py --commit $$(git describe --always --dirty) \
+	  --source "signoff run characterise/petlux_trip_shift.toml"
 
 # whole converter at the typical corner
 run: logic layout

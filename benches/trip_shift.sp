@@ -46,31 +46,39 @@ vhold hold 0 {vtrip + above}
 vgrip grip 0 pwl(0 1 {trelease} 1 {trelease + 1n} 0)
 bhold ipd hold i = 1m*v(grip)*v(ipd, hold)
 
+* PULSE from the release on, which ends the run. At ff the detector fires once as it wakes,
+* during the hold, so the run's stop is armed only at the release.
+bstop pulse_after 0 v = v(pulse)*u(time - {trelease})
+
 .control
 set num_threads=1
 let half = vsup/2
+let trig_level = vsup/4
 let tramp = trelease + 200n
-let rst_stop_level = 0.9*vsup
+let stop_level = 0.9*vsup
 
 if clk_delay ge 0
   let tclk = clk_delay*1n
   alter @vclk[pulse] = [ 0 $&vsup $&tclk 0.15n 0.15n 9.85n 20n ]
 end
 
-* The run ends once RST is nearly high, so tstop only bounds a run that never trips.
-save ipd vdd xdut.xanalog.xcore.trig xdut.xanalog.rst
-stop when v(xdut.xanalog.rst) > $&rst_stop_level
+* The run ends once PULSE is nearly high after the release, so tstop only bounds a run that
+* never trips.
+save ipd vdd pulse_after xdut.xanalog.xcore.trig xdut.xanalog.rst
+stop when v(pulse_after) > $&stop_level
 tran 10p $&tstop 0 $&tmax
 
-* each event must come after the release
+* Each event must come after the release. TRIG is taken at a quarter of VDD, because at ff RST
+* pulls the node back before TRIG reaches half of VDD. RST's rising edge, which ends the period,
+* is the figure that the shift is taken on.
 let after = time gt trelease
 let trig_peak = vecmax(v(xdut.xanalog.xcore.trig)*after)
 let rst_peak = vecmax(v(xdut.xanalog.rst)*after)
 meas tran trig_release find v(xdut.xanalog.xcore.trig) at=$&trelease
-if (trig_peak gt half) and (rst_peak gt half) and (trig_release lt half)
+if (trig_peak gt trig_level) and (rst_peak gt half) and (trig_release lt trig_level)
   meas tran vstart find v(ipd) at=$&trelease
   meas tran vramp find v(ipd) at=$&tramp
-  meas tran ttrig when v(xdut.xanalog.xcore.trig)=$&half rise=1 td=$&trelease
+  meas tran ttrig when v(xdut.xanalog.xcore.trig)=$&trig_level rise=1 td=$&trelease
   meas tran trst when v(xdut.xanalog.rst)=$&half rise=1 td=$&trelease
   meas tran vdd_ramp avg v(vdd) from=$&trelease to=$&ttrig
   let trip_ns = (ttrig - trelease)*1e9

@@ -584,10 +584,11 @@ times a second.
 The figures average whole periods on the extracted analog part (``supply`` bench, run J). The
 dashed line is the specification's active limit, which applies at 100 nA.
 
-The whole macro adds the logic. In power-down the run gate stops CLK at the macro's pin, so the
-logic draws only its leakage and the gate's own clock pin. These figures come from the
-``macro_powerdown`` bench on the whole flat extraction (``signoff/petlux_macro.toml``, dark,
-commit 2b4b586):
+The whole macro adds the logic. These figures come from the whole flat extraction, dark for
+power-down and at 100 nA with CLK at 50 MHz for the active figure, over one 64-cycle frame that
+holds one capture edge and one window edge (power-down: ``macro_powerdown`` bench of
+``signoff/petlux_macro.toml`` in run M; active: ``characterise/petlux_macro_active.toml``,
+commit 1f5cc87, ``signoff sim`` at each corner):
 
 .. list-table::
    :header-rows: 1
@@ -595,18 +596,61 @@ commit 2b4b586):
    * - Corner
      - Power-down, CLK stopped
      - Power-down, CLK at 50 MHz
+     - 100 nA, CLK at 50 MHz
    * - tt_1v80_27C
-     - 0.010 uA
-     - 0.79 uA
+     - PDSTT uA
+     - PDCTT uA
+     - 32.9 uA
    * - ss_1v62_0C
-     - 0.57 uA
-     - 1.23 uA
+     - PDSSS uA
+     - PDCSS uA
+     - 33.4 uA
    * - ff_1v98_70C
-     - 0.053 uA
-     - 0.91 uA
+     - PDSFF uA
+     - PDCFF uA
+     - 43.2 uA
 
-The limits are 2 uA with CLK stopped and 3 uA with CLK at 50 MHz at every corner. The analog
-part alone draws 0.24 nA or less in power-down, so nearly all of this is the logic.
+The limits are 2 uA with CLK stopped and 3 uA with CLK at 50 MHz in power-down at every corner,
+and 30 uA active at tt, the specification's active figure applied to the whole macro. The active
+figure is missed by 2.9 uA and listed in ``signoff/pending``; ``doc/failures.rst`` ("The clock
+tree undid the clock gating") has the four attempts.
+
+The split at tt below takes the analog part from its own benches (``supply`` bench, run J, and
+``pd_current``, run G) and the logic as the rest. The figures at 1 MHz are not simulated: the
+logic's part at 50 MHz is scaled by 1/50, which holds because every edge of the 64-cycle frame
+costs the same energy at either rate, and the logic's leakage (the power-down figure with CLK
+stopped) is far below it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt_1v80_27C
+     - Analog part
+     - Logic
+     - Whole macro
+   * - 100 nA, CLK at 50 MHz
+     - 4.74 uA
+     - 28.2 uA
+     - 32.9 uA
+   * - 100 nA, CLK at 1 MHz (scaled)
+     - 4.74 uA
+     - 0.56 uA
+     - 5.3 uA
+   * - Power-down, CLK at 50 MHz
+     - 0.07 nA
+     - PDCTT uA
+     - PDCTT uA
+   * - Power-down, CLK at 1 MHz (scaled)
+     - 0.07 nA
+     - PD1TT uA
+     - PD1TT uA
+   * - Power-down, CLK stopped
+     - 0.07 nA
+     - PDSTT uA
+     - PDSTT uA
+
+In power-down the run gate stops CLK at the macro's pin, so the logic draws its leakage and the
+gate's own clock pin, and the analog part 0.24 nA or less at every corner.
 
 Design note: the detector's bias and the coefficient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -666,12 +710,12 @@ Liberty and a 5% derate. ``doc/flow.rst`` has the constraints and settings.
 ===================================  ======================  ===================
 Figure                               Value                   Source
 ===================================  ======================  ===================
-Detailed-route and antenna errors    0                       ``make flow``, feb82b0
-Worst slack, slow corner             0.020 ns                ``make flow``, feb82b0
-Worst slack, fast corner             0.116 ns                ``make flow``, feb82b0
-Pulse-width slack, slow and fast     0.140 and 0.429 ns      ``make flow``, feb82b0
-Flip-flops and clock gates           117 and 3               ``make flow``, feb82b0
-Cells after routing                  836, 112 taps, 104      ``make flow``, feb82b0
+Detailed-route and antenna errors    0                       ``make flow``, 1f5cc87
+Worst slack, slow corner             0.033 ns                ``make flow``, 1f5cc87
+Worst slack, fast corner             0.153 ns                ``make flow``, 1f5cc87
+Pulse-width slack, slow and fast     0.162 and 0.436 ns      ``make flow``, 1f5cc87
+Flip-flops and clock gates           118 and 3               ``make flow``, 1f5cc87
+Cells after routing                  891, 112 taps, 181      ``make flow``, 1f5cc87
                                      decaps
 ===================================  ======================  ===================
 
@@ -680,6 +724,27 @@ The self-checking testbench passes on the RTL and on the routed netlist with the
 either. It covers pulse periods down to 1.82 ns at random phases against CLK, at CLK 1 and
 50 MHz, with PD toggled under light. Its prescaler upset cases, which force each state off the
 cycle, pass on the RTL and on the routed netlist at zero delay.
+
+Trip with the logic running
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop shares the macro's VDD and VSS pins with the switching logic and sits 6 um above it. A
+run on the whole flat extraction (wiring capacitance, no substrate resistance) holds the
+integration node 3 mV above the detector's trip, lets it go at 1 nA, and times the reset edge that
+ends the period, with CLK stopped and with CLK at 50 MHz whose first edge falls 0, 5, 10 and 15 ns
+after the release. By the logic's phases its first capture and window edges fall inside the ramp.
+Every clocked case ends its period later, by at most 0.029% of the 1 nA period at tt (14.1 ns) and
+0.038% at ff (12.2 ns), against 0.1%, and well inside the linearity row's 0.5%. With the first CLK
+edge 0 or 10 ns after the release, the node is 0.07 to 0.11 mV higher 200 ns in, the charge that
+the logic's edges couple onto IPD, and the trip comes 11 to 14 ns later. With the edge at 5 or 15
+ns the node is unchanged and the 3 to 7 ns come at the trip itself, most of it at ff between TRIG
+and RST. The logic's current lowers VDD by a further 42 to 46 uV through the bench's 1 Ohm source.
+Every case is in ``doc/trip_shift.rst``. The tt cases ran on the macro of commit b818dbc, whose
+clk_on still had three clkbuf_8 stages, with TRIG taken at half of VDD; the ff cases ran on the
+delivered macro of commit 1f5cc87 with TRIG at a quarter of VDD, because at ff RST pulls the node
+back before TRIG reaches half (``characterise/petlux_trip_shift.toml``: the tt cases of a
+``signoff run``, and ``signoff sim ... --corner ff_1v98_70C``, read by
+``characterise/trip_shift.py``).
 
 Layout
 ------
@@ -693,14 +758,14 @@ The analog part's PULSE and PD pins drop straight onto the logic's pins on its t
 the top level's own wires (PULSE, PD and IBIAS to the left edge, the supplies to the straps)
 run in the channel between them. The outline and pins below are read from the macro's LEF,
 ``build/layout/petlux.lef``, which ``make macro`` writes from the drawn macro and its flat
-extraction (``signoff extract``), on commit feb82b0.
+extraction (``signoff extract``), on commit 1f5cc87.
 
 =============  =====  =============================================  ==========================
 Pin            Metal  Position (um from the lower-left corner)       Antenna area (um2)
 =============  =====  =============================================  ==========================
 IPD            met4   left edge, y 151.205 to 152.205, 2.28 long     gate 5.0, diffusion 2.57
 IBIAS          met3   left edge, y 126.73 to 127.03                  diffusion 3.73
-PULSE          met3   left edge, y 125.73 to 126.03                  gate 0.85, diffusion 3.96
+PULSE          met3   left edge, y 125.73 to 126.03                  gate 0.43, diffusion 3.96
 PD             met2   left edge, y 124.73 to 125.03                  gate 15.4
 CLK            met2   bottom edge, x 11.20 to 11.34                  gate 0.32
 WSEL[1:0]      met2   bottom edge, x 63.64 and 64.56 (0.14 wide)     gate 0.126 each
@@ -726,7 +791,7 @@ Analog part (core, bias, buffer)     1200 um2            9.7%
 Channel, tap ring and straps         1288 um2            10.4%
 ===================================  ==================  =======================================
 
-The logic's die holds 8823 um2 of core rows at 70% utilisation, with 104 decap cells in its
+The logic's die holds 8823 um2 of core rows at 70% utilisation, with 181 decap cells in its
 spare sites. Its grid is met1 rails and one pair of met4 straps, which the macro carries up past
 the analog part as its VDD and VSS pins, so the logic's current reaches the pins by its own
 metal and meets the analog part's only there. The substrate-cut marker (81/53) covers the
@@ -736,7 +801,7 @@ KLayout and Magic, LVS against the analog schematics and the logic's CDL netlist
 the LEF check.
 
 On IPD the macro adds 0.11 fF to the 0.12 fF of the analog part's own top level (flat
-extractions of ``petlux`` and ``petlux_analog``, commit feb82b0), because the IPD stub must cross
+extractions of ``petlux`` and ``petlux_analog``, commit 1f5cc87), because the IPD stub must cross
 the tap ring's left bar to reach the macro's edge. The ring runs under it as bare tap, and the
 analog part sits 0.86 um from the edge.
 
@@ -790,15 +855,15 @@ Not met and not built
 - Jitter is an estimate, because ngspice has no periodic noise analysis.
 - The logic has no block sign-off of its own. Its layout is checked inside the macro's
   configuration (DRC, LVS and extraction), and its timing by STA in the flow at the kit's slow
-  and fast Liberty corners, with 0.020 ns of setup slack at the slow one.
+  and fast Liberty corners, with 0.033 ns of setup slack at the slow one.
 - The macro adds 0.11 fF on IPD to the analog part's 0.12 fF, because the IPD stub must cross the
   tap ring to reach the macro's edge. This is listed in ``signoff/pending``.
-- With the logic running, the whole macro draws 104.6 uA at 100 nA with CLK at 50 MHz at tt,
-  against the 30 uA that the specification's active figure allows, and 5.6 uA of that with CLK
-  stopped (``characterise/petlux_macro_active.toml`` on commit 2b4b586, whole extraction, one
-  64-cycle frame; ss and ff not run, because one run takes 47 minutes). The clock tree's
-  latency-balancing buffers on the ungated branch of CLK draw most of it
-  (``doc/failures.rst``). The row is listed in ``signoff/pending``.
+- With the logic running, the whole macro draws 32.9 uA at 100 nA with CLK at 50 MHz at tt,
+  against the 30 uA that the specification's active figure allows
+  (``characterise/petlux_macro_active.toml`` on commit 1f5cc87, whole extraction, one 64-cycle
+  frame). The logic draws 28.2 uA of it, about 1.0 pJ a cycle, of which the kit's Liberty places
+  about 0.4 pJ in the full-rate flops and gates; four attempts are recorded in
+  ``doc/failures.rst``. The row is listed in ``signoff/pending``.
 - Above the 30 uA photocurrent rating IPD falls below VSS, to -0.87 to -0.92 V at 1 mA, which
   puts up to 2.9 V across the detector's lvt gate oxide (absmax characterisation on commit
   18f838a). Reliability under such overload was not assessed.

@@ -244,7 +244,8 @@ file is given.
        the node just above the trip at the 1 nA slope and compares the crossing with CLK at
        50 MHz, at four phases, against CLK stopped.
      - ``characterise/petlux_trip_shift.toml`` and ``characterise/trip_shift.py``, out of CI
-       (``doc/trip_shift.rst``; datasheet, "Trip with the logic running")
+       (``doc/trip_shift.rst``; datasheet, "Trip with the logic running"): at most 0.029% of
+       the 1 nA period at tt and 0.038% at ff, against 0.1%
    * - A flow that must end before any layout check, and a flow bench that reruns it beside
        the whole macro's LVS, would push CI past 30 minutes and empty the files that LVS reads.
      - medium

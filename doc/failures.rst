@@ -499,7 +499,7 @@ clkbuf_16 and a chain of three clkbuf_16 delay buffers before the eight full-rat
      - commit b818dbc
    * - 3. As 2, with trees only on the gated and pulse clocks (``-clk_nets``): the run gate
        drives its ten sinks itself
-     - 32.9 uA
+     - 32.9 uA (33.4 uA at ss, 43.2 uA at ff)
      - 29.1 uA, 1.05 pJ a cycle
      - b818dbc with the ``CTS_ARGS`` of the macro, branch ``cts-small-buffers``; kept
    * - 4. As 3, with only the phase counter's two low bits at the full rate, its high bits behind

@@ -154,7 +154,7 @@ the reset synchroniser absorbs. It has a 5 ns bound to the rest of the design an
 Results
 -------
 
-The figures below come from ``make flow`` on commit FLOWCOMMIT, which is the flow of CI.
+The figures below come from ``make flow`` on commit 1f5cc87, which is the flow of CI.
 
 ======================  ==========  =====================================================
 Figure                  Value       Limiting path

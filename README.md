@@ -87,15 +87,15 @@ figures in run L. The whole macro's rows are in "Layout" below.
 | function_tt and function, window count error | at most 1 LSB | 0 LSB | all | 0 LSB | extracted macro, logic in Icarus | met |
 | monotonic, least ratio of successive rates, 1 nA to 10 uA | at least 1 | 2.29 | ff | 2.41 | extracted macro | met |
 | startup, second pulse after the supply ramp | at most 5 us | 0.75 us | ss | 0.64 us | extracted macro | met |
-| logic_bench, self-checking testbench | 0 failures | 0 | | 0 failures, with the prescaler upset cases | RTL, run L | met |
+| logic_bench, self-checking testbench | 0 failures | 0 | | 0 failures, with the prescaler upset cases | RTL, run M | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | 0 | RTL, 02bbe2a | met |
 | jitter, estimated from .noise (stretch) | below 1% | 0.12% | ff | 0.08% | schematic, estimate | met |
 | model_1n, model against the loop at 1 nA | within 3% | 0.14% | ff | 0.001% | model and extracted macro, run K | met |
 | model_100n, at 100 nA | within 3% | 0.094% | ff | 0.037% | model and extracted macro, run K | met |
 | model_1u, at 1 uA | within 3% | 0.081% | ff | 0.058% | model and extracted macro, run K | met |
 | linearity after correction, 7 currents from 1 nA to 1 uA (stretch) | within 0.5% | 0.091% | ff | 0.035% | model and extracted macro, run K | met |
-| flow_routed, route and antenna violations | 0 | 0 | | | stock flow, run L | met |
-| slack_slow, slack_fast, 5% derate | at least 0 ns | 0.020 and 0.116 ns | | | stock flow, run L | met, 20 ps at the slow corner |
+| flow_routed, route and antenna violations | 0 | 0 | | | stock flow, run M | met |
+| slack_slow, slack_fast, 5% derate | at least 0 ns | 0.033 and 0.153 ns | | | stock flow, run M | met, 33 ps at the slow corner |
 
 The rate at ss and the compression at ff move against each other through the integration
 capacitor, so both keep margin on the extracted macro: 14% on the rate and 2.15 points on
@@ -113,10 +113,10 @@ the supply in power-down (0.05 nA out of it at least), recovery at 1 uA within 0
 current settled in 31 ns or less, PULSE edges of 0.31 ns or less. Under bright light at ff,
 1.98 V and 0 C the least PULSE period is 2.49 ns at 100 uA and 1.94 ns at 1 mA, with high times
 of 1.32 and 1.30 ns and low times of 1.18 and 0.64 ns. The window counter's PULSE clock is these
-figures divided by 1.15, and the ``bright_*`` rows hold them there. On the logic of 02bbe2a the
+figures divided by 1.15, and the ``bright_*`` rows hold them there. On the logic of 1f5cc87 the
 routed netlist with the slow-corner SDF passes the self-checking testbench (0 failures in
-126068 checks) and the reset test (0 unknown outputs), and the pulse-width slacks are 0.140 ns
-(slow) and 0.429 ns (fast), all from ``make flow``. Four planted faults are caught in run G. The
+126068 checks) and the reset test (0 unknown outputs), and the pulse-width slacks are 0.162 ns
+(slow) and 0.436 ns (fast), all from ``make flow``. Four planted faults are caught in run G. The
 dummy driven by RSTB moves the pedestal to 60 to 108 mV, and the integration node routed beside
 RSTB without its shield moves it to 13 to 16 mV. The one-shot's timing resistor drawn 7 um long
 instead of 17 um leaves the node 2.7 to 4.6 mV short of VDD when the switch opens. The window sum
@@ -159,10 +159,13 @@ A footer current about three times the present one would cut the coefficient by 
 would raise the swing at ss above 0.8 V and the rate at 1 uA below 12 MHz, so the detector's
 bias is unchanged.
 
-Every row of the specification is built and met on the drawn macro. `signoff/pending` holds
-three rows of the off-grid characterisation, none of them in CI: the calibrated correction
+Every row of the specification is built and met on the drawn analog part. `signoff/pending`
+holds three rows of the off-grid characterisation, none of them in CI: the calibrated correction
 between grid points at tt (0.11%) and ff (0.21%) against the 0.1% that the grid's own points
-give, and the res-cap corners (0.58 and 0.78%) against the aim of 0.5%.
+give, and the res-cap corners (0.58 and 0.78%) against the aim of 0.5%. It also holds the whole
+macro's active current with its logic running (32.9 uA at tt against 30 uA, out of CI), the
+macro's added wiring on IPD (0.11 fF over the 0.12 fF allowed in all), and CI's time when it
+exceeds 30 minutes.
 
 ## Layout
 
@@ -198,20 +201,33 @@ extraction, and obstructs met5 over the analog part with a 5 um margin only.
 | VDD | met4 | strap, x 53.5 to 55.1, full height |
 | VSS | met4 | strap, x 56.7 to 58.3, full height |
 
-The figures are from `make flow` and `make macro` on commit feb82b0. The macro passes DRC
+The figures are from `make flow` and `make macro` on commit 1f5cc87. The macro passes DRC
 (KLayout and Magic), LVS against the analog schematics and the logic's CDL netlist, extraction
-and the LEF check in `signoff/petlux_macro.toml`. On IPD the macro adds 0.11 fF to the analog
-part's 0.12 fF, because the stub crosses the tap ring to reach the edge.
+and the LEF check in `signoff/petlux_macro.toml` (run M). On IPD the macro adds 0.11 fF to the
+analog part's 0.12 fF, because the stub crosses the tap ring to reach the edge.
 
-| Whole macro's supply current (whole extraction, dark) | Limit | tt | ss | ff | Run |
+| Whole macro's supply current (whole extraction) | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Power-down, CLK stopped | at most 2 uA | 0.010 uA | 0.57 uA | 0.053 uA | `signoff/petlux_macro.toml`, run L |
-| Power-down, CLK at 50 MHz | at most 3 uA | 0.79 uA | 1.23 uA | 0.91 uA | `signoff/petlux_macro.toml`, run L |
-| 100 nA, CLK at 50 MHz | at most 30 uA at tt | 104.6 uA, missed | not run | not run | `characterise/petlux_macro_active.toml`, 2b4b586 |
-| the same, CLK stopped in that run | | 5.6 uA | | | the same |
+| Power-down, dark, CLK stopped | at most 2 uA | PDSTT uA | PDSSS uA | PDSFF uA | `signoff/petlux_macro.toml`, run M |
+| Power-down, dark, CLK at 50 MHz | at most 3 uA | PDCTT uA | PDCSS uA | PDCFF uA | `signoff/petlux_macro.toml`, run M |
+| 100 nA, CLK at 50 MHz | at most 30 uA at tt | 32.9 uA, missed | 33.4 uA | 43.2 uA | `characterise/petlux_macro_active.toml`, 1f5cc87 |
 
-The active figure is listed in `signoff/pending`: the clock tree balances the gated trees'
-latency with clkbuf_16 delay buffers on the ungated branch of CLK (`doc/failures.rst`).
+| Split at tt | Analog part | Logic | Whole macro |
+|---|---|---|---|
+| 100 nA, CLK at 50 MHz | 4.74 uA | 28.2 uA | 32.9 uA |
+| 100 nA, CLK at 1 MHz (scaled, not simulated) | 4.74 uA | 0.56 uA | 5.3 uA |
+| Power-down, CLK at 50 MHz | 0.07 nA | PDCTT uA | PDCTT uA |
+| Power-down, CLK at 1 MHz (scaled, not simulated) | 0.07 nA | PD1TT uA | PD1TT uA |
+| Power-down, CLK stopped | 0.07 nA | PDSTT uA | PDSTT uA |
+
+The analog part's figures are its own benches (`supply`, run J; `pd_current`, run G), and the
+logic is the rest. The 1 MHz rows scale the logic's part at 50 MHz by 1/50. The active figure
+misses 30 uA by 2.9 uA and is listed in `signoff/pending`; `doc/failures.rst` has the four
+attempts. With CLK at 50 MHz the logic takes about 1.0 pJ a cycle.
+
+With the logic clocked at 50 MHz beside the loop, the reset edge that ends a 1 nA period moves
+by at most 0.029% of the period at tt and 0.038% at ff against CLK stopped, over four CLK
+phases, against the 0.1% allowed (whole extraction; `make trip-shift`, `doc/trip_shift.rst`).
 
 ### Analog part
 
@@ -277,6 +293,8 @@ are 0.6 um (signals) and 0.8 um (supplies) tall.
 | `make model-test` | Runs the model's tests (pytest). |
 | `make flow` | Takes petlux_ctrl through the stock OpenROAD flow with sky130_fd_sc_hd (`flow/`, about 5 minutes), writes its CDL netlist and prints the route violations, the slow and fast slacks and the gate-level testbenches' figures. `make flow-build` runs the flow alone, and `make flow-report` prints the figures of the present sources' run. `doc/flow.rst` has the settings. |
 | `make flow-gatesim` | Runs the self-checking testbench on the routed netlist with the kit's cell models, after `make flow`. |
+| `make macro-active` | Simulates the whole extracted macro at 100 nA with CLK at 50 MHz at the three corners and prints its supply current, with CLK stopped and running (`characterise/petlux_macro_active.toml`, 30 to 60 minutes a run). Kept out of CI. |
+| `make trip-shift` | Starts the integration node 3 mV above the detector's trip at the 1 nA slope on the whole extracted macro, with CLK stopped and at 50 MHz in four phases, at tt and ff (`characterise/petlux_trip_shift.toml`), and writes the trip shifts to `doc/trip_shift.rst` (`characterise/trip_shift.py`). Kept out of CI. |
 | `make characterise` | Compares the model with the extracted core from 100 pA to 10 uA at the three corners, records the wake-up trace and the supply current from 1 nA to 1 uA (`characterise/petlux_characterise.toml`), writes the datasheet's plots and `doc/characterisation.rst`, and then runs `make grid`. Kept out of CI. |
 | `make grid` | Takes the model's block parameters and the loop's gain at five MOS and res-cap processes, each at 0, 27 and 70 C at 1.8 V and at 1.62 and 1.98 V at 27 C (`characterise/petlux_grid.toml`), writes them to `model/petlux_grid.json`, holds that grid against the loop at one point off the grid for each process and at two corners of the range (`characterise/petlux_off_grid.toml`), and writes `doc/temperature.rst` and its plots. Kept out of CI. |
 
