@@ -197,6 +197,11 @@ Every figure comes from one of these runs:
   now are. It exited 0 in 1557 s on 8 cores with SIGNOFF PASS on all five configurations and
   the four faults caught. The other rows of this table were read against run K and gave run
   G's figures.
+- **Run M**: CI on a clean clone of commit 829c7fc, the first with the delivered macro's
+  clock tree as it now is. It exited 0 in 1466 s on 8 cores with SIGNOFF PASS on all six
+  configurations, the whole macro's among them, and the five faults caught. The analog rows of
+  this table gave run G's and run K's figures again; the flow, logic and whole-macro figures
+  come from it.
 - **Run J**: ``make characterise`` on commit 0f72226, on the extracted macro (the blocks'
   extractions joined by the top's wiring). Its first part compares the model with the loop from
   100 pA to 10 uA at the three corners, records the wake-up trace and the supply current, and
@@ -598,16 +603,16 @@ commit 1f5cc87, ``signoff sim`` at each corner):
      - Power-down, CLK at 50 MHz
      - 100 nA, CLK at 50 MHz
    * - tt_1v80_27C
-     - PDSTT uA
-     - PDCTT uA
+     - 0.009 uA
+     - 0.79 uA
      - 32.9 uA
    * - ss_1v62_0C
-     - PDSSS uA
-     - PDCSS uA
+     - 0.36 uA
+     - 0.94 uA
      - 33.4 uA
    * - ff_1v98_70C
-     - PDSFF uA
-     - PDCFF uA
+     - 0.042 uA
+     - 0.89 uA
      - 43.2 uA
 
 The limits are 2 uA with CLK stopped and 3 uA with CLK at 50 MHz in power-down at every corner,
@@ -638,16 +643,16 @@ stopped) is far below it.
      - 5.3 uA
    * - Power-down, CLK at 50 MHz
      - 0.07 nA
-     - PDCTT uA
-     - PDCTT uA
+     - 0.79 uA
+     - 0.79 uA
    * - Power-down, CLK at 1 MHz (scaled)
      - 0.07 nA
-     - PD1TT uA
-     - PD1TT uA
+     - 0.024 uA
+     - 0.024 uA
    * - Power-down, CLK stopped
      - 0.07 nA
-     - PDSTT uA
-     - PDSTT uA
+     - 0.009 uA
+     - 0.009 uA
 
 In power-down the run gate stops CLK at the macro's pin, so the logic draws its leakage and the
 gate's own clock pin, and the analog part 0.24 nA or less at every corner.

@@ -501,7 +501,8 @@ clkbuf_16 and a chain of three clkbuf_16 delay buffers before the eight full-rat
        drives its ten sinks itself
      - 32.9 uA (33.4 uA at ss, 43.2 uA at ff)
      - 29.1 uA, 1.05 pJ a cycle
-     - b818dbc with the ``CTS_ARGS`` of the macro, branch ``cts-small-buffers``; kept
+     - b818dbc with the ``CTS_ARGS`` that commit 1f5cc87 keeps, whose flow gives the same routed DEF
+       and extraction; kept
    * - 4. As 3, with only the phase counter's two low bits at the full rate, its high bits behind
        a fourth gate once in four cycles and the reset synchroniser's clock stopped after it
        lets go

@@ -73,6 +73,15 @@ the wall time of their runs summed, were transfer (30 runs, 6075 s), fullscale (
 (3 runs, 731 s) and wake (3 runs, 714 s). The rows below that run K measured gave the same
 figures in run L. The whole macro's rows are in "Layout" below.
 
+Run M, the same command on a clean clone of commit 829c7fc with nothing else running, exited 0
+in 1466 s (24.4 min) with SIGNOFF PASS on all six configurations: `signoff/petlux.toml` (51 of
+51 rows, the five planted faults caught), the four analog levels and the whole macro (DRC, LVS,
+extraction, LEF and its two power-down rows). Its five longest benches, by the wall time of
+their runs summed, were transfer (30 runs, 4508 s), fullscale (30 runs, 3841 s), the whole
+macro's power-down bench (3 runs, 1080 s), the analog part's fullscale (3 runs, 501 s) and the
+core's fullscale (3 runs, 434 s). The analog rows gave run L's figures; the flow and logic rows
+below come from run M.
+
 | Row | Limit | Worst | Where | Typical (tt) | Source | Status |
 |---|---|---|---|---|---|---|
 | rate_1u, pulse rate at 1 uA | at least 12 MHz | 13.73 MHz | ss, sample 7 | 18.3 to 18.9 MHz | extracted macro | met, 14% margin |
@@ -163,9 +172,8 @@ Every row of the specification is built and met on the drawn analog part. `signo
 holds three rows of the off-grid characterisation, none of them in CI: the calibrated correction
 between grid points at tt (0.11%) and ff (0.21%) against the 0.1% that the grid's own points
 give, and the res-cap corners (0.58 and 0.78%) against the aim of 0.5%. It also holds the whole
-macro's active current with its logic running (32.9 uA at tt against 30 uA, out of CI), the
-macro's added wiring on IPD (0.11 fF over the 0.12 fF allowed in all), and CI's time when it
-exceeds 30 minutes.
+macro's active current with its logic running (32.9 uA at tt against 30 uA, out of CI) and the
+macro's added wiring on IPD (0.11 fF over the 0.12 fF allowed in all).
 
 ## Layout
 
@@ -208,17 +216,17 @@ analog part's 0.12 fF, because the stub crosses the tap ring to reach the edge.
 
 | Whole macro's supply current (whole extraction) | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Power-down, dark, CLK stopped | at most 2 uA | PDSTT uA | PDSSS uA | PDSFF uA | `signoff/petlux_macro.toml`, run M |
-| Power-down, dark, CLK at 50 MHz | at most 3 uA | PDCTT uA | PDCSS uA | PDCFF uA | `signoff/petlux_macro.toml`, run M |
+| Power-down, dark, CLK stopped | at most 2 uA | 0.009 uA | 0.36 uA | 0.042 uA | `signoff/petlux_macro.toml`, run M |
+| Power-down, dark, CLK at 50 MHz | at most 3 uA | 0.79 uA | 0.94 uA | 0.89 uA | `signoff/petlux_macro.toml`, run M |
 | 100 nA, CLK at 50 MHz | at most 30 uA at tt | 32.9 uA, missed | 33.4 uA | 43.2 uA | `characterise/petlux_macro_active.toml`, 1f5cc87 |
 
 | Split at tt | Analog part | Logic | Whole macro |
 |---|---|---|---|
 | 100 nA, CLK at 50 MHz | 4.74 uA | 28.2 uA | 32.9 uA |
 | 100 nA, CLK at 1 MHz (scaled, not simulated) | 4.74 uA | 0.56 uA | 5.3 uA |
-| Power-down, CLK at 50 MHz | 0.07 nA | PDCTT uA | PDCTT uA |
-| Power-down, CLK at 1 MHz (scaled, not simulated) | 0.07 nA | PD1TT uA | PD1TT uA |
-| Power-down, CLK stopped | 0.07 nA | PDSTT uA | PDSTT uA |
+| Power-down, CLK at 50 MHz | 0.07 nA | 0.79 uA | 0.79 uA |
+| Power-down, CLK at 1 MHz (scaled, not simulated) | 0.07 nA | 0.024 uA | 0.024 uA |
+| Power-down, CLK stopped | 0.07 nA | 0.009 uA | 0.009 uA |
 
 The analog part's figures are its own benches (`supply`, run J; `pd_current`, run G), and the
 logic is the rest. The 1 MHz rows scale the logic's part at 50 MHz by 1/50. The active figure
