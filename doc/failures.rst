@@ -528,5 +528,5 @@ an and3_1, and KLayout's DRC of the whole macro found their nitride poly cut sha
 apart against npc.2's 0.27 um (one marker at 61.05, 61.78 um, in
 ``characterise/petlux_macro_active.toml``'s DRC on the macro of that flow run). Each cell is clean
 alone; the rule asks for such gaps to be merged. ``layout/petlux.py`` now closes the logic's NPC
-by half the spacing, which fills only gaps below 0.27 um, and the macro's DRC passes
-(``signoff run signoff/petlux_macro.toml --only drc``).
+by half the spacing, which fills only its gaps and notches narrower than 0.27 um, and the
+macro's DRC passes (``signoff run signoff/petlux_macro.toml --only drc``, and run M).

@@ -210,7 +210,7 @@ top.shapes(layout.layer(*SUBSTRATE_CUT)).insert(die)
 
 # Some pairs of the kit's cells, placed side by side, leave their nitride poly cut (NPC) less
 # than npc.2's 0.27 um apart, a gap that the rule asks to be merged. Closing the logic's NPC by
-# half that spacing fills those gaps and adds nothing elsewhere.
+# half that spacing fills only its gaps and notches narrower than 0.27 um.
 npc = layout.layer(*core.LAYERS["npc"])
 npc_logic = db.Region(logic.begin_shapes_rec(npc)).merged()
 npc_gaps = npc_logic.sized(NPC_HALF_SPACE).sized(-NPC_HALF_SPACE) - npc_logic
