@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Trip shift of the detector with the window logic clocked, from a run of characterise/petlux_trip_shift.toml.
 
-Reads each case's log in the run's folder, takes every clocked case's trip time against the run
-with CLK stopped at the same corner, states the shift as a share of that corner's 1 nA period and
-writes doc/trip_shift.rst. A case that is missing or printed no trip time fails the script.
+Reads each case's log in the given folders, takes every clocked case's reset edge (RST rising,
+which ends the period) against the run with CLK stopped at the same corner, states the shift as
+a share of that corner's 1 nA period and writes doc/trip_shift.rst. A case that is missing, found
+twice or short of a figure fails the script.
 """
 
 import argparse
