@@ -30,7 +30,7 @@ vdrain drain 0 {vdd/2}
 * The detector is the real footer load. It has its own supply, so that vsupply carries the
 * bias block alone.
 vload vddload 0 {vdd}
-xdet vddload trig nb 0 0 vddload 0 petlux_det
+xdet vddload trig nb 0 0 0 vddload 0 petlux_det
 
 .control
 set num_threads=1

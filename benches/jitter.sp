@@ -18,8 +18,10 @@ vsupply vdd 0 {vdd}
 vforce vdd in dc 0
 
 * integration node, reset switch off
-xinteg in rstb vdd 0 petlux_integ
+xinteg in m nb rstb pkb pcb vdd 0 petlux_integ
 vrstb rstb 0 {vdd}
+vpkb pkb 0 {vdd}
+vpcb pcb 0 0
 cdiode in 0 30f
 
 * bias from the bench IBIAS source
@@ -30,7 +32,7 @@ xbias ibias pd nb vdd 0 petlux_bias
 xwiring in nb pd rst 0 petlux_wiring
 
 * detector, awake and not cleared
-xdet in trig nb pd rst vdd 0 petlux_det
+xdet in trig nb pd rst 0 vdd 0 petlux_det
 vpd pd 0 0
 vrst rst 0 0
 

@@ -13,8 +13,12 @@ vsupply vdd 0 {vdd}
 vforce vdd ipd dc 0
 
 * integration node, reset switch off, photodiode dark
-xinteg ipd rstb vdd 0 petlux_integ
+* In RANGE = 1 the packet switch joins M to the node and the precharge is off.
+.param range = 0
+xinteg ipd m nb rstb pkb pcb vdd 0 petlux_integ
 vrstb rstb 0 {vdd}
+vpkb pkb 0 {vdd*(1-range)}
+vpcb pcb 0 {vdd*range}
 cdiode ipd 0 30f
 
 * bias from the bench IBIAS source
@@ -25,7 +29,7 @@ xbias ibias pd nb vdd 0 petlux_bias
 xwiring ipd nb pd rst 0 petlux_wiring
 
 * detector, awake and not cleared
-xdet ipd trig nb pd rst vdd 0 petlux_det
+xdet ipd trig nb pd rst 0 vdd 0 petlux_det
 vpd pd 0 0
 vrst rst 0 0
 

@@ -15,8 +15,9 @@ vpd pdsrc 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
 * pulse. We compare the two as the one-shot's Q falls through 90 %, which starts the RSTB
 * edge. RSTB itself is no marker: Q kicks it below ground first, and both edges couple tens
 * of mV into the node, so the gap at Q is the settling that the pulse left unfinished.
-xrefinteg refipd refrstb vdd 0 petlux_integ
+xrefinteg refipd refm 0 refrstb refpkb 0 vdd 0 petlux_integ
 vrefrstb refrstb 0 0
+vrefpkb refpkb 0 {vdd}
 irefph refipd 0 1u
 irefdark refipd 0 50f
 crefdiode refipd 0 30f

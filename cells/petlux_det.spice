@@ -1,6 +1,6 @@
 * Petlux threshold detector: lvt PMOS input against a starved NMOS footer
 
-.subckt petlux_det IN TRIG NB PD RST VDD VSS
+.subckt petlux_det IN TRIG NB PD RST HOLD VDD VSS
 
 * input stage
 * lvt in weak inversion puts the trip one |Vgs| below VDD (about 0.57 V at tt, 15 uA)
@@ -29,10 +29,14 @@ xhold X PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 xsqp XB X VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsqn XB X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* TRIG = not XB and not PD
-xnorpa TRIGP XB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* TRIG = not XB and not PD and not HOLD
+* HOLD keeps TRIG low in RANGE = 1 until the packet has been shared, and is low in RANGE = 0.
+* It sits at the top of the stack, where a static input costs the least delay.
+xnorpc TRIGQ HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnorpa TRIGP XB TRIGQ VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnorpb TRIG PD TRIGP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnorna TRIG XB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnornb TRIG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnornc TRIG HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends petlux_det

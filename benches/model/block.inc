@@ -3,7 +3,8 @@
 * detector and the one-shot are measured as blocks, each loaded by the next.
 
 vsupply vdd 0 {vdd}
-xcore ipd nb pd rst vdd 0 petlux_core
+xcore ipd nb pd range rst vdd 0 petlux_core
+vrange range 0 0
 
 * bias from the bench IBIAS source
 xibias ibias 0 ibias_source
