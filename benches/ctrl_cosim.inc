@@ -1,6 +1,6 @@
 * petlux_ctrl as an Icarus co-simulation behind XSPICE bridges
 
-.subckt petlux_ctrl_cosim CLK PD PULSE WSEL1 WSEL0
+.subckt petlux_ctrl_cosim CLK PD PULSE WSEL1 WSEL0 RANGE
 + COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 COUNT7
 + COUNT8 COUNT9 COUNT10 COUNT11 COUNT12 COUNT13 COUNT14 COUNT15
 + OVF READY VDD VSS
@@ -12,13 +12,13 @@
 * Inputs
 * One threshold at half the supply with no band between, so an edge never passes through an
 * unknown state that Icarus would take as an extra posedge.
-ain [%vd(CLK VSS) %vd(PD VSS) %vd(PULSE VSS) %vd(WSEL1 VSS) %vd(WSEL0 VSS)]
-+ [clk_d pd_d pulse_d wsel1_d wsel0_d] ctrl_in
+ain [%vd(CLK VSS) %vd(PD VSS) %vd(PULSE VSS) %vd(WSEL1 VSS) %vd(WSEL0 VSS) %vd(RANGE VSS)]
++ [clk_d pd_d pulse_d wsel1_d wsel0_d range_d] ctrl_in
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p
 
 * Logic
 * ivlng maps the vectors onto the ports in declaration order, most significant bit first.
-alogic [clk_d pd_d pulse_d wsel1_d wsel0_d]
+alogic [clk_d pd_d pulse_d wsel1_d wsel0_d range_d]
 + [count15_d count14_d count13_d count12_d count11_d count10_d count9_d count8_d
 + count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d ovf_d ready_d] ctrl_vvp
 .model ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/petlux_ctrl.vvp"] delay=2p

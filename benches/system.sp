@@ -17,7 +17,7 @@ vwsel wselsrc 0 0
 rwsel1 wselsrc wsel1 1k
 rwsel0 wselsrc wsel0 1k
 
-xctrl clk pd pulse wsel1 wsel0
+xctrl clk pd pulse wsel1 wsel0 0
 + count0 count1 count2 count3 count4 count5 count6 count7
 + count8 count9 count10 count11 count12 count13 count14 count15
 + ovf ready vdd 0 petlux_ctrl_cosim

@@ -19,14 +19,15 @@ export FAST_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
 # The die sits under the analog part in the macro, so its width follows the analog part's and
-# its height sets the utilisation, 70% of the core (44 rows). At 75% the slow corner fails setup
-# and at 80% CTS cannot place its buffers.
-export DIE_AREA = 0 0 80 123.68
-export CORE_AREA = 2 2 78 121.68
+# its height sets the utilisation, 70% of the core. The low-light range's logic raised that to 80%
+# on 44 rows, where the prescaler's loop missed setup by up to 0.2 ns, so the core has 47 rows.
+export DIE_AREA = 0 0 80 131.84
+export CORE_AREA = 2 2 78 129.84
 export PLACE_DENSITY = 0.78
 export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
 export PULSE_PIN_X = 21.39
 export PD_PIN_X = 26.45
+export RANGE_PIN_X = 29.21
 
 # power: met1 rails and one pair of met4 straps, right of the analog part in the macro
 export PDN_TCL = $(FLOW_DIR)/pdn.tcl
@@ -37,12 +38,15 @@ export STRAP_OFFSET = 52
 export MAX_ROUTING_LAYER = met4
 
 # Magic finds licon.8a errors inside the kit's clkdlybuf4s and buf_16 cells, so the flow leaves
-# them out.
+# them out. dlygate4sd3_1 goes too, because its two pfet_01v8_hvt of W 0.42 um and L 0.5 um fall
+# in an ss model bin (W 0.42 to 0.55 um, L 0.5 to 1 um) that ngspice's BSIM4 check rejects, and
+# at ss such a cell leaks microamps in power-down. No other cell of the library has a device there.
 export DONT_USE_CELLS = sky130_fd_sc_hd__buf_16 \
   sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2 \
   sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__clkdlybuf4s18_2 \
   sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s25_2 \
-  sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2
+  sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2 \
+  sky130_fd_sc_hd__dlygate4sd3_1
 
 # Decaps fill the spare sites, with fill cells for gaps under three sites.
 export FILL_CELLS = sky130_fd_sc_hd__decap_12 sky130_fd_sc_hd__decap_8 sky130_fd_sc_hd__decap_6 \

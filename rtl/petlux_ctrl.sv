@@ -6,6 +6,11 @@
 // the reset synchroniser and a 6-bit phase counter see every clk edge. The first window starts
 // 16 cycles after pd falls, once the front end has settled, and pd stops clk altogether.
 // Nothing resets the logic while pd is low, so pd must be pulsed once VDD is valid.
+// In the low-light range (range high) the first period is a full discharge of the node, so the
+// first window opens only at the first 64-cycle boundary whose capture shows that the count
+// moved, and the pulses before it are dropped. With no pulse for 8192 such steps (8192, 1024,
+// 128 or 16 windows at wsel 0 to 3, 10.5 ms at 50 MHz) the dark is declared: ready rises with
+// count 0 and the windows run on. A change of range drops ready and starts over as after pd.
 
 `timescale 1ns / 1ps
 
@@ -14,6 +19,7 @@ module petlux_ctrl (
     input  logic        pd,
     input  logic        pulse,
     input  logic [1:0]  wsel,
+    input  logic        range,
     output logic [15:0] count,
     output logic        ovf,
     output logic        ready
@@ -30,6 +36,16 @@ module petlux_ctrl (
   // is where the two-flop synchroniser of the earlier design took it.
   localparam logic [PhaseWidth-1:0] BoundaryPhase = 6'd15;
   localparam logic [PhaseWidth-1:0] CapturePhase = 6'd13;
+
+  // Before each first window the capture gate also passes the edge two cycles earlier, so that
+  // range has been through both synchroniser flops by the first boundary after pd.
+  localparam logic [PhaseWidth-1:0] EarlyCapturePhase = 6'd11;
+
+  // While the low-light range waits for its first pulse, the idle window sum counts the steps
+  // from 1, and the dark is declared when this bit sets, after 8192 steps. A 13-bit timer would
+  // cost about 300 um2 more. At a 50 MHz clk that is 10.5 ms, and the first discharge at 10 pA
+  // takes about 7.5 ms at the slow corner.
+  localparam int DarkBit = 13;
 
   function automatic logic [UpperWidth-1:0] gray_to_binary(input logic [UpperWidth-1:0] gray);
     for (int i = 0; i < UpperWidth; i++)
@@ -98,9 +114,10 @@ module petlux_ctrl (
   logic [1:0]            reset_sync;
   logic                  run;
   logic [PhaseWidth-1:0] phase;
+  logic                  started;
 
   assign run_enable = !pd;
-  assign capture_enable = run && phase == CapturePhase;
+  assign capture_enable = run && (phase == CapturePhase || !started && phase == EarlyCapturePhase);
   assign window_enable = run && phase == BoundaryPhase;
 
 `ifdef SYNTHESIS
@@ -151,6 +168,20 @@ module petlux_ctrl (
     end
   end
 
+  // Range synchroniser
+
+  logic range_meta, range_sync;
+
+  always_ff @(posedge capture_clk or negedge run) begin
+    if (!run) begin
+      range_meta <= 1'b0;
+      range_sync <= 1'b0;
+    end else begin
+      range_meta <= range;
+      range_sync <= range_meta;
+    end
+  end
+
   // Count rebuild
 
   // The parity of upper must equal johnson[1]. Upper steps about 1.8 ns after the prescaler at
@@ -175,9 +206,11 @@ module petlux_ctrl (
 
   // The window timer counts steps of 64 cycles. The sum stops at 65536, so a window never wraps
   // however long it is, and a step of 64 cycles holds up to 33,000 pulses at a 1 MHz clk.
-  logic                  started;
+  // started is low for the step after pd and after a change of range. In the low-light range
+  // waiting then holds until the count moves or the dark is declared.
+  logic                  waiting, range_used;
   logic [TimerWidth-1:0] timer, window_last;
-  logic                  window_end;
+  logic                  window_end, moved, range_change;
   logic [SumWidth-1:0]   sum, sum_raw, sum_next;
 
   always_comb begin
@@ -189,13 +222,17 @@ module petlux_ctrl (
     endcase
   end
 
-  assign window_end = started && timer == '0;
-  assign sum_raw    = sum + SumWidth'(step);
-  assign sum_next   = sum_raw[16] ? SumWidth'(17'h10000) : sum_raw;
+  assign window_end   = started && !waiting && timer == '0;
+  assign moved        = step != '0;
+  assign range_change = started && range_sync != range_used;
+  assign sum_raw      = sum + SumWidth'(step);
+  assign sum_next     = sum_raw[16] ? SumWidth'(17'h10000) : sum_raw;
 
   always_ff @(posedge window_clk or negedge run) begin
     if (!run) begin
       started    <= 1'b0;
+      waiting    <= 1'b0;
+      range_used <= 1'b0;
       timer      <= '0;
       last_total <= TotalWidth'(2);
       sum        <= '0;
@@ -203,19 +240,42 @@ module petlux_ctrl (
       ovf        <= 1'b0;
       ready      <= 1'b0;
     end else begin
-      started    <= 1'b1;
       last_total <= total;
-      if (!started || window_end) begin
+
+      if (range_change) begin
+        started    <= 1'b0;
+        waiting    <= 1'b0;
+        range_used <= range_sync;
+        timer      <= window_last;
+        sum        <= '0;
+        count      <= '0;
+        ovf        <= 1'b0;
+        ready      <= 1'b0;
+      end else if (!started) begin
+        started    <= 1'b1;
+        waiting    <= range_sync;
+        range_used <= range_sync;
+        timer      <= window_last;
+        sum        <= SumWidth'(range_sync);
+      end else if (waiting) begin
+        // Count and ovf are still clear here, so the dark only raises ready.
+        timer <= window_last;
+        if (moved || sum[DarkBit]) begin
+          waiting <= 1'b0;
+          sum     <= '0;
+          if (!moved) ready <= 1'b1;
+        end else begin
+          sum <= sum + 1'b1;
+        end
+      end else if (window_end) begin
         timer <= window_last;
         sum   <= '0;
-      end else begin
-        timer <= timer - 1'b1;
-        sum   <= sum_next;
-      end
-      if (window_end) begin
         ovf   <= sum_next[16];
         count <= sum_next[16] ? 16'hffff : sum_next[15:0];
         ready <= 1'b1;
+      end else begin
+        timer <= timer - 1'b1;
+        sum   <= sum_next;
       end
     end
   end

@@ -23,7 +23,7 @@ vpulse pulse_src 0 pulse(0 {vdd} 153n 200p 200p 2n 50n)
 rpulse pulse_src pulse 1k
 cpulse pulse 0 100f
 
-xctrl clk pd pulse wsel1 wsel0
+xctrl clk pd pulse wsel1 wsel0 0
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
 + ovf ready vdd 0 petlux_ctrl_cosim
 

@@ -8,11 +8,12 @@ module tb_reset;
   logic        pd = 1'bx;
   logic        pulse = 1'bx;
   logic [1:0]  wsel = 2'bxx;
+  logic        range = 1'bx;
   logic [15:0] count;
   logic        ovf;
   logic        ready;
 
-  petlux_ctrl dut (.clk, .pd, .pulse, .wsel, .count, .ovf, .ready);
+  petlux_ctrl dut (.clk, .pd, .pulse, .wsel, .range, .count, .ovf, .ready);
 
 `ifdef SDF_FILE
   initial $sdf_annotate(`SDF_FILE, dut);
@@ -62,6 +63,7 @@ module tb_reset;
 
     // Release with a few clk edges under reset, then run past the first window
     #90_000 wsel = 2'd0;
+    range = 1'b0;
     #3_000 pd = 1'b0;
     #40_000 pulse = 1'b1;
     #2_000 pulse = 1'b0;
