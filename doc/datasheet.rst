@@ -708,6 +708,36 @@ between. The prescaler's eight states off its cycle lead
 back to it within five pulses, and the upper count skips a step that would break its pairing
 with the prescaler, so an upset corrupts at most the window it falls in.
 
+Low-light range
+~~~~~~~~~~~~~~~
+
+The logic has a static RANGE input for the low-light range, which the analog part and the
+macro's pins do not have yet. In that range each PULSE returns a small packet of charge, so the
+first period after PD falls, or after RANGE changes, is a full discharge of the node from where
+it was, about eight steady periods long. The logic therefore opens the first window at the first
+64-cycle step boundary whose count sample shows that PULSE has moved, and drops the pulses before
+it. When no pulse comes within 8192 steps of the first boundary (524,288 CLK cycles, 10.5 ms at
+50 MHz), the dark is declared: READY rises with COUNT 0 and OVF 0, and the windows run on as
+usual. The dark time is 8192, 1024, 128 or 16 windows at WSEL 0, 1, 2 or 3. It covers the first
+discharge at 10 pA, about 7.5 ms at the slow corner, at every CLK from 1 to 50 MHz, and a first
+pulse that comes later is counted in a normal window.
+
+For example, at 20 nA with WSEL 0 and CLK at 50 MHz the first pulse comes 2.44 us after PD falls
+and the next ones about every 290 ns. The first window opens at the step boundary 2.9 us after
+PD falls, and it and the next four hold 4 or 5 pulses, against 4.41 at that rate (the RTL
+testbench, ``make logic-test`` on commit 2337728). A first window opened at once would have held
+no pulse.
+
+RANGE reaches the CLK side through two flip-flops on the capture clock, which passes one edge in
+64, so the logic sees a change 66 to 130 CLK cycles after the pin moves. It then ends the window
+in progress without publishing it, clears COUNT, OVF and READY, and starts again as after PD,
+with one step of 64 cycles as the settle time. A window that ends before the change arrives is
+still published and may hold pulses of both ranges, so after a change of RANGE the first COUNT
+to use is the one that raises READY again.
+
+Flow and verification
+~~~~~~~~~~~~~~~~~~~~~
+
 The logic goes through the stock OpenROAD flow on sky130_fd_sc_hd, at a 50 MHz CLK and a PULSE
 clock of 1.58 ns with 1.05 ns high, with slow (ss, 100 C, 1.6 V) and fast (ff, -40 C, 1.95 V)
 Liberty and a 5% derate. ``doc/flow.rst`` has the constraints and settings.
@@ -715,20 +745,27 @@ Liberty and a 5% derate. ``doc/flow.rst`` has the constraints and settings.
 ===================================  ======================  ===================
 Figure                               Value                   Source
 ===================================  ======================  ===================
-Detailed-route and antenna errors    0                       ``make flow``, 1f5cc87
-Worst slack, slow corner             0.033 ns                ``make flow``, 1f5cc87
-Worst slack, fast corner             0.153 ns                ``make flow``, 1f5cc87
-Pulse-width slack, slow and fast     0.162 and 0.436 ns      ``make flow``, 1f5cc87
-Flip-flops and clock gates           118 and 3               ``make flow``, 1f5cc87
-Cells after routing                  891, 112 taps, 181      ``make flow``, 1f5cc87
+Detailed-route and antenna errors    0                       ``make flow``, 2337728
+Worst slack, slow corner             0.021 ns                ``make flow``, 2337728
+Worst slack, fast corner             0.106 ns                ``make flow``, 2337728
+Pulse-width slack, slow and fast     0.166 and 0.438 ns      ``make flow``, 2337728
+Flip-flops and clock gates           122 and 3               ``make flow``, 2337728
+Cells after routing                  1005, 120 taps, 135     ``make flow``, 2337728
                                      decaps
+Die                                  80 x 131.84 um          ``flow/config.mk``
 ===================================  ======================  ===================
 
-The self-checking testbench passes on the RTL and on the routed netlist with the slow-corner SDF
-(0 failures in 126068 checks on the netlist), and the reset test leaves no output unknown on
-either. It covers pulse periods down to 1.82 ns at random phases against CLK, at CLK 1 and
-50 MHz, with PD toggled under light. Its prescaler upset cases, which force each state off the
-cycle, pass on the RTL and on the routed netlist at zero delay.
+The die is 8.16 um taller than the one in the drawn macro below (80 x 123.68 um, commit
+1f5cc87), because the low-light logic would have raised its utilisation from 70% to 77%. The
+macro has not been redrawn around it yet.
+
+The self-checking testbench passes on the RTL (0 failures in 1195177 checks) and on the routed
+netlist with the slow-corner SDF (0 failures in 1194464 checks), and the reset test leaves no
+output unknown on either (``make logic-test`` and ``make flow`` on commit 2337728). It covers
+pulse periods down to 1.82 ns at random phases against CLK, at CLK 1 and 50 MHz, with PD toggled
+under light, and in the low-light range both changes of RANGE in a window, the 20 nA case above,
+the dark and a first pulse one capture before the dark time. Its prescaler upset cases, which
+force each state off the cycle, pass on the RTL and on the routed netlist at zero delay.
 
 Trip with the logic running
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -860,7 +897,7 @@ Not met and not built
 - Jitter is an estimate, because ngspice has no periodic noise analysis.
 - The logic has no block sign-off of its own. Its layout is checked inside the macro's
   configuration (DRC, LVS and extraction), and its timing by STA in the flow at the kit's slow
-  and fast Liberty corners, with 0.033 ns of setup slack at the slow one.
+  and fast Liberty corners, with 0.021 ns of setup slack at the slow one (commit 2337728).
 - The macro adds 0.11 fF on IPD to the analog part's 0.12 fF, because the IPD stub must cross the
   tap ring to reach the macro's edge. This is listed in ``signoff/pending``.
 - With the logic running, the whole macro draws 32.9 uA at 100 nA with CLK at 50 MHz at tt,
@@ -872,4 +909,7 @@ Not met and not built
 - Above the 30 uA photocurrent rating IPD falls below VSS, to -0.87 to -0.92 V at 1 mA, which
   puts up to 2.9 V across the detector's lvt gate oxide (absmax characterisation on commit
   18f838a). Reliability under such overload was not assessed.
-- A second integration capacitor for a low-light range is planned and not built.
+- The low-light range is built in the logic alone. The packet capacitor and its switches, the
+  analog part's and the macro's RANGE pin, and the macro drawn around the taller logic of commit
+  2337728 are not built, so the least photocurrent at which the first window is exact for each
+  window length is not given yet.

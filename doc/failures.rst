@@ -530,3 +530,96 @@ apart against npc.2's 0.27 um (one marker at 61.05, 61.78 um, in
 alone; the rule asks for such gaps to be merged. ``layout/petlux.py`` now closes the logic's NPC
 by half the spacing, which fills only its gaps and notches narrower than 0.27 um, and the
 macro's DRC passes (``signoff run signoff/petlux_macro.toml --only drc``, and run M).
+
+The low-light logic crowded the die
+-----------------------------------
+
+The range input, its synchroniser and the wait for the first pulse added 619 um2 after
+synthesis (6979 against 6360 um2), which put the 44 rows of the die at 80% by the floorplan's
+count. The placer raised its density target from 0.78 to 0.84, and after the global route's
+repair the legaliser moved cells up to 72 um. On the first runs the inverter of the prescaler's
+feedback landed 33 um from its flops, and the slow corner missed setup by 0.058 to 0.20 ns, on
+the feedback and once on the 1.5 ns bound from johnson[1] to its capture flop. A 13-bit window
+timer for the dark cost about 300 um2 alone, so the idle window sum now counts the dark's steps
+instead, and with it the slack was -0.002 ns on one RTL variant at 44 rows.
+
+The runs below are ``flow/config.mk`` of commit 2337728 with the rows, the range pin's x and the
+placement density changed on the make command line (``DIE_AREA``, ``CORE_AREA``,
+``RANGE_PIN_X``, ``PLACE_DENSITY``). The worst slow-corner slack was on the feedback in each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows
+     - Range pin x
+     - Density
+     - Slow setup slack
+   * - 44
+     - 29.21 um
+     - 0.78
+     - -0.200 ns (``make flow``)
+   * - 44
+     - 28.75 um
+     - 0.78
+     - -0.073 ns
+   * - 44
+     - 29.21 um
+     - 0.86
+     - -0.002 ns
+   * - 45
+     - 29.21 um
+     - 0.78
+     - -0.009 ns
+   * - 46
+     - 29.21 um
+     - 0.78
+     - -0.066 ns
+   * - 47
+     - 29.21 um
+     - 0.78
+     - +0.021 ns, kept
+   * - 48
+     - 29.21 um
+     - 0.78
+     - -0.012 ns
+   * - 48
+     - 28.75 um
+     - 0.78
+     - -0.083 ns
+   * - 50
+     - 29.21 um
+     - 0.78
+     - -0.026 ns
+
+From 45 rows on, the spread is the placement scatter of the prescaler's loop that the note above
+describes, and more rows do not buy slack. The core keeps 47 rows, which holds the utilisation
+near the 70% of the earlier die, and the die is 80 x 131.84 um, 8.16 um taller than before.
+
+The hold buffers leaked through a model bin that ngspice rejects
+-----------------------------------------------------------------
+
+A power-down run of the whole extracted macro at ss, 70 C and 1.98 V drew 7.34 uA, and 13.8 nA
+once the long devices of the five ``sky130_fd_sc_hd__dlygate4sd3_1`` that the flow's hold repair
+had placed were moved off their model bin. That run is not among the project's configurations
+and was not repeated here. Each of these cells holds two pfet_01v8_hvt of W 0.42 um and L 0.5 um
+(MMIP1 and MI7 in the kit's CDL), and at ss they fall in bin ``phighvt_model.45`` of the kit's
+combined models, which covers W 0.42 to 0.55 um and L 0.5 to 1 um. The ngspice corner file's
+bin 185 covers W 0.42 to 0.54 um at the same L. The binned parameters there leave BSIM4's range:
+Dsub is -0.059 and Pclm -0.145, which ngspice's model check calls fatal, A2 is 1.20 and is
+clipped to 1, and Pscbe2 and Pdibl2 are negative. A plain deck stops at the check, while a
+signoff run goes on with such a device.
+
+``python3 flow/cell_bins.py`` places one device of each of the 43 sizes in the library's CDL
+netlists in a deck at tt, ss and ff (combined models, 70 C) and runs ngspice's model check on it.
+It rejects this bin alone and only at ss, and dlygate4sd3_1 is the only cell with a device in
+it. The flow now leaves that cell out (``DONT_USE_CELLS`` in ``flow/config.mk``), and the hold
+repair uses buf_2 in its place.
+
+The testbench never listed a missed case
+----------------------------------------
+
+``tb_petlux_ctrl`` counted missed cases correctly, but its case lines never showed the ``MISS``
+note. Icarus returns an empty string for a conditional between a string literal and
+``$sformatf``, so the note vanished whatever the failure count. This came to light when the
+rebased logic faults were run, because their failing cases printed as clean. The note is now
+built in a string variable first, and the faulted runs list each missed case.

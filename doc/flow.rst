@@ -12,10 +12,13 @@ File              Contents
 config.mk         ORFS design configuration
 petlux_ctrl.sdc   clocks, clock gates, ports, derates and the crossing and release bounds
 pdn.tcl           power grid: met1 rails and one pair of met4 straps, pins on met4
-pins.tcl          pin sides: digital pins on the bottom edge, pulse and pd on the top edge
+pins.tcl          pin sides: digital pins on the bottom edge, pulse, pd and range on the top
+                  edge
 corner_slack.tcl  hook after the final report: slack and pulse width of each corner, slow SDF
 run_flow.py       runs ORFS, writes the CDL netlist, runs the gate-level testbenches, prints
                   the figures
+cell_bins.py      lists the cells whose devices fall in a model bin that ngspice rejects at
+                  tt, ss or ff, for ``DONT_USE_CELLS``
 ================  ============================================================
 
 Running it
@@ -70,13 +73,13 @@ CORNERS                 slow fast
 SLOW_LIB_FILES          sky130_fd_sc_hd__ss_100C_1v60.lib
 FAST_LIB_FILES          sky130_fd_sc_hd__ff_n40C_1v95.lib
 Derate                  0.95 early, 1.05 late, on cells and nets
-DIE_AREA, CORE_AREA     80 x 123.68 um, core 2 um inside (44 rows), 70% utilisation
+DIE_AREA, CORE_AREA     80 x 131.84 um, core 2 um inside (47 rows), 72% utilisation
 PLACE_DENSITY           0.78
 PDN_TCL                 ``flow/pdn.tcl``: met1 rails, one pair of met4 straps 1.6 um wide
 MAX_ROUTING_LAYER       met4
 IO_CONSTRAINTS          ``flow/pins.tcl``
 FILL_CELLS              decap_12, 8, 6, 4 and 3, with fill_2 and fill_1 for the last sites
-DONT_USE_CELLS          the platform's list, buf_16 and the clkdlybuf4s cells
+DONT_USE_CELLS          the platform's list, buf_16, the clkdlybuf4s cells and dlygate4sd3_1
 CTS_ARGS                ``-no_insertion_delay -dont_use_dummy_load``, buffers clkbuf_2, 4, 8,
                         trees on capture_clk, window_clk, pulse and upper_clock only
 SETUP_SLACK_MARGIN      0.1 ns
@@ -88,9 +91,20 @@ NUM_CORES               4
 The die's width matches the macro's, so the logic sits under the analog part with its bottom
 edge on the macro's bottom edge. The straps lie right of the analog part, and the macro carries
 them up to its top as its VDD and VSS pins. Routes stay at or below met4, so met5 is left to the
-chip. Utilisation was raised from 60% until the flow failed: at 75% the slow corner misses setup
-by 0.34 ns, and at 80% CTS cannot place its buffers. Magic's DRC finds licon.8a errors inside
-the kit's buf_16 and clkdlybuf4s cells, which is why they are left out.
+chip. Utilisation was raised from 60% until the flow failed: at 75% the slow corner missed setup
+by 0.34 ns, and at 80% CTS could not place its buffers. The low-light range's logic added 619
+um2 after synthesis (6979 against 6360 um2), which took the 44 rows of that die to 77%, or 80%
+with the tap cells as the floorplan counts them, so the core now has 47 rows
+(``doc/failures.rst``, "The low-light logic crowded the die"). The pins pulse, pd and range sit on
+the top edge at x 21.39, 26.45 and 29.21 um (``PULSE_PIN_X``, ``PD_PIN_X`` and
+``RANGE_PIN_X``), 0.28 um wide on met2.
+
+Magic's DRC finds licon.8a errors inside the kit's buf_16 and clkdlybuf4s cells, which is why
+they are left out. dlygate4sd3_1 is left out because its two long pfet_01v8_hvt fall in an ss
+model bin that ngspice rejects (``doc/failures.rst``, "The hold buffers leaked through a model
+bin that ngspice rejects"). ``python3 flow/cell_bins.py`` checks one device of each size in the
+library's CDL netlists at tt, ss and ff, and lists that cell alone. Without it, the hold repair
+uses buf_2, 40 of them on commit 2337728.
 
 The clock trees are built only on the gated and pulse clocks, without latency balancing across
 the clock gates and without dummy loads, from clkbuf_2, 4 and 8. The run gate drives clk_on's
@@ -120,8 +134,9 @@ upper      upper_clock_gate/X              6.32 ns   3.16 ns    generated from p
 
 The clk domain runs behind three kit clock gates (dlclkp). ``run_clock_gate`` stops clk while pd
 is high. Behind it only the two flops of the reset synchroniser and a 6-bit phase counter take
-every edge, with no clock buffer between them and the gate. ``capture_clock_gate`` passes the edge two cycles ahead of each window boundary,
-where 18 flops capture the Johnson code and the upper Gray count, and ``window_clock_gate``
+every edge, with no clock buffer between them and the gate. ``capture_clock_gate`` passes the
+edge two cycles ahead of each window boundary, where 18 flops capture the Johnson code and the
+upper Gray count and two more take the range input, and ``window_clock_gate``
 passes the boundary edge itself, where the rebuild, the window timer (in steps of 64 cycles),
 the window sum and the outputs update. Every window length is a multiple of 64 cycles, so
 COUNT, OVF and READY change on exactly the cycles they did when the whole domain ran at full
@@ -140,6 +155,11 @@ The upper count steps only when its parity equals johnson[2], which changes thre
 before each upper edge and one after it. That path gets a ``set_max_delay`` of three pulse
 periods and no hold check against the upper edge made by the same pulse edge.
 
+The range input is static and asynchronous. It passes two flops on the capture clock, and
+before each first window the capture gate also passes the edge two cycles earlier, so that both
+flops have taken it by the first boundary after pd. The port has no input delay, so STA leaves
+its path to the first flop untimed, as it should for a synchroniser.
+
 Only the Johnson code and the upper Gray count cross into clk, and we bound the crossing rather
 than cut it. Every path from a pulse or upper register into the clk domain has a
 ``set_max_delay -ignore_clock_latency`` of 1.5 ns and no hold check, so a sample of each code is
@@ -154,17 +174,17 @@ the reset synchroniser absorbs. It has a 5 ns bound to the rest of the design an
 Results
 -------
 
-The figures below come from ``make flow`` on commit 1f5cc87, which is the flow of CI.
+The figures below come from ``make flow`` on commit 2337728.
 
 ======================  ==========  =====================================================
 Figure                  Value       Limiting path
 ======================  ==========  =====================================================
 route_violations        0
-slack_slow_ns           0.033 ns    setup, johnson[1] to johnson[0] (the feedback)
-slack_fast_ns           0.153 ns    hold, johnson_seen[1] to last_total[2]
-width_slack_slow_ns     0.162 ns
-width_slack_fast_ns     0.436 ns
-gate_checks             126068
+slack_slow_ns           0.021 ns    setup, johnson[1] to johnson[0] (the feedback)
+slack_fast_ns           0.106 ns    removal, reset_sync[1] to the reset of sum[8]
+width_slack_slow_ns     0.166 ns
+width_slack_fast_ns     0.438 ns
+gate_checks             1194464
 gate_failures           0
 gate_missed_cases       0
 gate_reset_unknowns     0
@@ -173,15 +193,16 @@ gate_zero_delay_*       0 and 0
 
 The slow-corner setup slack is small on every placement that was tried, because the prescaler's
 loop is at the limit of a dfrtp_1 at that corner (``doc/failures.rst``, "The prescaler's loop
-sits at the slow corner's limit").
+sits at the slow corner's limit"). The other worst slacks are 0.288 ns of hold at the slow corner
+and 0.956 ns of setup at the fast one.
 
 ============================  ===========================================================
 Item                          Value
 ============================  ===========================================================
-Cells after synthesis         541 (118 flip-flops, 3 clock gates), 6360 um2
-Cells after routing           891, with 112 taps, 181 decaps and 198 fill cells
-Standard-cell area            8486 um2 with fill, of a core of 8823 um2
-Die                           9894 um2 (80 x 123.68 um)
+Cells after synthesis         634 (122 flip-flops, 3 clock gates), 6979 um2
+Cells after routing           1005, with 120 taps, 135 decaps and 252 fill cells
+Standard-cell area            8997 um2 with the decaps, of a core of 9439 um2
+Die                           10547 um2 (80 x 131.84 um)
 ============================  ===========================================================
 
 Gate-level simulation
@@ -206,6 +227,14 @@ The testbench covers pulse periods of 1.82 to 2.36 ns with 1.34 ns high at rando
 against clk, at clk 50 MHz and 1 MHz, PD pulsed for 5 ns to 2 us while pulses run on, and
 saturation at the high rate. These cases accept a count within 1 LSB or OVF set. The earlier
 cases keep exact checks, with counted edges at least 3 ns clear of clk edges.
+
+The low-light cases run at clk 50 MHz and are checked exactly against the testbench's model of
+the range sequence, and their published counts also against the pulse rate to 1 LSB. They
+change range a third of the way into a window of 512 and of 4096 cycles, each way, and go back
+to range 0 while range 1 waits for its first pulse. They run the 20 nA case at wsel 0, the dark
+with no pulse for 8192 steps, and a first pulse that only the last capture before the dark time
+sees. The two dark cases hold most of the testbench's 1.2 million checks, so a run takes about
+20 s on the RTL and 50 s on the routed netlist with the SDF.
 
 Not covered
 -----------

@@ -104,7 +104,7 @@ below come from run M.
 | model_1u, at 1 uA | within 3% | 0.081% | ff | 0.058% | model and extracted macro, run K | met |
 | linearity after correction, 7 currents from 1 nA to 1 uA (stretch) | within 0.5% | 0.091% | ff | 0.035% | model and extracted macro, run K | met |
 | flow_routed, route and antenna violations | 0 | 0 | | | stock flow, run M | met |
-| slack_slow, slack_fast, 5% derate | at least 0 ns | 0.033 and 0.153 ns | | | stock flow, run M | met, 33 ps at the slow corner |
+| slack_slow, slack_fast, 5% derate | at least 0 ns | 0.021 and 0.106 ns | | | stock flow, `make flow` on 2337728 | met, 21 ps at the slow corner |
 
 The rate at ss and the compression at ff move against each other through the integration
 capacitor, so both keep margin on the extracted macro: 14% on the rate and 2.15 points on
@@ -122,10 +122,10 @@ the supply in power-down (0.05 nA out of it at least), recovery at 1 uA within 0
 current settled in 31 ns or less, PULSE edges of 0.31 ns or less. Under bright light at ff,
 1.98 V and 0 C the least PULSE period is 2.49 ns at 100 uA and 1.94 ns at 1 mA, with high times
 of 1.32 and 1.30 ns and low times of 1.18 and 0.64 ns. The window counter's PULSE clock is these
-figures divided by 1.15, and the ``bright_*`` rows hold them there. On the logic of 1f5cc87 the
-routed netlist with the slow-corner SDF passes the self-checking testbench (0 failures in
-126068 checks) and the reset test (0 unknown outputs), and the pulse-width slacks are 0.162 ns
-(slow) and 0.436 ns (fast), all from ``make flow``. Four planted faults are caught in run G. The
+figures divided by 1.15, and the ``bright_*`` rows hold them there. On the logic of 2337728, which
+adds the low-light range's RANGE input, the routed netlist with the slow-corner SDF passes the
+self-checking testbench (0 failures in 1194464 checks) and the reset test (0 unknown outputs),
+and the pulse-width slacks are 0.166 ns (slow) and 0.438 ns (fast), all from ``make flow``. Four planted faults are caught in run G. The
 dummy driven by RSTB moves the pedestal to 60 to 108 mV, and the integration node routed beside
 RSTB without its shield moves it to 13 to 16 mV. The one-shot's timing resistor drawn 7 um long
 instead of 17 um leaves the node 2.7 to 4.6 mV short of VDD when the switch opens. The window sum
