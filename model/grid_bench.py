@@ -1,6 +1,7 @@
 """Petlux grid and off-grid benches: the model over temperature, supply and process."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -13,10 +14,11 @@ import petlux_grid as g  # noqa: E402
 import petlux_model as m  # noqa: E402
 
 # block tables of a grid point, and the loop currents of each bench
-GRID_CURRENTS = bench.SWEEPS["ci"]
-GRID_LOOPS = (10e-9, 100e-9, 1e-6)
-OFF_GRID_LOOPS = (1e-9, 100e-9, 1e-6)
-CALIBRATION_CURRENT = 100e-9
+GRID_CURRENTS = bench.SWEEPS["full"]
+GRID_LOOPS = (10e-9, 100e-9, 1e-6, 3e-6, 10e-6)
+OFF_GRID_LOOPS = (1e-9, 10e-9, 100e-9, 1e-6, 3e-6, 10e-6)
+# the part's calibration at 27 C and 1.8 V: the first current alone, or both
+CALIBRATION_CURRENTS = (100e-9, 1e-6)
 
 CORNER = re.compile(r"^(?:grid|off)_(?P<process>.+)_(?P<vdd>\d)v(?P<mv>\d\d)_(?P<temp>\d+)C$")
 
@@ -72,43 +74,81 @@ def grid_point(names, folder):
     print(f"c_node_ff = {1e15 * p.c_node:.3f}")
 
 
+def specified(current):
+    return bench.RANGE[0] * (1 - g.EDGE) <= current <= bench.RANGE[1] * (1 + g.EDGE)
+
+
 def off_grid_point(names, folder, grid_path):
-    """The grid's model against the loop here, with the process known and calibrated."""
+    """The grid's model against the loop here, with the process known and calibrated.
+
+    A process that the grid does not hold has no known-process figures, and its loop runs are
+    sized from its calibration.
+    """
     grid = g.load_grid(grid_path)
     process = process_of(names["SIGNOFF_CORNER"])
     temp = float(names["SIGNOFF_TEMP"])
     vdd = float(names["SIGNOFF_VDD"])
-    known = grid.params(process, temp, vdd)
+    known = grid.params(process, temp, vdd) if process in grid.processes else None
 
-    # the part's calibration, at 27 C and 1.8 V with its own process
+    # the part's readings at 27 C and 1.8 V with its own process
     reference = header_at(names, folder, *g.REFERENCE)
-    at_reference = grid.params(process, *g.REFERENCE)
-    f_calibration = bench.loop_rate(reference, os.path.join(folder, "calibration"),
-                                    at_reference, CALIBRATION_CURRENT)
-    calibration = grid.calibrate(CALIBRATION_CURRENT, *g.REFERENCE, rate=f_calibration)
+    readings = []
+    sizing = grid.params(process if known else "tt", *g.REFERENCE)
+    for current in CALIBRATION_CURRENTS:
+        f = bench.loop_rate(reference, os.path.join(folder, "calibration"), sizing, current)
+        readings.append(f)
+        if known is None:
+            sizing = grid.calibrate(current, *g.REFERENCE, rate=f).params(*g.REFERENCE)
+    one = grid.calibrate(CALIBRATION_CURRENTS[0], *g.REFERENCE, rate=readings[0])
+    two = grid.calibrate(CALIBRATION_CURRENTS, *g.REFERENCE, rate=readings)
+    with open(os.path.join(folder, "calibration_rates.csv"), "w", encoding="utf-8") as handle:
+        handle.write("current_a,rate_loop_hz\n")
+        for row in zip(CALIBRATION_CURRENTS, readings):
+            handle.write(",".join(f"{x:.9g}" for x in row) + "\n")
 
+    # Above the specified range the loop's rate can lie past the tables' last current, where
+    # the inverse raises, so the calibrations are read there by their forward rate instead.
     rows = []
+    sizing = known if known else two.params(temp, vdd)
     for current in OFF_GRID_LOOPS:
-        f_loop = bench.loop_rate(names, folder, known, current)
-        f_model = float(m.rate(known, current))
-        corrected = calibration.current_from_rate(f_loop, temp, vdd)
-        rows.append((current, f_loop, f_model, corrected))
+        f_loop = bench.loop_rate(names, folder, sizing, current)
+        f_model = float(m.rate(known, current)) if known else math.nan
+        if specified(current):
+            corrected = [calibration.current_from_rate(f_loop, temp, vdd)
+                         for calibration in (one, two)]
+        else:
+            corrected = [current * f_loop / calibration.rate(current, temp, vdd)
+                         for calibration in (one, two)]
+        rows.append((current, f_loop, f_model, *corrected))
     with open(os.path.join(folder, "off_grid_rates.csv"), "w", encoding="utf-8") as handle:
-        handle.write("current_a,rate_loop_hz,rate_model_hz,current_calibrated_a\n")
+        handle.write("current_a,rate_loop_hz,rate_model_hz,current_one_point_a,"
+                     "current_calibrated_a\n")
         for row in rows:
             handle.write(",".join(f"{x:.9g}" for x in row) + "\n")
 
-    model_errors, calibrated_errors = [], []
-    for current, f_loop, f_model, corrected in rows:
-        model_errors.append(100 * abs(f_model / f_loop - 1))
-        calibrated_errors.append(100 * abs(corrected / current - 1))
-        print(f"err_{bench.label(current)}_pct = {model_errors[-1]:.4f}")
-        print(f"cal_err_{bench.label(current)}_pct = {calibrated_errors[-1]:.4f}")
-    print(f"err_max_pct = {max(model_errors):.4f}")
+    # the known-process model over the grid's range, the calibrations over the specified one
+    model_errors, one_errors, calibrated_errors = [], [], []
+    for current, f_loop, f_model, one_point, calibrated in rows:
+        tag = bench.label(current)
+        if known:
+            model_errors.append(100 * abs(f_model / f_loop - 1))
+            print(f"err_{tag}_pct = {model_errors[-1]:.4f}")
+        one_error = 100 * abs(one_point / current - 1)
+        calibrated_error = 100 * abs(calibrated / current - 1)
+        print(f"one_err_{tag}_pct = {one_error:.4f}")
+        print(f"cal_err_{tag}_pct = {calibrated_error:.4f}")
+        if specified(current):
+            one_errors.append(one_error)
+            calibrated_errors.append(calibrated_error)
+    if known:
+        print(f"err_max_pct = {max(model_errors):.4f}")
+    print(f"one_err_max_pct = {max(one_errors):.4f}")
     print(f"cal_err_max_pct = {max(calibrated_errors):.4f}")
-    print(f"cal_rate_100n_khz = {f_calibration / 1e3:.4f}")
-    print(f"cal_position = {calibration.position:.4f}")
-    print(f"cal_scale = {calibration.scale:.5f}")
+    print(f"cal_rate_100n_khz = {readings[0] / 1e3:.4f}")
+    print(f"cal_rate_1u_mhz = {readings[1] / 1e6:.5f}")
+    print(f"cal_position = {two.position:.4f}")
+    print(f"cal_scale = {two.scale:.5f}")
+    print(f"cal_dead = {two.dead:.5f}")
 
 
 def main():

@@ -10,11 +10,16 @@ supply's own change at 27 C:
 where q_T and q_V are monotone cubic (PCHIP) interpolants through the three points of each
 axis, so q is exact at a grid point and stays within its neighbours along either axis.
 
+The tables against current cover the characterised sweep, and a current outside them, or a rate
+that no current inside them gives, raises ValueError rather than holding the end values.
+
 A part of unknown process is calibrated by one rate or count at a known current, temperature
 and supply. The model finds the point on the MOS process line ss - tt - ff (nominal res and
 cap) whose rate there matches, blends the parameters of its two neighbours at that position, and
 then uses the blend at every other temperature and supply. A part whose rate lies beyond ss or ff
-keeps the end process and scales its node capacitance to match.
+keeps the end process and scales its node capacitance to match. A second reading at a higher
+current, where the dead time takes a larger share of the period, also scales the dead time
+(t_det and t_rst together) until both readings match.
 """
 
 import json
@@ -58,6 +63,26 @@ def params_from_quantities(q, currents, temp, vdd, corner, c_pd, i_dark):
         v_start=vdd + np.asarray(q["start_rise"]), t_det=np.asarray(q["t_det"]),
         t_rst=np.asarray(q["t_rst"]), vn_trip=float(q["vn_trip"]), c_pd=c_pd, i_dark=i_dark,
         source=corner)
+
+
+# a current at a table's end, read back from JSON, still counts as inside
+EDGE = 1e-9
+
+
+def check_current(currents, current):
+    current = np.asarray(current, dtype=float)
+    if np.any(current < currents[0] * (1 - EDGE)) or np.any(current > currents[-1] * (1 + EDGE)):
+        raise ValueError(f"photocurrent lies outside the grid's tables, "
+                         f"{currents[0]:g} to {currents[-1]:g} A")
+
+
+def reach(p, f):
+    """The photocurrent for the rate f, searched within the tables of p."""
+    lowest, highest = (float(m.rate(p, x)) for x in (p.currents[0], p.currents[-1]))
+    if not lowest <= f <= highest:
+        raise ValueError(f"rate {f:g} Hz lies outside the grid's tables at {p.corner}, "
+                         f"{lowest:g} to {highest:g} Hz")
+    return m.current_from_rate(p, f, bounds=(p.currents[0], p.currents[-1]))
 
 
 def check_conditions(temp, vdd):
@@ -120,9 +145,9 @@ class Grid:
         for name in PROCESS_LINE:
             if name not in processes:
                 raise m.ParameterError(f"the grid has no process {name}")
-        currents = processes[PROCESS_LINE[0]].currents
+        self.currents = processes[PROCESS_LINE[0]].currents
         for process in processes.values():
-            if not np.array_equal(process.currents, currents):
+            if not np.array_equal(process.currents, self.currents):
                 raise m.ParameterError("the processes have different current tables")
 
     def params(self, process, temp, vdd):
@@ -131,23 +156,42 @@ class Grid:
         return self.processes[process].params(temp, vdd)
 
     def rate(self, process, current, temp, vdd):
+        check_current(self.currents, current)
         return m.rate(self.params(process, temp, vdd), current)
 
     def current_from_rate(self, process, f, temp, vdd):
-        return m.current_from_rate(self.params(process, temp, vdd), f)
+        return reach(self.params(process, temp, vdd), float(f))
 
     def current_from_count(self, process, count, f_clk, wsel, temp, vdd):
-        return m.current_from_count(self.params(process, temp, vdd), count, f_clk, wsel)
+        return self.current_from_rate(process, rate_from_count(count, f_clk, wsel), temp, vdd)
 
     def calibrate(self, current, temp, vdd, rate=None, count=None, f_clk=None, wsel=None):
-        """A part of unknown process from one rate, or one count, at a known current."""
+        """A part of unknown process from readings at known currents.
+
+        current, and either rate or count, are one value or a pair. With a pair, the lower
+        current places the part on the process line and the higher one sets its dead time.
+        """
         if (rate is None) == (count is None):
             raise ValueError("give either a rate or a count")
+        currents = np.atleast_1d(np.asarray(current, dtype=float))
         if count is not None:
             if f_clk is None or wsel is None:
                 raise ValueError("a count needs f_clk and wsel")
-            rate = count * f_clk / m.window_cycles(wsel)
-        return Calibration(self, current, temp, vdd, float(rate))
+            rates = np.array([rate_from_count(c, f_clk, wsel) for c in np.atleast_1d(count)])
+        else:
+            rates = np.atleast_1d(np.asarray(rate, dtype=float))
+        if currents.ndim != 1 or currents.size not in (1, 2) or rates.shape != currents.shape:
+            raise ValueError("give one or two currents, and one reading for each")
+        if currents.size == 2 and currents[0] == currents[1]:
+            raise ValueError("the two calibration currents must differ")
+        order = np.argsort(currents)
+        return Calibration(self, currents[order], temp, vdd, rates[order])
+
+
+def rate_from_count(count, f_clk, wsel):
+    if not 0 < count < m.COUNT_MAX:
+        raise ValueError("COUNT must lie between 1 and 65534 to give a current")
+    return count * f_clk / m.window_cycles(wsel)
 
 
 def blend(first, second, weight):
@@ -156,55 +200,74 @@ def blend(first, second, weight):
 
 
 class Calibration:
-    """One part: its position on the process line and its node-capacitance scale."""
+    """One part: its position on the process line, node-capacitance scale and dead-time scale."""
 
-    def __init__(self, grid, current, temp, vdd, rate):
-        if not rate > 0:
+    def __init__(self, grid, currents, temp, vdd, rates):
+        if not np.all(rates > 0):
             raise ValueError("a calibration rate must be positive")
         check_conditions(temp, vdd)
+        check_current(grid.currents, currents)
         self.grid = grid
-        self.current = current
+        self.currents = tuple(float(x) for x in currents)
+        self.rates = tuple(float(x) for x in rates)
+        self.current = self.currents[0]
+        self.measured = self.rates[0]
         self.temp = temp
         self.vdd = vdd
-        self.measured = rate
-        self.scale = 1.0
-        last = len(PROCESS_LINE) - 1
+        self.dead = 1.0
+        if len(self.currents) == 2:
+            self.dead = self.solve(lambda dead: self.gap(1, *self.place(dead), dead), 0.05, 20)
+        self.position, self.scale = self.place(self.dead)
 
-        def gap(position):
-            return math.log(m.rate(self.params(temp, vdd, position), current) / rate)
+    def gap(self, index, position, scale, dead):
+        p = self.params(self.temp, self.vdd, position, scale, dead)
+        return math.log(float(m.rate(p, self.currents[index])) / self.rates[index])
 
-        if gap(0) >= 0:
-            self.position = 0.0
-        elif gap(last) <= 0:
-            self.position = float(last)
+    @staticmethod
+    def solve(gap, lo, hi):
+        try:
+            return brentq(gap, lo, hi, xtol=1e-14)
+        except ValueError as err:
+            raise ValueError("the calibration readings lie beyond what the grid can match") \
+                from err
+
+    def place(self, dead):
+        """Position on the line, and the node's scale beyond its ends, that match the low reading."""
+        last = float(len(PROCESS_LINE) - 1)
+        if self.gap(0, 0.0, 1.0, dead) >= 0:
+            position = 0.0
+        elif self.gap(0, last, 1.0, dead) <= 0:
+            position = last
         else:
-            self.position = brentq(gap, 0, last, xtol=1e-12)
-        if self.position in (0.0, float(last)):
-            # beyond the line: the end process with its node capacitance scaled to match
-            self.scale = brentq(lambda s: math.log(m.rate(
-                self.params(temp, vdd, self.position, s), current) / rate), 0.2, 5, xtol=1e-14)
+            return brentq(lambda x: self.gap(0, x, 1.0, dead), 0, last, xtol=1e-12), 1.0
+        return position, self.solve(lambda s: self.gap(0, position, s, dead), 0.2, 5)
 
-    def params(self, temp, vdd, position=None, scale=None):
+    def params(self, temp, vdd, position=None, scale=None, dead=None):
         position = self.position if position is None else position
         scale = self.scale if scale is None else scale
+        dead = self.dead if dead is None else dead
         index = min(int(math.floor(position)), len(PROCESS_LINE) - 2)
         weight = position - index
         slow = self.grid.processes[PROCESS_LINE[index]]
         fast = self.grid.processes[PROCESS_LINE[index + 1]]
         q = blend(slow.quantities(temp, vdd), fast.quantities(temp, vdd), weight)
         q["c_core"] = scale * (q["c_core"] + slow.c_pd) - slow.c_pd
-        corner = f"calibrated {position:.4f} on {'-'.join(PROCESS_LINE)}, {temp:g} C {vdd:g} V"
+        q["t_det"] = dead * q["t_det"]
+        q["t_rst"] = dead * q["t_rst"]
+        corner = (f"calibrated {position:.4f} on {'-'.join(PROCESS_LINE)}, dead time x{dead:.4f}, "
+                  f"{temp:g} C {vdd:g} V")
         return params_from_quantities(q, slow.currents, temp, vdd, corner, slow.c_pd,
                                       slow.i_dark)
 
     def rate(self, current, temp, vdd):
+        check_current(self.grid.currents, current)
         return m.rate(self.params(temp, vdd), current)
 
     def current_from_rate(self, f, temp, vdd):
-        return m.current_from_rate(self.params(temp, vdd), f)
+        return reach(self.params(temp, vdd), float(f))
 
     def current_from_count(self, count, f_clk, wsel, temp, vdd):
-        return m.current_from_count(self.params(temp, vdd), count, f_clk, wsel)
+        return self.current_from_rate(rate_from_count(count, f_clk, wsel), temp, vdd)
 
 
 def grid_from_dict(data):

@@ -211,8 +211,12 @@ def compression(p, current):
     return rate(p, current) * dead_time(p, current)
 
 
-def current_from_rate(p, f):
-    """The photocurrent that gives the rate f: the model's correction."""
+def current_from_rate(p, f, bounds=I_SEARCH):
+    """The photocurrent that gives the rate f: the model's correction.
+
+    The search stays within bounds, in amperes, and a rate that no current there gives raises
+    ValueError.
+    """
     f = float(f)
     if not f > 0:
         raise ValueError("a rate must be positive")
@@ -221,7 +225,7 @@ def current_from_rate(p, f):
         return math.log(rate(p, math.exp(log_i))) - math.log(f)
 
     # below the current that the leakage cancels there are no pulses
-    lo, hi = (math.log(x) for x in I_SEARCH)
+    lo, hi = (math.log(x) for x in bounds)
     if p.i_leak > p.i_dark:
         lo = max(lo, math.log((p.i_leak - p.i_dark) * (1 + 1e-6)))
     if gap(lo) > 0 or gap(hi) < 0:
