@@ -14,6 +14,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import bench  # noqa: E402
 import grid_bench  # noqa: E402
 import petlux_grid as g  # noqa: E402
 import petlux_model as m  # noqa: E402
@@ -77,22 +78,39 @@ def coefficients(rates, process):
 
 
 def correction_errors(grid, rates, process):
-    """Largest current error over the process's grid points, known and calibrated, in %."""
-    f_calibration = rates[(process, *g.REFERENCE)][grid_bench.CALIBRATION_CURRENT]
-    calibration = grid.calibrate(grid_bench.CALIBRATION_CURRENT, *g.REFERENCE,
-                                 rate=f_calibration)
-    # the same calibration read with the typical process's shape alone
-    typical = grid.rate("tt", grid_bench.CALIBRATION_CURRENT, *g.REFERENCE) / f_calibration
-    known, calibrated, shape, raw = [], [], [], []
+    """Largest current error over the process's grid points in the specified range, in %.
+
+    The columns are the process known, the calibration at both currents, the one-point
+    calibration, tt's shape with its gain matched, and no temperature or supply correction.
+    """
+    readings = [rates[(process, *g.REFERENCE)][current]
+                for current in grid_bench.CALIBRATION_CURRENTS]
+    calibration = grid.calibrate(grid_bench.CALIBRATION_CURRENTS, *g.REFERENCE, rate=readings)
+    one_point = grid.calibrate(grid_bench.CALIBRATION_CURRENTS[0], *g.REFERENCE,
+                               rate=readings[0])
+    typical = grid.rate("tt", grid_bench.CALIBRATION_CURRENTS[0], *g.REFERENCE) / readings[0]
+    known, calibrated, one, shape, raw = [], [], [], [], []
     for temp, vdd in g.Process.keys():
         for current, f in rates[(process, temp, vdd)].items():
+            if not grid_bench.specified(current):
+                continue
             known.append(grid.current_from_rate(process, f, temp, vdd) / current - 1)
             calibrated.append(calibration.current_from_rate(f, temp, vdd) / current - 1)
+            one.append(one_point.current_from_rate(f, temp, vdd) / current - 1)
             shape.append(grid.current_from_rate("tt", f * typical, temp, vdd) / current - 1)
-            # no temperature or supply correction: the calibration's conditions throughout
             raw.append(calibration.current_from_rate(f, *g.REFERENCE) / current - 1)
-    worst = [100 * max(abs(x) for x in errors) for errors in (known, calibrated, shape, raw)]
+    worst = [100 * max(abs(x) for x in errors) for errors in (known, calibrated, one, shape, raw)]
     return worst, calibration
+
+
+def model_errors(grid, rates, process):
+    """The grid's rate against the loop's at each loop current, worst over the five points."""
+    worst = {}
+    for temp, vdd in g.Process.keys():
+        for current, f in rates[(process, temp, vdd)].items():
+            error = 100 * abs(grid.rate(process, current, temp, vdd) / f - 1)
+            worst[current] = max(worst.get(current, 0.0), error)
+    return worst
 
 
 def gain_plot(grid, rates, path):
@@ -125,6 +143,12 @@ def supply_plot(supply, path):
 
     against_current(path, 30, "VDD current (uA)",
                     "Supply current, photocurrent included (extracted macro)", draw)
+
+
+def amps(current):
+    """1e-7 -> 100 nA."""
+    text = bench.label(current)
+    return f"{text[:-1]} {text[-1]}A"
 
 
 def table(header, rows):
@@ -171,31 +195,54 @@ def main():
                     + [f"{ppm:+.0f}", f"{change:+.1f}", f"{per_volt:+.2f}", full])
     lines += table(header, rows)
 
+    lines += heading("The grid against the loop")
+    currents = sorted(rates[("tt", *g.REFERENCE)])
+    header = ["Process"] + [f"{amps(current)} (%)" for current in currents]
+    rows = []
+    for process in PROCESSES:
+        worst = model_errors(grid, rates, process)
+        rows.append([DESCRIBED[process]] + [f"{worst[current]:.3f}" for current in currents])
+    lines += table(header, rows)
+
     lines += heading("Correction with the die temperature and supply")
-    header = ["Process", "Process known (%)", "One-point calibration (%)",
-              "Typical shape only (%)", "No correction (%)", "Position on ss-tt-ff", "C scale"]
+    header = ["Process", "Process known (%)", "Calibration at 100 nA and 1 uA (%)",
+              "One point at 100 nA (%)", "Typical shape only (%)", "No correction (%)",
+              "Position on ss-tt-ff", "C scale", "Dead-time scale"]
     rows = []
     for process in PROCESSES:
         worst, calibration = correction_errors(grid, rates, process)
         rows.append([DESCRIBED[process]] + [f"{x:.2f}" for x in worst]
-                    + [f"{calibration.position:.3f}", f"{calibration.scale:.4f}"])
+                    + [f"{calibration.position:.3f}", f"{calibration.scale:.4f}",
+                       f"{calibration.dead:.4f}"])
     lines += table(header, rows)
 
     lines += heading("Off the grid")
-    header = ["Point", "Model, 1 nA / 100 nA / 1 uA (%)", "Calibrated, 1 nA / 100 nA / 1 uA (%)"]
+    model_currents = grid_bench.OFF_GRID_LOOPS
+    calibrated_currents = [x for x in model_currents if grid_bench.specified(x)]
+    model_tags = [bench.label(x) for x in model_currents]
+    calibrated_tags = [bench.label(x) for x in calibrated_currents]
+    header = ["Point", "Model, " + " / ".join(map(amps, model_currents)) + " (%)",
+              "Calibrated, " + " / ".join(map(amps, calibrated_currents)) + " (%)",
+              "One point, " + " / ".join(map(amps, calibrated_currents)) + " (%)",
+              "Position", "Dead-time scale"]
     rows = []
     base = os.path.join(args.off_grid_run, "spec", "off")
     for corner in sorted(os.listdir(base)) if os.path.isdir(base) else []:
         try:
             found = bench_figures(args.off_grid_run, "off", corner)
-            model = " / ".join(f"{found[f'err_{tag}_pct']:.2f}" for tag in ("1n", "100n", "1u"))
+            if grid_bench.process_of(corner) in grid.processes:
+                model = " / ".join(f"{found[f'err_{tag}_pct']:.2f}" for tag in model_tags)
+            else:
+                model = "process not in the grid"
             calibrated = " / ".join(f"{found[f'cal_err_{tag}_pct']:.2f}"
-                                    for tag in ("1n", "100n", "1u"))
+                                    for tag in calibrated_tags)
+            one = " / ".join(f"{found[f'one_err_{tag}_pct']:.2f}" for tag in calibrated_tags)
+            placed = [f"{found['cal_position']:.3f}", f"{found['cal_dead']:.4f}"]
         except (OSError, KeyError) as err:
             print(f"off-grid point {corner} has no usable result: {err}", file=sys.stderr)
             status = 1
             continue
-        rows.append([corner, model, calibrated])
+        rows.append([corner, model, calibrated, one] + placed)
     if not rows:
         print("no off-grid results", file=sys.stderr)
         status = 1

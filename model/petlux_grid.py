@@ -82,7 +82,8 @@ def reach(p, f):
     if not lowest <= f <= highest:
         raise ValueError(f"rate {f:g} Hz lies outside the grid's tables at {p.corner}, "
                          f"{lowest:g} to {highest:g} Hz")
-    return m.current_from_rate(p, f, bounds=(p.currents[0], p.currents[-1]))
+    return m.current_from_rate(p, f, bounds=(p.currents[0] * (1 - EDGE),
+                                             p.currents[-1] * (1 + EDGE)))
 
 
 def check_conditions(temp, vdd):

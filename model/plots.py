@@ -181,7 +181,7 @@ def main():
     if results:
         rate_plot(results, os.path.join(doc, "petlux_rate.png"))
         compression_plot(results, os.path.join(doc, "petlux_compression.png"))
-        tables(results, args.run, args.commit, os.path.join(doc, "characterisation.rst"))
+        tables(results, args.run, args.commit, os.path.join(doc, "model_sweep.rst"))
     if traces:
         wake_plot(traces, os.path.join(doc, "petlux_wake.png"))
     return status

@@ -1,6 +1,7 @@
 """Short tests of the model's grid: interpolation, calibration and the conditions it covers."""
 
 import json
+import math
 
 import numpy as np
 import pytest
@@ -15,11 +16,11 @@ SWING_PER_K = -1.65e-3
 SWING_PER_V = 0.02
 
 
-def point(process, temp, vdd):
+def point(process, temp, vdd, dead_scale=1.0):
     swing, c_core = PROCESSES[process]
     swing += SWING_PER_K * (temp - 27) + SWING_PER_V * (vdd - 1.8)
     # a curved dead time, so that a straight line between points would be wrong
-    dead = 1 + 0.3 * ((temp - 27) / 43) ** 2
+    dead = dead_scale * (1 + 0.3 * ((temp - 27) / 43) ** 2)
     return {
         "process": process, "source": "test grid", "corner": f"{process} {temp} {vdd}",
         "vdd": vdd, "temp": temp, "c_core_f": c_core, "v_trip_v": vdd - swing - 0.002,
@@ -128,6 +129,88 @@ def test_calibration_beyond_the_line_scales_the_node(grid, factor, position):
     # a lower rate needs a larger node, a higher rate a smaller one
     assert (calibration.scale > 1) == (factor < 1)
     assert calibration.current_from_rate(f, 27.0, 1.8) == pytest.approx(1e-7, rel=1e-9)
+
+
+@pytest.mark.parametrize("current", [0.99e-9, 1e-10, 1.01e-6, 1e-5])
+def test_currents_outside_the_tables_raise(grid, current):
+    with pytest.raises(ValueError, match="tables"):
+        grid.rate("tt", current, 27.0, 1.8)
+    calibration = grid.calibrate(1e-7, 27.0, 1.8, rate=grid.rate("tt", 1e-7, 27.0, 1.8))
+    with pytest.raises(ValueError, match="tables"):
+        calibration.rate(current, 27.0, 1.8)
+    with pytest.raises(ValueError, match="tables"):
+        grid.calibrate(current, 27.0, 1.8, rate=1e6)
+
+
+def test_table_ends_are_inside(grid):
+    for current in (1e-9, 1e-6):
+        f = grid.rate("ss", current, 27.0, 1.8)
+        assert grid.current_from_rate("ss", f, 27.0, 1.8) == pytest.approx(current, rel=1e-9)
+
+
+@pytest.mark.parametrize("factor", [0.98, 1.02])
+def test_rates_beyond_the_tables_reach_raise(grid, factor):
+    # just below the 1 nA rate, or just above the 1 uA rate
+    current = 1e-9 if factor < 1 else 1e-6
+    f = factor * grid.rate("tt", current, 45.0, 1.7)
+    with pytest.raises(ValueError, match="tables"):
+        grid.current_from_rate("tt", f, 45.0, 1.7)
+    calibration = grid.calibrate(1e-7, 27.0, 1.8, rate=grid.rate("tt", 1e-7, 27.0, 1.8))
+    with pytest.raises(ValueError, match="tables"):
+        calibration.current_from_rate(f, 45.0, 1.7)
+    window = f * 32768 / 50e6
+    count = math.floor(window) if factor < 1 else math.ceil(window)
+    with pytest.raises(ValueError, match="tables"):
+        grid.current_from_count("tt", count, 50e6, 3, 45.0, 1.7)
+
+
+def grid_with_slow_dead_time(scale):
+    """The test grid with one more process: tt whose dead time is scaled at every point."""
+    data = grid_data()
+    data["points"] += [dict(point("tt", temp, vdd, scale), process="tt_slow")
+                       for temp, vdd in g.Process.keys()]
+    return g.grid_from_dict(data)
+
+
+def test_second_reading_sets_the_dead_time():
+    grid = grid_with_slow_dead_time(1.2)
+    readings = [grid.rate("tt_slow", current, 27.0, 1.8) for current in (1e-7, 1e-6)]
+    one = grid.calibrate(1e-7, 27.0, 1.8, rate=readings[0])
+    two = grid.calibrate([1e-7, 1e-6], 27.0, 1.8, rate=readings)
+    assert one.dead == 1.0
+    assert two.dead == pytest.approx(1.2, rel=1e-6)
+    assert two.position == pytest.approx(1.0, abs=1e-6)
+    for temp, vdd in ((0.0, 1.8), (45.0, 1.7), (70.0, 1.98)):
+        f = grid.rate("tt_slow", 1e-6, temp, vdd)
+        assert two.current_from_rate(f, temp, vdd) == pytest.approx(1e-6, rel=1e-6)
+        # one reading takes the dead time's share at 1 uA for gain
+        assert abs(one.current_from_rate(f, temp, vdd) / 1e-6 - 1) > 1e-3
+
+
+def test_second_reading_in_either_order_and_by_count(grid):
+    f = [grid.rate("ff", current, 27.0, 1.8) for current in (1e-7, 1e-6)]
+    forward = grid.calibrate([1e-7, 1e-6], 27.0, 1.8, rate=f)
+    backward = grid.calibrate([1e-6, 1e-7], 27.0, 1.8, rate=f[::-1])
+    assert (backward.position, backward.dead) == (forward.position, forward.dead)
+    # the counts' quantisation moves the dead time by a few tenths of a percent
+    counts = [int(x * 32768 / 50e6) for x in f]
+    by_count = grid.calibrate([1e-7, 1e-6], 27.0, 1.8, count=counts, f_clk=50e6, wsel=3)
+    assert by_count.dead == pytest.approx(1.0, abs=0.01)
+    for count, current in zip(counts, (1e-7, 1e-6)):
+        assert by_count.current_from_count(count, 50e6, 3, 27.0, 1.8) == pytest.approx(
+            current, rel=1e-9)
+
+
+def test_calibration_readings_must_pair_with_currents(grid):
+    with pytest.raises(ValueError):
+        grid.calibrate([1e-7, 1e-6], 27.0, 1.8, rate=2e6)
+    with pytest.raises(ValueError):
+        grid.calibrate([1e-7, 1e-7], 27.0, 1.8, rate=[2e6, 2e6])
+    with pytest.raises(ValueError):
+        grid.calibrate([1e-8, 1e-7, 1e-6], 27.0, 1.8, rate=[2e5, 2e6, 2e7])
+    # a dead time that no scale can give
+    with pytest.raises(ValueError, match="beyond"):
+        grid.calibrate([1e-7, 1e-6], 27.0, 1.8, rate=[2e6, 1e8])
 
 
 def test_calibration_needs_one_reading(grid):
