@@ -147,8 +147,10 @@ def off_grid_point(names, folder, grid_path):
     print(f"cal_rate_100n_khz = {readings[0] / 1e3:.4f}")
     print(f"cal_rate_1u_mhz = {readings[1] / 1e6:.5f}")
     print(f"cal_position = {two.position:.4f}")
+    print(f"cal_rc = {two.rc:.4f}")
     print(f"cal_scale = {two.scale:.5f}")
     print(f"cal_dead = {two.dead:.5f}")
+    print(f"cal_in_plane = {int(two.placed == 'plane')}")
 
 
 def main():

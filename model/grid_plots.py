@@ -145,6 +145,10 @@ def supply_plot(supply, path):
                     "Supply current, photocurrent included (extracted macro)", draw)
 
 
+def placement(position, rc, scale, dead):
+    return [f"{position:.3f}", f"{rc:.3f}", f"{scale:.4f}", f"{dead:.4f}"]
+
+
 def amps(current):
     """1e-7 -> 100 nA."""
     text = bench.label(current)
@@ -207,13 +211,14 @@ def main():
     lines += heading("Correction with the die temperature and supply")
     header = ["Process", "Process known (%)", "Calibration at 100 nA and 1 uA (%)",
               "One point at 100 nA (%)", "Typical shape only (%)", "No correction (%)",
-              "Position on ss-tt-ff", "C scale", "Dead-time scale"]
+              "Position on ss-tt-ff", "Position on res-cap low-high", "C scale",
+              "Dead-time scale"]
     rows = []
     for process in PROCESSES:
         worst, calibration = correction_errors(grid, rates, process)
         rows.append([DESCRIBED[process]] + [f"{x:.2f}" for x in worst]
-                    + [f"{calibration.position:.3f}", f"{calibration.scale:.4f}",
-                       f"{calibration.dead:.4f}"])
+                    + placement(calibration.position, calibration.rc, calibration.scale,
+                              calibration.dead))
     lines += table(header, rows)
 
     lines += heading("Off the grid")
@@ -224,7 +229,8 @@ def main():
     header = ["Point", "Model, " + " / ".join(map(amps, model_currents)) + " (%)",
               "Calibrated, " + " / ".join(map(amps, calibrated_currents)) + " (%)",
               "One point, " + " / ".join(map(amps, calibrated_currents)) + " (%)",
-              "Position", "Dead-time scale"]
+              "Position on ss-tt-ff", "Position on res-cap low-high", "C scale",
+              "Dead-time scale"]
     rows = []
     base = os.path.join(args.off_grid_run, "spec", "off")
     for corner in sorted(os.listdir(base)) if os.path.isdir(base) else []:
@@ -237,7 +243,8 @@ def main():
             calibrated = " / ".join(f"{found[f'cal_err_{tag}_pct']:.2f}"
                                     for tag in calibrated_tags)
             one = " / ".join(f"{found[f'one_err_{tag}_pct']:.2f}" for tag in calibrated_tags)
-            placed = [f"{found['cal_position']:.3f}", f"{found['cal_dead']:.4f}"]
+            placed = placement(found["cal_position"], found["cal_rc"], found["cal_scale"],
+                               found["cal_dead"])
         except (OSError, KeyError) as err:
             print(f"off-grid point {corner} has no usable result: {err}", file=sys.stderr)
             status = 1

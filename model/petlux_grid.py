@@ -17,9 +17,14 @@ A part of unknown process is calibrated by one rate or count at a known current,
 and supply. The model finds the point on the MOS process line ss - tt - ff (nominal res and
 cap) whose rate there matches, blends the parameters of its two neighbours at that position, and
 then uses the blend at every other temperature and supply. A part whose rate lies beyond ss or ff
-keeps the end process and scales its node capacitance to match. A second reading at a higher
-current, where the dead time takes a larger share of the period, also scales the dead time
-(t_det and t_rst together) until both readings match.
+keeps the end process and scales its node capacitance to match.
+
+A second reading at a higher current, where the dead time takes a larger share of the period,
+tells a res-cap shift from a MOS shift of the same gain, because res and cap move the one-shot's
+reset width with the node. The two readings place the part in the plane of the MOS line and the
+res-cap line (tt_rclow - tt - tt_rchigh), whose shifts from tt add. A part that the plane places
+outside the grid's square is put on the MOS line by its first reading, with the dead time
+(t_det and t_rst together) scaled to match the second.
 """
 
 import json
@@ -28,15 +33,21 @@ import os
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
-from scipy.optimize import brentq
+from scipy.optimize import brentq, root
 
 import petlux_model as m
 
 TEMPS = (0.0, 27.0, 70.0)
 VDDS = (1.62, 1.8, 1.98)
 REFERENCE = (27.0, 1.8)
-# the MOS process line of the calibration, slow to fast, at nominal res and cap
+# the MOS process line of the calibration, slow to fast, at nominal res and cap, and the res-cap
+# line at typical MOS, low to high
 PROCESS_LINE = ("ss", "tt", "ff")
+RC_LINE = ("tt_rclow", "tt", "tt_rchigh")
+# Two readings that the plane of both lines places further than this outside its square, in
+# steps of one corner, are not a mix of the grid's processes (a MOS skew such as sf or fs does
+# this). Such a part goes on the MOS line with its dead time scaled instead.
+PLANE_MARGIN = 0.25
 
 # quantities that are interpolated: scalars, then tables against current
 SCALARS = ("c_core", "trip_drop", "i_leak", "vn_trip")
@@ -65,7 +76,7 @@ def params_from_quantities(q, currents, temp, vdd, corner, c_pd, i_dark):
         source=corner)
 
 
-# a current at a table's end, read back from JSON, still counts as inside
+# a current or rate at a table's end, read back from JSON or solved for, still counts as inside
 EDGE = 1e-9
 
 
@@ -79,6 +90,10 @@ def check_current(currents, current):
 def reach(p, f):
     """The photocurrent for the rate f, searched within the tables of p."""
     lowest, highest = (float(m.rate(p, x)) for x in (p.currents[0], p.currents[-1]))
+    if highest < f <= highest * (1 + EDGE):
+        return float(p.currents[-1])
+    if lowest * (1 - EDGE) <= f < lowest:
+        return float(p.currents[0])
     if not lowest <= f <= highest:
         raise ValueError(f"rate {f:g} Hz lies outside the grid's tables at {p.corner}, "
                          f"{lowest:g} to {highest:g} Hz")
@@ -200,8 +215,21 @@ def blend(first, second, weight):
             for key in first}
 
 
+def along(grid, line, position, temp, vdd):
+    """Quantities at a position on a line of processes, straight on beyond its ends."""
+    index = min(max(int(math.floor(position)), 0), len(line) - 2)
+    slow = grid.processes[line[index]].quantities(temp, vdd)
+    fast = grid.processes[line[index + 1]].quantities(temp, vdd)
+    return blend(slow, fast, position - index)
+
+
 class Calibration:
-    """One part: its position on the process line, node-capacitance scale and dead-time scale."""
+    """One part: where its readings place it among the grid's processes.
+
+    position lies on the MOS line (0 ss, 1 tt, 2 ff) and rc on the res-cap line (0 low, 1
+    nominal, 2 high). scale multiplies the node capacitance and dead the dead time. placed says
+    how the part was placed: "line", "plane" or "line, dead time scaled".
+    """
 
     def __init__(self, grid, currents, temp, vdd, rates):
         if not np.all(rates > 0):
@@ -215,13 +243,21 @@ class Calibration:
         self.measured = self.rates[0]
         self.temp = temp
         self.vdd = vdd
-        self.dead = 1.0
+        self.rc, self.scale, self.dead = 1.0, 1.0, 1.0
+        self.placed = "line"
         if len(self.currents) == 2:
-            self.dead = self.solve(lambda dead: self.gap(1, *self.place(dead), dead), 0.05, 20)
-        self.position, self.scale = self.place(self.dead)
+            found = self.in_plane() if all(name in grid.processes for name in RC_LINE) else None
+            if found is not None:
+                self.position, self.rc = found
+                self.placed = "plane"
+                return
+            self.dead = self.solve(lambda dead: self.gap(1, *self.on_line(dead), dead=dead),
+                                   0.05, 20)
+            self.placed = "line, dead time scaled"
+        self.position, self.scale = self.on_line(self.dead)
 
-    def gap(self, index, position, scale, dead):
-        p = self.params(self.temp, self.vdd, position, scale, dead)
+    def gap(self, index, position, scale=1.0, rc=1.0, dead=1.0):
+        p = self.params(self.temp, self.vdd, position, scale, rc, dead)
         return math.log(float(m.rate(p, self.currents[index])) / self.rates[index])
 
     @staticmethod
@@ -232,33 +268,47 @@ class Calibration:
             raise ValueError("the calibration readings lie beyond what the grid can match") \
                 from err
 
-    def place(self, dead):
-        """Position on the line, and the node's scale beyond its ends, that match the low reading."""
+    def on_line(self, dead):
+        """Position on the MOS line, and the node's scale beyond its ends, for the first reading."""
         last = float(len(PROCESS_LINE) - 1)
-        if self.gap(0, 0.0, 1.0, dead) >= 0:
+        if self.gap(0, 0.0, dead=dead) >= 0:
             position = 0.0
-        elif self.gap(0, last, 1.0, dead) <= 0:
+        elif self.gap(0, last, dead=dead) <= 0:
             position = last
         else:
-            return brentq(lambda x: self.gap(0, x, 1.0, dead), 0, last, xtol=1e-12), 1.0
-        return position, self.solve(lambda s: self.gap(0, position, s, dead), 0.2, 5)
+            return brentq(lambda x: self.gap(0, x, dead=dead), 0, last, xtol=1e-12), 1.0
+        return position, self.solve(lambda s: self.gap(0, position, s, dead=dead), 0.2, 5)
 
-    def params(self, temp, vdd, position=None, scale=None, dead=None):
+    def in_plane(self):
+        """The MOS and res-cap positions that match both readings, or None outside the square."""
+        found = root(lambda x: [self.gap(0, x[0], rc=x[1]), self.gap(1, x[0], rc=x[1])],
+                     [1.0, 1.0], method="hybr", options={"xtol": 1e-12})
+        position, rc = found.x
+        ends = (-PLANE_MARGIN, len(PROCESS_LINE) - 1 + PLANE_MARGIN)
+        if not found.success or max(abs(x) for x in found.fun) > 1e-9:
+            return None
+        if not all(ends[0] <= x <= ends[1] for x in (position, rc)):
+            return None
+        return float(position), float(rc)
+
+    def params(self, temp, vdd, position=None, scale=None, rc=None, dead=None):
         position = self.position if position is None else position
         scale = self.scale if scale is None else scale
+        rc = self.rc if rc is None else rc
         dead = self.dead if dead is None else dead
-        index = min(int(math.floor(position)), len(PROCESS_LINE) - 2)
-        weight = position - index
-        slow = self.grid.processes[PROCESS_LINE[index]]
-        fast = self.grid.processes[PROCESS_LINE[index + 1]]
-        q = blend(slow.quantities(temp, vdd), fast.quantities(temp, vdd), weight)
-        q["c_core"] = scale * (q["c_core"] + slow.c_pd) - slow.c_pd
+        q = along(self.grid, PROCESS_LINE, position, temp, vdd)
+        if rc != 1.0:
+            shifted = along(self.grid, RC_LINE, rc, temp, vdd)
+            typical = self.grid.processes["tt"].quantities(temp, vdd)
+            q = {key: q[key] + shifted[key] - np.asarray(typical[key]) for key in q}
+        typical = self.grid.processes["tt"]
+        q["c_core"] = scale * (q["c_core"] + typical.c_pd) - typical.c_pd
         q["t_det"] = dead * q["t_det"]
         q["t_rst"] = dead * q["t_rst"]
-        corner = (f"calibrated {position:.4f} on {'-'.join(PROCESS_LINE)}, dead time x{dead:.4f}, "
-                  f"{temp:g} C {vdd:g} V")
-        return params_from_quantities(q, slow.currents, temp, vdd, corner, slow.c_pd,
-                                      slow.i_dark)
+        corner = (f"calibrated {position:.4f} on {'-'.join(PROCESS_LINE)}, {rc:.4f} on res and "
+                  f"cap low-nominal-high, dead time x{dead:.4f}, {temp:g} C {vdd:g} V")
+        return params_from_quantities(q, typical.currents, temp, vdd, corner, typical.c_pd,
+                                      typical.i_dark)
 
     def rate(self, current, temp, vdd):
         check_current(self.grid.currents, current)

@@ -16,8 +16,13 @@ SWING_PER_K = -1.65e-3
 SWING_PER_V = 0.02
 
 
-def point(process, temp, vdd, dead_scale=1.0):
-    swing, c_core = PROCESSES[process]
+# the plane of MOS and res-cap processes: swing, node capacitance and reset width's factor
+PLANE = {"ss": (0.63, 52e-15, 1.0), "tt": (0.54, 50e-15, 1.0), "ff": (0.45, 48e-15, 1.0),
+         "tt_rclow": (0.54, 46e-15, 0.85), "tt_rchigh": (0.54, 54e-15, 1.15)}
+
+
+def point(process, temp, vdd, dead_scale=1.0, shape=None):
+    swing, c_core, reset = shape or (*PROCESSES[process], 1.0)
     swing += SWING_PER_K * (temp - 27) + SWING_PER_V * (vdd - 1.8)
     # a curved dead time, so that a straight line between points would be wrong
     dead = dead_scale * (1 + 0.3 * ((temp - 27) / 43) ** 2)
@@ -28,7 +33,7 @@ def point(process, temp, vdd, dead_scale=1.0):
         "currents_a": [1e-9, 1e-7, 1e-6],
         "v_start_v": [vdd + 0.002, vdd + 0.0015, vdd],
         "t_det_s": [40e-9 * dead, 3e-9 * dead, 2.5e-9 * dead],
-        "t_rst_s": [2e-9 * dead] * 3,
+        "t_rst_s": [2e-9 * dead * reset] * 3,
     }
 
 
@@ -172,7 +177,59 @@ def grid_with_slow_dead_time(scale):
     return g.grid_from_dict(data)
 
 
+def plane_grid(dead_scale=1.0, **parts):
+    """The grid's five processes, and parts of other processes named by their shape."""
+    points = [point(name, temp, vdd, shape=shape) for name, shape in PLANE.items()
+              for temp, vdd in g.Process.keys()]
+    points += [point(name, temp, vdd, dead_scale, shape) for name, shape in parts.items()
+               for temp, vdd in g.Process.keys()]
+    return g.grid_from_dict({"generated_by": "test", "points": points})
+
+
+def test_second_reading_places_res_and_cap():
+    # ss with res and cap high: ss's swing, rchigh's node and reset, which add exactly
+    grid = plane_grid(ss_rchigh=(0.63, 56e-15, 1.15))
+    readings = [grid.rate("ss_rchigh", current, 27.0, 1.8) for current in (1e-7, 1e-6)]
+    two = grid.calibrate([1e-7, 1e-6], 27.0, 1.8, rate=readings)
+    one = grid.calibrate(1e-7, 27.0, 1.8, rate=readings[0])
+    assert two.placed == "plane"
+    assert (two.position, two.rc) == (pytest.approx(0.0, abs=1e-6), pytest.approx(2.0, abs=1e-6))
+    for temp, vdd in ((0.0, 1.62), (45.0, 1.7), (70.0, 1.98)):
+        for current in (1e-9, 1e-7, 1e-6):
+            f = grid.rate("ss_rchigh", current, temp, vdd)
+            assert two.current_from_rate(f, temp, vdd) == pytest.approx(current, rel=1e-6)
+    # one reading takes the larger node for a slower MOS process, with its temperature shape
+    assert one.position == 0.0 and one.scale > 1
+    f = grid.rate("ss_rchigh", 1e-6, 70.0, 1.8)
+    assert abs(one.current_from_rate(f, 70.0, 1.8) / 1e-6 - 1) > 1e-3
+
+
+@pytest.mark.parametrize("process, position, rc", [("tt", 1, 1), ("ff", 2, 1),
+                                                   ("tt_rclow", 1, 0), ("tt_rchigh", 1, 2)])
+def test_second_reading_finds_the_grids_processes(process, position, rc):
+    grid = plane_grid()
+    readings = [grid.rate(process, current, 27.0, 1.8) for current in (1e-7, 1e-6)]
+    two = grid.calibrate([1e-7, 1e-6], 27.0, 1.8, rate=readings)
+    assert two.placed == "plane"
+    assert two.position == pytest.approx(position, abs=1e-6)
+    assert two.rc == pytest.approx(rc, abs=1e-6)
+    assert two.dead == 1.0
+
+
+def test_a_skew_outside_the_plane_scales_the_dead_time():
+    # ff's swing and node with half as much dead time again: no mix of the grid's processes
+    grid = plane_grid(1.5, skew=(0.45, 48e-15, 1.0))
+    readings = [grid.rate("skew", current, 27.0, 1.8) for current in (1e-7, 1e-6)]
+    two = grid.calibrate([1e-7, 1e-6], 27.0, 1.8, rate=readings)
+    assert two.placed == "line, dead time scaled"
+    assert two.rc == 1.0
+    assert two.dead == pytest.approx(1.5, rel=1e-6)
+    f = grid.rate("skew", 1e-6, 70.0, 1.98)
+    assert two.current_from_rate(f, 70.0, 1.98) == pytest.approx(1e-6, rel=1e-6)
+
+
 def test_second_reading_sets_the_dead_time():
+    # the test grid has no res-cap line, so two readings scale the dead time on the MOS line
     grid = grid_with_slow_dead_time(1.2)
     readings = [grid.rate("tt_slow", current, 27.0, 1.8) for current in (1e-7, 1e-6)]
     one = grid.calibrate(1e-7, 27.0, 1.8, rate=readings[0])
@@ -262,3 +319,44 @@ def test_shipped_grid_calibrates_each_of_its_processes():
         # the gain rises with temperature at every process
         gains = [grid.rate(process, 1e-8, t, 1.8) for t in g.TEMPS]
         assert gains == sorted(gains)
+
+
+# The loop's rates on the extracted analog part above the specified range: the grid point from
+# the grid run of make grid on e90b84a, and the two far corners of the range from its off-grid
+# run. They must be taken again whenever the grid is made again.
+LOOP_ABOVE_RANGE = [
+    # process, temperature, supply, current, loop rate (Hz), tolerance
+    ("tt", 27.0, 1.8, 3e-6, 48.0916e6, 0.002),
+    ("tt", 27.0, 1.8, 10e-6, 116.450e6, 0.002),
+    ("ff", 70.0, 1.98, 3e-6, 65.1334e6, 0.01),
+    ("ff", 70.0, 1.98, 10e-6, 150.156e6, 0.01),
+    ("ss", 0.0, 1.62, 3e-6, 38.3739e6, 0.01),
+    ("ss", 0.0, 1.62, 10e-6, 93.0769e6, 0.01),
+]
+
+
+@pytest.mark.parametrize("process, temp, vdd, current, loop, tolerance", LOOP_ABOVE_RANGE)
+def test_shipped_grid_follows_the_loop_above_the_range(process, temp, vdd, current, loop,
+                                                        tolerance):
+    grid = g.load_grid(g.GRID_FILE)
+    assert grid.rate(process, current, temp, vdd) == pytest.approx(loop, rel=tolerance)
+    # at the tables' last current a loop a little faster than the model lies beyond its reach
+    if current < grid.currents[-1]:
+        assert grid.current_from_rate(process, loop, temp, vdd) == pytest.approx(
+            current, rel=tolerance)
+
+
+def test_shipped_grid_raises_beyond_its_tables():
+    grid = g.load_grid(g.GRID_FILE)
+    assert grid.currents[0] == pytest.approx(100e-12)
+    assert grid.currents[-1] == pytest.approx(10e-6)
+    for current in (90e-12, 11e-6, 1e-3):
+        with pytest.raises(ValueError, match="tables"):
+            grid.rate("tt", current, 27.0, 1.8)
+    top = grid.rate("tt", 10e-6, 27.0, 1.8)
+    with pytest.raises(ValueError, match="tables"):
+        grid.current_from_rate("tt", 1.01 * top, 27.0, 1.8)
+    part = grid.calibrate([100e-9, 1e-6], 27.0, 1.8,
+                          rate=[grid.rate("tt", x, 27.0, 1.8) for x in (100e-9, 1e-6)])
+    with pytest.raises(ValueError, match="tables"):
+        part.current_from_rate(1.01 * part.rate(10e-6, 70.0, 1.98), 70.0, 1.98)
