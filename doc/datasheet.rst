@@ -15,8 +15,8 @@ and the reset width add a dead time to each period, which compresses the rate by
 1 uA. A behavioural model in Python describes the transfer with parameters taken from block
 simulations at each corner, and its inverse turns a rate or a window count back into a
 photocurrent with the compression removed. Over temperature and supply the model takes the die
-temperature and the supply, and one calibration count corrects a part without knowing its
-process.
+temperature and the supply, and two calibration counts, at 100 nA and 1 uA, correct a part
+without knowing its process.
 
 The window counter and wake sequencer (petlux_ctrl) counts PULSE in a prescaler and an upper
 count clocked by PULSE itself, hands both to the CLK domain in codes that change one bit per
@@ -206,11 +206,17 @@ Every figure comes from one of these runs:
   extractions joined by the top's wiring). Its first part compares the model with the loop from
   100 pA to 10 uA at the three corners, records the wake-up trace and the supply current, and
   ends with SIGNOFF PASS. Its grid part (``characterise/petlux_grid.toml``) takes the model's
-  parameters and the loop's gain at 25 points of process, temperature and supply, and ends with
-  SIGNOFF PASS. ``model/petlux_grid.json`` is written from it. The off-grid part
-  (``characterise/petlux_off_grid.toml``) ran on commit 7c55df2, which adds that file, and ends
-  with SIGNOFF OPEN on the three rows listed below. The plots and ``doc/characterisation.rst``
-  and ``doc/temperature.rst`` are written from this run.
+  parameters and the loop's gain at 25 points of process, temperature and supply, with tables
+  up to 1 uA, and ends with SIGNOFF PASS. The off-grid part (``characterise/petlux_off_grid.toml``)
+  ran on commit 7c55df2, which adds that file, and ended with SIGNOFF OPEN on three rows of the
+  one-point calibration. The plots and ``doc/model_sweep.rst`` are written from this run.
+- **The grid run on e90b84a**: ``make grid``'s grid stage (``signoff run -j 2
+  characterise/petlux_grid.toml``) on commit e90b84a, which takes the block tables from 100 pA to
+  10 uA and runs the loop up to 10 uA at each of the 25 points. It ends with SIGNOFF PASS, and its
+  loop rates at 10 nA, 100 nA and 1 uA are run J's to the last digit. ``model/petlux_grid.json``
+  is written from it. Its off-grid stage (``signoff run -j 2 characterise/petlux_off_grid.toml``)
+  ran on commit 422c366 at 11 points and ends with SIGNOFF OPEN on the one row listed below.
+  ``doc/temperature.rst`` is written from both.
 
 Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high res and cap) and ff (1.98 V, 70 C, low res
 and cap). "Worst" is the worst corner or mismatch sample against the limit.
@@ -381,7 +387,7 @@ ff_1v98_70C      87.0     1.6082  0.3708  0.3663  7.05     3.26     1.66   1.95 
 
 The detector delay is long at 1 nA because the node crosses the trip slowly, but it is under
 0.1% of the 32 to 65 us period there. Every current of the sweep and the model's
-error at each are in ``doc/characterisation.rst``, which ``model/plots.py`` writes from the run.
+error at each are in ``doc/model_sweep.rst``, which ``model/plots.py`` writes from the run.
 
 Model error over the sweep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -409,7 +415,8 @@ footer current. That |Vgs| falls by 1.64 mV/K at every MOS process, so the gain 
 temperature, and by more where the swing is small: 0.24 %/K at ss, 0.28 %/K at tt and
 0.35 %/K at ff. The supply moves the gain far less, by 8 to 12 %/V, about 3.5% over the whole
 supply range. The table gives the gain at 10 nA, where neither dead time nor leakage counts, on
-the extracted macro with the top level's IPD wiring (run J). The MOS process is characterised
+the extracted macro with the top level's IPD wiring (run J, and the grid run on e90b84a, which
+gave the same figures). The MOS process is characterised
 apart from res and cap, because a part's gain alone cannot tell them apart.
 
 .. list-table::
@@ -487,75 +494,92 @@ Correcting a count with the die temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``model/petlux_grid.py`` holds the model at five points of each process: 0, 27 and 70 C at
-1.8 V, and 1.62 and 1.98 V at 27 C. Each point is a full parameter set from the block decks
-(``model/petlux_grid.json``, written from run J). Between points each parameter follows the
-temperature curve at 1.8 V plus the supply's own change at 27 C, both as monotone cubics. The
-model raises an error outside 0 to 70 C or 1.62 to 1.98 V.
+1.8 V, and 1.62 and 1.98 V at 27 C. Each point is a full parameter set from the block decks, with
+its tables against current from 100 pA to 10 uA (``model/petlux_grid.json``, written from the
+grid run on e90b84a). Between points each parameter follows the temperature curve at 1.8 V plus
+the supply's own change at 27 C, both as monotone cubics. The model raises an error outside 0 to
+70 C, 1.62 to 1.98 V or 100 pA to 10 uA, and for a rate or count that no current inside its
+tables gives. With the process known, ``grid.rate``, ``grid.current_from_rate`` and
+``grid.current_from_count`` take the process's name, the temperature and the supply, and they
+hold the loop within 0.15% up to 10 uA at the grid's points.
 
-A part is calibrated once, with a known photocurrent at a known temperature and supply. The
-calibration places the part on the line from ss through tt to ff (nominal res and cap) where the
-model gives the measured rate, and keeps that blend of parameters at every other temperature and
-supply. The process is never given. For example, a tt part calibrated at 100 nA, 27 C and 1.8 V
-with WSEL 3 and a 50 MHz CLK counts 1321. At 70 C the same 100 nA counts 1490, which the
-calibration's own conditions would read as 0.1130 uA and the die temperature corrects to
-0.09999 uA (model, run J)::
+A part is calibrated once, at a known temperature and supply, with two known photocurrents:
+100 nA, where the reading gives the gain, and 1 uA, where the dead time's share of the period
+also counts. The two readings place the part among the grid's processes, on the line from ss
+through tt to ff and on the line from res and cap low to high, whose shifts from tt add, and the
+model keeps that blend at every other temperature and supply. The process is never given. A part
+that this plane places more than a quarter step outside the grid's square (the MOS skews sf and
+fs do) is placed on the ss-tt-ff line by its 100 nA reading instead, with its dead time scaled to
+match the 1 uA reading. For example, a tt part calibrated at 27 C and 1.8 V with WSEL 3 and a
+50 MHz CLK counts 1321 at 100 nA and 12072 at 1 uA. At 70 C the same 100 nA counts 1490, which
+the calibration's own conditions would read as 0.1130 uA and the die temperature corrects to
+0.10006 uA (model, grid run on e90b84a)::
 
     import petlux_grid as g
 
     grid = g.load_grid(g.GRID_FILE)
-    part = grid.calibrate(100e-9, temp=27, vdd=1.8, count=1321, f_clk=50e6, wsel=3)
+    part = grid.calibrate([100e-9, 1e-6], temp=27, vdd=1.8, count=[1321, 12072],
+                          f_clk=50e6, wsel=3)
     current = part.current_from_count(1490, f_clk=50e6, wsel=3, temp=70, vdd=1.8)
 
-With the process known, ``grid.rate``, ``grid.current_from_rate`` and ``grid.current_from_count``
-take the process's name, the temperature and the supply.
+One LSB of the 100 nA count is 0.08% and moves the part along the res-cap line, so the
+calibration counts should be averaged over several windows. A single current and count still
+give the one-point calibration, which places the part on the ss-tt-ff line alone.
 
 The table gives the largest error in the corrected photocurrent left over each process's five
-grid points at 10 nA, 100 nA and 1 uA (run J), against the loop's own rates. One count at one
-current calibrates every part, so these figures exclude the count's quantisation.
+grid points at 10 nA, 100 nA and 1 uA (model, grid run on e90b84a), against the loop's own
+rates, so these figures exclude the counts' quantisation.
 
 .. list-table::
    :header-rows: 1
 
    * - Process
      - Process known
-     - One-point calibration
+     - Calibration at 100 nA and 1 uA
+     - One point at 100 nA
      - tt's coefficients alone
      - No correction
    * - ss, nominal res and cap
      - 0.06%
+     - 0.10%
      - 0.08%
      - 1.97%
-     - 11.1%
+     - 10.9%
    * - tt, nominal res and cap
+     - 0.07%
      - 0.07%
      - 0.05%
      - 0.05%
-     - 13.2%
+     - 13.0%
    * - ff, nominal res and cap
      - 0.15%
+     - 0.12%
      - 0.10%
      - 3.10%
-     - 16.5%
+     - 16.3%
    * - tt, res and cap high
+     - 0.07%
      - 0.07%
      - 0.86%
      - 0.17%
-     - 13.0%
+     - 13.1%
    * - tt, res and cap low
      - 0.07%
-     - 0.95%
-     - 0.21%
-     - 13.8%
+     - 0.07%
+     - 0.92%
+     - 0.20%
+     - 12.9%
 
-Away from the grid, at one point for each process and at the two far corners of the range,
-the model with the process known holds the loop within 0.25% at 1 nA, 100 nA and 1 uA. After the
-one-point calibration the error is 0.03% or less at ss, 0.11% at tt (45 C, 1.7 V), 0.21% at ff
-(70 C, 1.98 V), 0.58% at tt with res and cap high (60 C, 1.65 V) and 0.78% at tt with both low
-(10 C, 1.95 V). Every point is in ``doc/temperature.rst``. So the calibrated correction holds a
-part whose MOS process sets its gain to 0.21%, and a part whose capacitors alone sit at a
-corner to 0.95%. A single count cannot tell those two apart: they have the same gain and
-temperature curves about 0.9% apart over 0 to 70 C. A second calibration at another temperature
-would measure the part's own coefficient.
+Away from the grid the calibration was held against the loop at eleven points: one for each
+process of the grid, the two far corners of the range at ss and ff, and four processes that the
+grid does not hold (sf, fs, ss with res and cap high at 1.62 V and 0 C, ff with both low at 1.98 V
+and 70 C). Over 1 nA, 10 nA, 100 nA and 1 uA the corrected photocurrent is within 0.33% at every
+point, and within 0.24% at 1 uA, where the one-point calibration left up to 0.79% (off-grid run
+on 422c366). The MOS skews are held least well, 0.32% at sf (1 nA) and 0.29% at fs
+(100 nA). At ff, 70 C and 1.98 V the corrected photocurrent is 0.21% off at 1 uA, of which 0.14%
+is the grid's own interpolation there. That misses the 0.1% that the one-point calibration left
+on ff's grid points, so the row stays in ``signoff/pending``. Every point is in
+``doc/temperature.rst``, and ``doc/characterisation.rst`` gives them by current.
 
 Supply current
 ~~~~~~~~~~~~~~
@@ -852,11 +876,9 @@ to 44 fF.
 Not met and not built
 ---------------------
 
-- The one-point calibration leaves 0.11% at tt (45 C, 1.7 V) and 0.21% at ff (70 C, 1.98 V)
-  between grid points, above the 0.1% that the grid's own points give those processes, and
-  0.58 to 0.95% for a part whose res and cap alone sit at a corner, above the aim of 0.5%
-  (run J). The three rows are listed in ``signoff/pending`` with these figures, and
-  ``doc/failures.rst`` has the attempts.
+- The calibration at 100 nA and 1 uA leaves 0.21% at ff, 70 C and 1.98 V (1 uA), above the
+  0.1% that the one-point calibration left over ff's grid points (off-grid run on 422c366). The
+  row is listed in ``signoff/pending``, and ``doc/failures.rst`` has the attempts.
 - Jitter is an estimate, because ngspice has no periodic noise analysis.
 - The logic has no block sign-off of its own. Its layout is checked inside the macro's
   configuration (DRC, LVS and extraction), and its timing by STA in the flow at the kit's slow

@@ -530,3 +530,47 @@ apart against npc.2's 0.27 um (one marker at 61.05, 61.78 um, in
 alone; the rule asks for such gaps to be merged. ``layout/petlux.py`` now closes the logic's NPC
 by half the spacing, which fills only its gaps and notches narrower than 0.27 um, and the
 macro's DRC passes (``signoff run signoff/petlux_macro.toml --only drc``, and run M).
+
+The grid held its table ends above 1 uA
+---------------------------------------
+
+The first grid took its block tables at the CI sweep's seven currents, 1 nA to 1 uA, and the
+model holds a table's end values beyond its last current. Above 1 uA the detector delay keeps
+falling with the ramp's slope (3.56 ns at 1 uA, 2.47 ns at 3 uA and 1.58 ns at 10 uA at tt,
+27 C and 1.8 V), so the grid kept too long a dead time there and read the loop low without any
+warning. At tt, 27 C and 1.8 V it was 5.68% low at 3 uA and 20.13% low at 10 uA, and over the 25
+grid points up to 6.76 and 22.49% low (the grid of ``make grid`` on 0f72226 against the loop
+rates of the grid run on e90b84a). The characterisation's own parameters, whose tables reach
+10 uA, held the loop within 0.23% at its three corners.
+
+The grid now takes its block tables over the characterisation's sweep, 100 pA to 10 uA, and runs
+the loop at 3 and 10 uA at every point. A current outside the tables, or a rate that no current
+inside them gives, raises an error instead of reading the end values. On the same loop rates the
+new grid holds every grid point within 0.10% at 3 and 10 uA.
+
+A second calibration reading needs the res-cap line
+---------------------------------------------------
+
+The one-point calibration at 100 nA, 27 C and 1.8 V held processes that the grid does not hold
+within 0.40% from 1 nA to 100 nA, but left 0.69 to 0.79% at 1 uA at fs, at ss with res and cap high, at
+ff with both low and at tt with both low (off-grid run of ``make grid`` on 091068c). At those
+processes the dead time's share of the period at 1 uA is not what the gain's position on the
+ss-tt-ff line implies. We tried three ways to use a second reading at 1 uA, each on the same
+loop rates of that run:
+
+==============================================  ============  ============  ============
+Calibration at 100 nA and 1 uA                  tt, rc high   sf            1 uA, every
+                                                1 nA to 1 uA  1 nA to 1 uA  point
+==============================================  ============  ============  ============
+MOS line, dead time scaled to the 1 uA reading  0.71%         0.32%         0.71%
+plane of the MOS and res-cap lines              0.23%         0.58%         0.58%
+plane, or the scaled line outside it (kept)     0.23%         0.32%         0.24%
+==============================================  ============  ============  ============
+
+The scaled dead time matched 1 uA at 27 C, but at tt with res and cap high it left the part at
+0.67 of the way from ss to tt, with that blend's temperature curve, and read 60 C 0.71% off. The
+plane placed the res-cap corners on their own line and held them within 0.23%, but it placed sf
+1.3 steps beyond ss and 1.0 beyond the low res-cap corner, where its straight extrapolation
+read 0.58% off. The kept form uses the plane for a part that it places within a quarter step of
+the grid's square and the scaled line for any other. The margin was chosen on the same run, and
+the off-grid run on 2995155 gave the same figures with it.

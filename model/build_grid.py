@@ -42,7 +42,7 @@ def main():
     try:
         points = [read_point(os.path.join(base, corner), corner) for corner in corners]
         data = {
-            "generated_by": "model/build_grid.py from the grid run of make characterise "
+            "generated_by": "model/build_grid.py from the grid run of make grid "
                             f"(characterise/petlux_grid.toml) on commit {args.commit}; "
                             "do not edit",
             "points": points,

@@ -184,8 +184,9 @@ class Grid:
     def calibrate(self, current, temp, vdd, rate=None, count=None, f_clk=None, wsel=None):
         """A part of unknown process from readings at known currents.
 
-        current, and either rate or count, are one value or a pair. With a pair, the lower
-        current places the part on the process line and the higher one sets its dead time.
+        current, and either rate or count, are one value or a pair. One reading places the part
+        on the MOS line. A pair places it in the plane of the MOS and res-cap lines, or on the
+        MOS line with its dead time scaled where the plane cannot hold it.
         """
         if (rate is None) == (count is None):
             raise ValueError("give either a rate or a count")

@@ -40,49 +40,18 @@ below the 32 to 35 uA at which IPD leaves VSS - 0.3 V at ss, 1.62 V and 0 C (ext
 
 ## Results
 
-The analog figures below come from run G: `.ci/run` on a clean clone of commit 6ee3092, which
-ran `signoff run` on the four drawn levels beside `signoff/petlux.toml` on 8 cores. It exited 0
-in 1663 s (27.7 min, while a flow run and other simulations shared the machine) with SIGNOFF
-PASS on all five configurations. Every block is drawn, so every bench simulates the extracted
-core, bias and buffer (Magic, capacitance only), joined by the top level with its wiring taken
-from the extraction of the drawn macro. Benches that hold a part of the core alone (leak, trip,
-jitter) stay on the schematic. Rows with mismatch ran 10 fixed-seed samples at each corner.
-Corners are tt 1.8 V 27 C, ss 1.62 V 0 C with high res and cap, and ff 1.98 V 70 C with low res
-and cap. The logic of that commit was the earlier counter, so the logic rows below come from
-`make logic-test` and `make flow` on commit 02bbe2a, which is the logic of this tree.
-Run H, `.ci/run` with `CI=true` and an empty HOME on a clean clone of commit 63abc65 with nothing
-else running, exited 0 in 1605 s (26.7 min) with SIGNOFF PASS on all five configurations. It
-gave the same analog figures as run G to the last digit, and the logic figures below. Its
-longest benches by CPU time were transfer and fullscale (30 mismatch runs each, about 4060 s
-each), overload (538 s), the model (509 s) and wake (349 s). The flow bench was the longest
-single run (332 s). Run K, the same command on commit 30a3234, exited 0 in 1557 s (26.0 min)
-with SIGNOFF PASS on all five configurations and the four faults caught. Its block decks for the
-model follow the loop more closely (`doc/failures.rst`), so the model rows below come from run K.
-The rate, compression, leakage, wake-up, power-down, active, start-up, overload, monotonic and
-jitter rows of run K were read against the table and gave run G's figures.
+The figures below come from run M: `.ci/run` with `CI=true` and an empty HOME on a clean clone
+of commit 829c7fc, with nothing else on the machine. It exited 0 in 1466 s (24.4 min) with
+SIGNOFF PASS on all six configurations: `signoff/petlux.toml` (51 of 51 rows, the five planted
+faults caught), the four drawn analog levels and the whole macro (DRC, LVS, extraction, LEF and
+its two power-down rows). Every bench of the whole converter simulates the extracted core, bias
+and buffer (Magic, capacitance only), joined by the analog top level's extracted wiring. Benches
+that hold a part of the core alone (leak, trip, jitter) stay on the schematic. Rows with
+mismatch run 10 fixed-seed samples at each corner. The corners are tt 1.8 V 27 C, ss 1.62 V 0 C
+with high res and cap, and ff 1.98 V 70 C with low res and cap. The earlier runs, the figures
+that only they record and the longest benches of each run are in [doc/runs.rst](doc/runs.rst).
 
-Run L, `.ci/run` with `CI=true` and an empty HOME on a clean clone of commit ee0cc46, is the
-first with the logic inside the macro. It exited 0 in 2216 s (36.9 min) with SIGNOFF PASS on all
-six configurations: `signoff/petlux.toml` (51 of 51 rows, the five planted faults caught), the
-four analog levels and the whole macro (`signoff/petlux_macro.toml`: DRC, LVS, extraction, LEF
-and its two power-down rows). That is over the 30 minutes allowed. Two to four other simulation
-jobs shared the machine throughout, and the runs of transfer and fullscale took 60% longer each
-than in run K, so the run does not say what a quiet machine gives. Its five longest benches, by
-the wall time of their runs summed, were transfer (30 runs, 6075 s), fullscale (30 runs,
-5978 s), the whole macro's power-down bench (3 runs, 1374 s), the analog part's fullscale
-(3 runs, 731 s) and wake (3 runs, 714 s). The rows below that run K measured gave the same
-figures in run L. The whole macro's rows are in "Layout" below.
-
-Run M, the same command on a clean clone of commit 829c7fc with nothing else running, exited 0
-in 1466 s (24.4 min) with SIGNOFF PASS on all six configurations: `signoff/petlux.toml` (51 of
-51 rows, the five planted faults caught), the four analog levels and the whole macro (DRC, LVS,
-extraction, LEF and its two power-down rows). Its five longest benches, by the wall time of
-their runs summed, were transfer (30 runs, 4508 s), fullscale (30 runs, 3841 s), the whole
-macro's power-down bench (3 runs, 1080 s), the analog part's fullscale (3 runs, 501 s) and the
-core's fullscale (3 runs, 434 s). The analog rows gave run L's figures; the flow and logic rows
-below come from run M.
-
-| Row | Limit | Worst | Where | Typical (tt) | Source | Status |
+| Row | Limit | Worst | Where | Typical (tt) | Netlist | Status |
 |---|---|---|---|---|---|---|
 | rate_1u, pulse rate at 1 uA | at least 12 MHz | 13.73 MHz | ss, sample 7 | 18.3 to 18.9 MHz | extracted macro | met, 14% margin |
 | macro_rate_1u, the same on the macro's own configuration | at least 12 MHz | 13.79 MHz | ss | 18.4 MHz | extracted macro, flat | met |
@@ -96,15 +65,15 @@ below come from run M.
 | function_tt and function, window count error | at most 1 LSB | 0 LSB | all | 0 LSB | extracted macro, logic in Icarus | met |
 | monotonic, least ratio of successive rates, 1 nA to 10 uA | at least 1 | 2.29 | ff | 2.41 | extracted macro | met |
 | startup, second pulse after the supply ramp | at most 5 us | 0.75 us | ss | 0.64 us | extracted macro | met |
-| logic_bench, self-checking testbench | 0 failures | 0 | | 0 failures, with the prescaler upset cases | RTL, run M | met |
-| logic_reset, unknown outputs after reset | 0 | 0 | | 0 | RTL, 02bbe2a | met |
+| logic_bench, self-checking testbench | 0 failures | 0 |  | 0 failures, with the prescaler upset cases | RTL | met |
+| logic_reset, unknown outputs after reset | 0 | 0 |  | 0 | RTL | met |
 | jitter, estimated from .noise (stretch) | below 1% | 0.12% | ff | 0.08% | schematic, estimate | met |
-| model_1n, model against the loop at 1 nA | within 3% | 0.14% | ff | 0.001% | model and extracted macro, run K | met |
-| model_100n, at 100 nA | within 3% | 0.094% | ff | 0.037% | model and extracted macro, run K | met |
-| model_1u, at 1 uA | within 3% | 0.081% | ff | 0.058% | model and extracted macro, run K | met |
-| linearity after correction, 7 currents from 1 nA to 1 uA (stretch) | within 0.5% | 0.091% | ff | 0.035% | model and extracted macro, run K | met |
-| flow_routed, route and antenna violations | 0 | 0 | | | stock flow, run M | met |
-| slack_slow, slack_fast, 5% derate | at least 0 ns | 0.033 and 0.153 ns | | | stock flow, run M | met, 33 ps at the slow corner |
+| model_1n, model against the loop at 1 nA | within 3% | 0.14% | ff | 0.001% | model and extracted macro | met |
+| model_100n, at 100 nA | within 3% | 0.094% | ff | 0.037% | model and extracted macro | met |
+| model_1u, at 1 uA | within 3% | 0.081% | ff | 0.058% | model and extracted macro | met |
+| linearity after correction, 7 currents from 1 nA to 1 uA (stretch) | within 0.5% | 0.091% | ff | 0.035% | model and extracted macro | met |
+| flow_routed, route and antenna violations | 0 | 0 |  |  | stock flow | met |
+| slack_slow, slack_fast, 5% derate | at least 0 ns | 0.033 and 0.153 ns |  |  | stock flow | met, 33 ps at the slow corner |
 
 The rate at ss and the compression at ff move against each other through the integration
 capacitor, so both keep margin on the extracted macro: 14% on the rate and 2.15 points on
@@ -114,66 +83,56 @@ trip, adds the kT/C reset noise of the node, and is 0.08% at tt. The photocurren
 noise, 1/sqrt(N) for the N electrons of a packet, is 0.18% of a period at tt (0.16 to 0.23% over
 the corners). It belongs to the input and is not part of the estimate.
 
-The project's own rows, all met in run G: no pulse without its own trip crossing at 1 uA and
-10 nA on every mismatch sample, no internal reset while PD is high, no more than 1 nA back into
-the supply in power-down (0.05 nA out of it at least), recovery at 1 uA within 0.001% after
-100 uA, PULSE still toggling at 216 MHz or more at 100 uA, trip swing 0.40 V (ff) to 0.75 V
-(ss), ramp pedestal within 2.1 mV, reset settled to 0.17 mV (0.23 mV at ff with 1.62 V), footer
-current settled in 31 ns or less, PULSE edges of 0.31 ns or less. Under bright light at ff,
-1.98 V and 0 C the least PULSE period is 2.49 ns at 100 uA and 1.94 ns at 1 mA, with high times
-of 1.32 and 1.30 ns and low times of 1.18 and 0.64 ns. The window counter's PULSE clock is these
-figures divided by 1.15, and the ``bright_*`` rows hold them there. On the logic of 1f5cc87 the
-routed netlist with the slow-corner SDF passes the self-checking testbench (0 failures in
-126068 checks) and the reset test (0 unknown outputs), and the pulse-width slacks are 0.162 ns
-(slow) and 0.436 ns (fast), all from ``make flow``. Four planted faults are caught in run G. The
-dummy driven by RSTB moves the pedestal to 60 to 108 mV, and the integration node routed beside
-RSTB without its shield moves it to 13 to 16 mV. The one-shot's timing resistor drawn 7 um long
-instead of 17 um leaves the node 2.7 to 4.6 mV short of VDD when the switch opens. The window sum
-left uncleared at the first window fails the logic testbench with 5377 failures on the RTL of
-02bbe2a (577 in run G, on the earlier counter).
+The project's own rows (pulse integrity, resets, recovery and the bright-light periods) and the
+planted faults' effects were recorded in run G, and [doc/runs.rst](doc/runs.rst) lists their
+figures. The whole macro's rows are in "Layout" below.
 
 The model rows run `model/bench.py` at each corner. It takes the model's parameters from block
 decks on the extracted blocks (`benches/model`: a forced trip sweep, open-loop ramps for the
 node's capacitance and the detector delay at each current, and the one-shot's reset for the
 reset width and the ramp's start), with the top level's wiring on the core's ports, and only
 then runs the whole loop at seven currents from 1 nA to 1 uA to compare. Outside CI, `make
-characterise` takes the same comparison from 100 pA to 10 uA. In its last run (run J, on commit
-0f72226) the model held the loop within 0.23% over that whole sweep at all three corners.
+characterise` takes the same comparison from 100 pA to 10 uA (`doc/characterisation.rst`).
 
 ## Temperature and supply
 
 The gain is 1/(C_node dV), and the swing is one |Vgs| of the lvt input, which falls 1.64 mV/K at
 every process, so the gain rises with temperature. `make grid` characterises it at five
 processes, with the MOS process apart from res and cap, each at 0, 27 and 70 C at 1.8 V and at
-1.62 and 1.98 V at 27 C, on the extracted macro. Run J gave these figures for the gain at 10 nA:
+1.62 and 1.98 V at 27 C, on the extracted macro. The grid run of `make grid` on commit e90b84a
+gave these figures for the gain at 10 nA, the same as run J's:
 
-| Process | Gain at 27 C, 1.8 V | Temperature coefficient | 0 to 70 C | Supply | Error after one calibration |
-|---|---|---|---|---|---|
-| ss, nominal res and cap | 17.42 kHz/nA | +2390 ppm/K | +17.8% | +8.0 %/V | 0.08% |
-| tt, nominal res and cap | 20.45 kHz/nA | +2832 ppm/K | +21.3% | +9.6 %/V | 0.05% |
-| ff, nominal res and cap | 24.70 kHz/nA | +3486 ppm/K | +26.6% | +11.5 %/V | 0.10% |
-| tt, res and cap high | 19.32 kHz/nA | +2844 ppm/K | +21.4% | +9.5 %/V | 0.86% |
-| tt, res and cap low | 21.58 kHz/nA | +2820 ppm/K | +21.2% | +9.7 %/V | 0.95% |
+| Process | Gain at 27 C, 1.8 V | Temperature coefficient | 0 to 70 C | Supply | Error after calibration | One point only |
+|---|---|---|---|---|---|---|
+| ss, nominal res and cap | 17.42 kHz/nA | +2390 ppm/K | +17.8% | +8.0 %/V | 0.10% | 0.08% |
+| tt, nominal res and cap | 20.45 kHz/nA | +2832 ppm/K | +21.3% | +9.6 %/V | 0.07% | 0.05% |
+| ff, nominal res and cap | 24.70 kHz/nA | +3486 ppm/K | +26.6% | +11.5 %/V | 0.12% | 0.10% |
+| tt, res and cap high | 19.32 kHz/nA | +2844 ppm/K | +21.4% | +9.5 %/V | 0.07% | 0.86% |
+| tt, res and cap low | 21.58 kHz/nA | +2820 ppm/K | +21.2% | +9.7 %/V | 0.07% | 0.92% |
 
 The model holds a parameter set from the block decks at each of those 25 points
-(`model/petlux_grid.json`), interpolates in temperature and supply, and takes the die
-temperature and supply in `rate`, `current_from_rate` and `current_from_count`. One count at a
-known current, temperature and supply calibrates a part without its process, and the last
-column is the error left over the grid's points at 10 nA, 100 nA and 1 uA. Off the grid the
-model with the process known holds the loop within 0.25%, and the calibrated correction within
-0.21% for the MOS processes and 0.78% for the res-cap corners. The datasheet shows how to
-correct a count, and gives the supply current from 1 nA to 1 uA.
+(`model/petlux_grid.json`), with tables from 100 pA to 10 uA, interpolates in temperature and
+supply, and takes the die temperature and supply in `rate`, `current_from_rate` and
+`current_from_count`. It raises an error outside the temperature, supply and current that the
+grid covers. Two counts at known currents (100 nA and 1 uA) at a known temperature and supply
+calibrate a part without its process, and the last two columns are the error left over the
+grid's points at 10 nA, 100 nA and 1 uA after that calibration and after one count at 100 nA
+alone. Off the grid the model with the process known holds the loop within 0.25% up to 1 uA and
+0.66% at 10 uA. The calibrated correction holds eleven off-grid points within 0.33% from 1 nA to
+1 uA, four of them at processes that the grid does not hold (sf, fs, and the specification's
+slow and fast corners with their res and cap), where one count left up to 0.79% at 1 uA. The
+datasheet shows how to correct a count, and gives the supply current from 1 nA to 1 uA.
 
 A footer current about three times the present one would cut the coefficient by a third, but it
 would raise the swing at ss above 0.8 V and the rate at 1 uA below 12 MHz, so the detector's
 bias is unchanged.
 
 Every row of the specification is built and met on the drawn analog part. `signoff/pending`
-holds three rows of the off-grid characterisation, none of them in CI: the calibrated correction
-between grid points at tt (0.11%) and ff (0.21%) against the 0.1% that the grid's own points
-give, and the res-cap corners (0.58 and 0.78%) against the aim of 0.5%. It also holds the whole
-macro's active current with its logic running (32.9 uA at tt against 30 uA, out of CI) and the
-macro's added wiring on IPD (0.11 fF over the 0.12 fF allowed in all).
+holds one row of the off-grid characterisation, out of CI: the calibrated correction at ff,
+70 C and 1.98 V (0.21% at 1 uA) against the 0.1% that the one-point calibration left over ff's
+grid points. It also holds the whole macro's active current with its logic running (32.9 uA at
+tt against 30 uA, out of CI) and the macro's added wiring on IPD (0.11 fF over the 0.12 fF
+allowed in all).
 
 ## Layout
 
@@ -303,8 +262,8 @@ are 0.6 um (signals) and 0.8 um (supplies) tall.
 | `make flow-gatesim` | Runs the self-checking testbench on the routed netlist with the kit's cell models, after `make flow`. |
 | `make macro-active` | Simulates the whole extracted macro at 100 nA with CLK at 50 MHz at the three corners and prints its supply current, with CLK stopped and running (`characterise/petlux_macro_active.toml`, 30 to 60 minutes a run). Kept out of CI. |
 | `make trip-shift` | Starts the integration node 3 mV above the detector's trip at the 1 nA slope on the whole extracted macro, with CLK stopped and at 50 MHz in four phases, at tt and ff (`characterise/petlux_trip_shift.toml`), and writes the trip shifts to `doc/trip_shift.rst` (`characterise/trip_shift.py`). Kept out of CI. |
-| `make characterise` | Compares the model with the extracted core from 100 pA to 10 uA at the three corners, records the wake-up trace and the supply current from 1 nA to 1 uA (`characterise/petlux_characterise.toml`), writes the datasheet's plots and `doc/characterisation.rst`, and then runs `make grid`. Kept out of CI. |
-| `make grid` | Takes the model's block parameters and the loop's gain at five MOS and res-cap processes, each at 0, 27 and 70 C at 1.8 V and at 1.62 and 1.98 V at 27 C (`characterise/petlux_grid.toml`), writes them to `model/petlux_grid.json`, holds that grid against the loop at one point off the grid for each process and at two corners of the range (`characterise/petlux_off_grid.toml`), and writes `doc/temperature.rst` and its plots. Kept out of CI. |
+| `make characterise` | Compares the model with the extracted core from 100 pA to 10 uA at the three corners, records the wake-up trace and the supply current from 1 nA to 1 uA (`characterise/petlux_characterise.toml`), writes the datasheet's plots and `doc/model_sweep.rst`, and then runs `make grid`. Kept out of CI. |
+| `make grid` | Takes the model's block parameters and the loop's gain at five MOS and res-cap processes, each at 0, 27 and 70 C at 1.8 V and at 1.62 and 1.98 V at 27 C (`characterise/petlux_grid.toml`), writes them to `model/petlux_grid.json`, holds that grid against the loop at eleven points off it, among them four processes that the grid does not hold (`characterise/petlux_off_grid.toml`), and writes `doc/temperature.rst` and its plots. The grid takes about 35 minutes with two cores and the off-grid points about 8 (`doc/characterisation.rst`). Kept out of CI. |
 
 `.ci/run` installs what these need and calls `make test`.
 
