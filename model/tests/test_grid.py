@@ -321,9 +321,9 @@ def test_shipped_grid_calibrates_each_of_its_processes():
         assert gains == sorted(gains)
 
 
-# The loop's rates on the extracted analog part above the specified range: the grid point from
-# the grid run of make grid on e90b84a, and the two far corners of the range from its off-grid
-# run. They must be taken again whenever the grid is made again.
+# The loop's rates on the extracted analog part above the specified range: tt's grid point from
+# the grid run of make grid on e90b84a, and the far corners of the range at ff and ss from the
+# off-grid run on 422c366. They must be taken again whenever the grid is made again.
 LOOP_ABOVE_RANGE = [
     # process, temperature, supply, current, loop rate (Hz), tolerance
     ("tt", 27.0, 1.8, 3e-6, 48.0916e6, 0.002),
