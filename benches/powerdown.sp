@@ -22,6 +22,11 @@ let t = time[1,n-1]
 let rise = not(above[0,n-2]) and above[1,n-1] and (t lt 3u)
 let pulses = floor(mean(rise)*length(rise) + 0.5)
 
+* The reset switch must hold the node at VDD under light while PD is high, in either range.
+meas tran ipd_low min v(ipd) from=1u to=2.9u
+meas tran vdd_pd find v(vdd) at=2.9u
+let ipd_drop_mv = (vdd_pd - ipd_low)*1000
+
 * internal resets while PD is high, one more if RST starts high
 let rst_up = v(xdut.rst) gt half
 let rst_rise = not(rst_up[0,n-2]) and rst_up[1,n-1] and (t lt 3u)
@@ -33,6 +38,7 @@ if tawake > 3u
   echo "ivdd_na = $&ivdd_na"
   echo "pulses = $&pulses"
   echo "rst_pulses = $&rst_pulses"
+  echo "ipd_drop_mv = $&ipd_drop_mv"
 end
 .endc
 .end

@@ -25,17 +25,25 @@ set ratio_min = 1e3
 set previous = 0
 set top = 0
 
-* two periods from the third pulse at each step, half a decade apart
+* Periods from the third pulse at each step, half a decade apart: two below 300 nA, and twenty
+* from there up, where the loop nears its top rate and successive periods alternate by about 0.1%.
 foreach current 10p 30p 100p 300p 1n 3n 10n 30n 100n 300n 1u 3u 10u
   alter iph dc=$current
-  let stop = 250n + 4*8f/$current
+  let now = $current
+  let periods = 2
+  if now ge 300n
+    let periods = 20
+  end
+  let last = 3 + periods
+  let stop = 250n + (periods + 2)*8f/$current
   let step = stop/5000
   tran $&step $&stop
   let half = v(vdd)[0]/2
   meas tran t3 when v(pulse)=half rise=3
-  meas tran t5 when v(pulse)=half rise=5
-  let rate = 2/(t5 - t3)
+  meas tran t5 when v(pulse)=half rise=$&last
+  let rate = periods/(t5 - t3)
   echo "rate_$current = $&rate"
+  set rate_$current = $&rate
   if $previous > 0
     let ratio = rate/$previous
     if ratio < $ratio_min
@@ -45,6 +53,10 @@ foreach current 10p 30p 100p 300p 1n 3n 10n 30n 100n 300n 1u 3u 10u
   set previous = $&rate
 end
 echo "rate_ratio_min = $ratio_min"
+
+* The saturation current is where the slope at 1 nA reaches the top rate at 10 uA.
+let saturation_ua = $rate_10u/($rate_1n/1n)*1e6
+echo "saturation_ua = $&saturation_ua"
 
 * 30 uA, the rating: IPD's lowest level in the running loop from 200 ns, and over the whole run
 * with the wake-up, where the clamp's bias is still rising

@@ -666,3 +666,92 @@ plane placed the res-cap corners on their own line and held them within 0.23%, b
 read 0.58% off. The kept form uses the plane for a part that it places within a quarter step of
 the grid's square and the scaled line for any other. The margin was chosen on the same run, and
 the off-grid run on 2995155 gave the same figures with it.
+
+The packet did not settle inside the pulse at ss
+------------------------------------------------
+
+The plan closed the packet switch for each one-shot pulse and shared M into the node within it.
+At ss, 1.62 V and 0 C the node sits near 0.9 V, so a PMOS packet switch with its gate at VSS is
+barely on by the end of the share, and the node's trip level is too high for an NMOS. With
+the switch's body at VDD, M was still 135 mV above the node when the 2 ns pulse ended (about
+a fifth of the packet short), and 64 mV with the body tied to M (``benches/packet.sp`` at
+ss on the schematic). A wider switch would have settled, but its channel charge at ff would
+have been larger than the packet there. The switch now joins M to the node between pulses,
+and each pulse opens it, precharges M and closes it again, so the share has the whole period.
+Its body stays on M. The half of its channel charge that goes to M at each opening is lost
+to the precharge, so its dummy sits on M, on during the pulse.
+
+The first packet capacitor left too little gain ratio with cap high
+-------------------------------------------------------------------
+
+With a 1.8 x 1.8 um MIM the gain ratio at 1 nA was 8.2 at tt on the schematic. Replacing both
+switches by ideal ones moved every corner by the same 8 to 9%, so the switches' leftover charge
+was not the cause. The kit's MIM is ``2 fF/um2 x (w + dw)(l + dw)`` with both the area term and
+dw moving with the cap corner, so a 1.5 um plate moves by about +25 and -21% while the node,
+with its fixed 30 fF photodiode, moves by about half that. The ratio is therefore least with cap
+high (ss). The plate is now 1.5 x 1.5 um: 9.9 at ss, 11.0 at tt and 12.8 at ff on the
+schematic (``benches/range_gain.sp``).
+
+Narrow switches leaked into the node at ff
+------------------------------------------
+
+With the packet and precharge switches at W 0.42 um and L 0.25 um, the node leaked 9.2 pA at
+ff and 70 C in either range (``benches/leak.sp``), against 0.45 pA without the packet switch
+and a limit of 5 pA for RANGE = 1. The reset switch at W 4 um and the same L leaks under 1 pA,
+so the narrow device's threshold is lower. At L 0.35 um the node leaks 0.8 pA (RANGE = 0)
+and 0.7 pA (RANGE = 1, where the precharge leaks through the closed packet switch). The
+precharge then needed W 0.84 um to finish inside the ss pulse: at W 0.42 um M reached only
+1.41 of 1.62 V.
+
+PULSE ran too fast for the counter under heavy light in RANGE = 1
+-----------------------------------------------------------------
+
+In RANGE = 1 a packet cannot lift the node back above the trip under heavy light, so the
+detector fired again as soon as the reset clear let go. At ff, 1.98 V and 0 C PULSE came every
+1.49 ns at 100 uA with low times of 0.42 ns, against the 1.58 ns and 0.53 ns of the window
+counter's PULSE clock (``benches/bright.sp`` with ``range = 1``). Holding the detector's node X
+low for longer did not help, because the overdriven lvt input overpowers any hold device of
+reasonable size. The one-shot now gives HOLD, which keeps TRIG low from the pulse until the
+packet switch has been closed for a delay, and TRIG takes it as a third input. The period
+there is now 2.88 ns with 1.76 ns low.
+
+The overload clamp was too weak at ff
+-------------------------------------
+
+With the clamp at W 1 um and L 1 um, IPD went to -0.45 V at 30 uA in RANGE = 1 at tt, and at
+W 3 um to -0.37 V at ff, against -0.3 V. A DC check of the clamp alone gave more than 80 uA at
+-0.25 V, but in the running loop the detector's input couples each X edge down onto the node
+by some 60 mV. At W 4 um and L 0.5 um IPD stays above -0.26 V (``benches/range_monotonic.sp``).
+
+The one-shot rested at mid-supply at 10 pA
+------------------------------------------
+
+At 10 pA in RANGE = 1 the node crosses the trip at 0.1 mV/us, and TRIG took microseconds to
+rise. At ss, 1.62 V and 0 C the one-shot then settled with Q at 0.67 V, D at 0.74 V and DONE
+at 0.71 V for 0.8 ms, with no pulse, while the node ran on below the trip. With TRIG high the
+one-shot's RC loop is a single pole with negative feedback, so that midpoint is stable. DONE's
+pull-down is now split with a feedback device across its lower half, which gives DONE
+hysteresis above its old threshold, and the reset width stays within 2% of what it was. A second stall at
+ff, with TRIG at mid-supply, went away with steps of 20 ns, so it was the solver holding an
+unstable point with its 1 us steps. SETB now snaps through its threshold once it starts to
+fall, through a weak device on the set stack, so that the latch no longer follows a slow TRIG.
+Hysteresis on X or on XB was tried first and dropped, because the detector's forced DC sweeps
+(``trip``, ``jitter`` and the model's trip deck) then jumped between branches.
+
+Long-channel delay stages broke the break-before-make at ss
+-----------------------------------------------------------
+
+The first interlock looped PKB and PCB back through two inverters, the second with L 0.8 um,
+which gave 222 ps at ff. At ss, 1.62 V and 0 C those stages were so slow that the precharge
+came on only after the pulse had ended, while the packet switch was closing, and the two
+overlapped. Six minimum inverters in each loop give 154 ps at ff and 467 ps at ss.
+
+The default tolerances let 10 pA packets wander
+-----------------------------------------------
+
+In RANGE = 1 at 10 to 30 pA the rate came out 11% low at one current and 14% high at another,
+and single packets varied from 28 to 60 mV. ngspice's default abstol (1 pA) is a tenth of the
+photocurrent and its chgtol (10 fC) twice a packet. The RANGE = 1 benches set ``abstol=1e-14``
+and ``chgtol=1e-16``, which hold the rate within 0.02% of runs with a hundred times tighter
+tolerances, and ``gmin=1e-15``, because the default 1e-12 S across each junction adds about
+1 pA per volt to the node.
