@@ -17,6 +17,10 @@ cdiode ipd 0 30f
 * PD through 1 kOhm
 rpd pdsrc pd 1k
 
+* RANGE = 0 through 1 kOhm
+vrange rangesrc 0 0
+rrange rangesrc range 1k
+
 * window select, 64 clk cycles
 vwsel0 wsel0 0 0
 vwsel1 wsel1 0 0
@@ -42,7 +46,7 @@ ccount15 count15 0 5f
 covf ovf 0 5f
 cready ready 0 5f
 
-xdut ipd ibias pd pulse clk wsel0 wsel1
+xdut ipd ibias pd range pulse clk wsel0 wsel1
 + count0 count1 count2 count3 count4 count5 count6 count7
 + count8 count9 count10 count11 count12 count13 count14 count15
 + ovf ready vdd 0 petlux

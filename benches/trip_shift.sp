@@ -35,7 +35,11 @@ cpulse pulse 0 100f
 vclk clk 0 pulse(0 0 0 0.15n 0.15n 9.85n 20n)
 vwsel wsel 0 0
 
-xdut ipd ibias pd pulse clk wsel wsel
+* RANGE = 0 through 1 kOhm
+vrange rangesrc 0 0
+rrange rangesrc range 1k
+
+xdut ipd ibias pd range pulse clk wsel wsel
 + count0 count1 count2 count3 count4 count5 count6 count7
 + count8 count9 count10 count11 count12 count13 count14 count15 ovf ready vdd 0 petlux
 

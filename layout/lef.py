@@ -29,6 +29,7 @@ PORTS = {
     "IPD": ("INOUT", "ANALOG"),
     "IBIAS": ("INPUT", "ANALOG"),
     "PD": ("INPUT", "SIGNAL"),
+    "RANGE": ("INPUT", "SIGNAL"),
     "CLK": ("INPUT", "CLOCK"),
     "WSEL": ("INPUT", "SIGNAL"),
     "PULSE": ("OUTPUT", "SIGNAL"),
@@ -107,7 +108,7 @@ for metal, (_, pin_layer, text_layer) in METALS.items():
         if not hits:
             sys.exit(f"label {name} on {metal} has no pin shape under it")
         pins.setdefault(name, []).extend((metal, b) for b in hits)
-for name in ("IPD", "IBIAS", "PD", "PULSE", "VDD", "VSS"):
+for name in ("IPD", "IBIAS", "PD", "RANGE", "PULSE", "VDD", "VSS"):
     if name not in pins:
         sys.exit(f"no pin shape for {name}")
 

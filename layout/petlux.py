@@ -91,13 +91,13 @@ def tap_bar(x1, y1, x2, y2, contacts=None, gap=None):
         box("met1", x1, cy - 0.24, x2, cy + 0.24)
 
 
-# placement: the logic at the origin, the analog part above it with its PULSE pin over the
-# logic's pulse pin
+# placement: the logic at the origin, the analog part above it at the left edge, leaving room
+# for its tap ring
 analog_pins = pins(analog)
 logic_pins = pins(logic)
 die = logic.dbbox()
 analog_box = analog.dbbox()
-x_analog = snap(logic_pins["pulse"][1].center().x - analog_pins["PULSE"][1].center().x)
+x_analog = snap(EDGE + 0.125 + 0.41 + RING_GAP + 0.025)
 y_analog = snap(die.top + CHANNEL)
 top.insert(db.DCellInstArray(logic.cell_index(), db.DTrans(0, 0)))
 top.insert(db.DCellInstArray(analog.cell_index(), db.DTrans(x_analog, y_analog)))
@@ -108,7 +108,10 @@ def analog_pin(name):
 
 
 # tap ring around the analog part, tied to VSS
+# The analog part's top edge is the core's VSS rail, whose p-implant needs 0.38 um more from the
+# ring's (psdm.1) than the other edges give.
 inner = analog_box.moved(db.DVector(x_analog, y_analog)).enlarged(RING_GAP, RING_GAP)
+inner = db.DBox(inner.left, inner.bottom, inner.right, snap(inner.top + 0.3))
 ring = 0.41
 if inner.left - ring - 0.125 < EDGE:
     raise SystemExit("no room for the tap ring left of the analog part")
@@ -136,9 +139,11 @@ for net in ("VDD", "VSS"):
     pin("met4", net, straps[net])
 
 # tracks in the channel, upwards from the logic's top edge
+# RANGE runs above PD, because its met2 must pass the logic's pd pin to reach its own.
 y_pd = snap(die.top + 1.2)
-y_pulse = snap(die.top + 2.2)
-y_ibias = snap(die.top + 3.2)
+y_range = snap(die.top + 1.9)
+y_pulse = snap(die.top + 2.6)
+y_ibias = snap(die.top + 3.6)
 y_vdd, y_vss = y_pulse, y_ibias
 
 
@@ -148,24 +153,38 @@ def via_stack(x, y, count=2):
         via3(x + (n - (count - 1) / 2) * 0.5, y)
 
 
-# PULSE: the buffer's output straight down onto the logic's pin, and left to the macro's pin
+# PULSE: the buffer's output down and across to the logic's pin, and left to the macro's pin
 pulse = analog_pin("PULSE")
 logic_pulse = logic_pins["pulse"][1]
 x = pulse.center().x
 box("met2", logic_pulse.left, logic_pulse.bottom, logic_pulse.right, die.top + 0.74)
-via2(x, die.top + 0.6)
-met3_line([(x, pulse.bottom), (x, die.top + 0.6)])
+via2(logic_pulse.center().x, die.top + 0.6)
+met3_line([(x, pulse.bottom), (x, die.top + 0.6), (logic_pulse.center().x, die.top + 0.6)])
 met3_line([(x, y_pulse), (WIRE / 2, y_pulse)])
 pin("met3", "PULSE", db.DBox(0, y_pulse - WIRE / 2, 0.6, y_pulse + WIRE / 2))
 
-# PD: from the macro's pin on met2 to the logic's pin and up to the analog part's
+# PD: from the macro's pin on met2 to the logic's pin and up to the analog part's. Past the
+# logic's pin it goes on met3, clear of the stub up to RANGE's track.
 pd = analog_pin("PD")
 logic_pd = logic_pins["pd"][1]
-box("met2", 0, y_pd - WIRE / 2, max(logic_pd.right, pd.center().x + 0.185), y_pd + WIRE / 2)
+logic_range = logic_pins["range"][1]
+x_pd = logic_pd.center().x
+box("met2", 0, y_pd - WIRE / 2, logic_pd.right, y_pd + WIRE / 2)
 box("met2", logic_pd.left, logic_pd.bottom, logic_pd.right, y_pd + WIRE / 2)
-via2(pd.center().x, y_pd)
-met3_line([(pd.center().x, pd.bottom), (pd.center().x, y_pd)])
+via2(x_pd, y_pd)
+met3_line([(pd.center().x, pd.bottom), (pd.center().x, y_pd), (x_pd, y_pd)])
 pin("met2", "PD", db.DBox(0, y_pd - WIRE / 2, 0.6, y_pd + WIRE / 2))
+
+# RANGE: from the macro's pin beside PD's to the logic's pin and up to the analog part's
+rng = analog_pin("RANGE")
+x_range = rng.center().x
+if x_range < max(logic_pins["pulse"][1].right, pulse.center().x) + 0.6:
+    raise SystemExit("the analog part's RANGE pin would cross PULSE's wire")
+box("met2", 0, y_range - WIRE / 2, max(logic_range.right, x_range + 0.185), y_range + WIRE / 2)
+box("met2", logic_range.left, logic_range.bottom, logic_range.right, y_range + WIRE / 2)
+via2(x_range, y_range)
+met3_line([(x_range, rng.bottom), (x_range, y_range)])
+pin("met2", "RANGE", db.DBox(0, y_range - WIRE / 2, 0.6, y_range + WIRE / 2))
 
 # IBIAS: down from the bias and left to the macro's edge
 ibias = analog_pin("IBIAS")

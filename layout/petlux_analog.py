@@ -62,11 +62,15 @@ def place(name, x, y):
     return x, y
 
 
+# met3 that goes down from a core track keeps clear of the core's risers and of each other
+taken = [riser[0] for riser in core_geometry["risers"]]
+
+
 def landing(net, wanted, low, high):
     """A via2 spot on a core track, near wanted: (x, side). Its met2 must stand 0.01 um out of the
     0.26 um track on one side, so that side's neighbouring track must be absent there."""
     y = tracks[net][0][1]
-    taken = [px for px, _ in tracks[net]]
+    on_track = [px for px, _ in tracks[net]]
     spans = {}
     for other, points in tracks.items():
         spans.setdefault(round(points[0][1], 3), []).append((min(p[0] for p in points) - 0.2, max(p[0] for p in points) + 0.2))
@@ -75,17 +79,19 @@ def landing(net, wanted, low, high):
         row = spans.get(round(y + side * core.TRACK_PITCH, 3), [])
         return all(x + 0.185 + 0.14 <= left or x - 0.185 - 0.14 >= right for left, right in row)
 
-    lo, hi = min(taken), max(taken)
+    lo, hi = min(on_track), max(on_track)
     best = None
     for step in range(int((hi - lo) / 0.05) + 1):
         x = snap(lo + step * 0.05)
-        if not low <= x <= high or any(abs(x - t) < CLEAR for t in taken):
+        if not low <= x <= high or any(abs(x - t) < CLEAR for t in on_track) \
+                or any(abs(x - t) < core.RISER_PITCH for t in taken):
             continue
         for side in (1, -1):
             if free(x, side) and (best is None or abs(x - wanted) < abs(best[0] - wanted)):
                 best = (x, side)
     if best is None:
         raise SystemExit(f"no free landing on the {net} track between {low} and {high}")
+    taken.append(best[0])
     return best
 
 
@@ -116,7 +122,17 @@ core_box = extent(cells["petlux_core"])
 bias_box = extent(cells["petlux_bias"])
 obuf_box = extent(cells["petlux_obuf"])
 place("petlux_core", 0, 0)
-strip_top = snap(core_box.bottom - GAP)
+# The timing capacitor hangs below the core's right end, so the strip goes under the rows beside it.
+ctime = [polygon.bbox().to_dtype(0.001) for polygon in db.Region(
+    cells["petlux_core"].begin_shapes_rec(layout.layer(*core.LAYERS["capm"]))).each()
+    if polygon.bbox().top < core_geometry["y_vss"] * 1000]
+assert len(ctime) == 1, "the timing capacitor is not under the core's VSS rail"
+ctime = ctime[0]
+beside = db.Region()
+for layer in set(core.LAYERS) - {"boundary"}:
+    beside += db.Region(cells["petlux_core"].begin_shapes_rec(layout.layer(*core.LAYERS[layer])))
+beside &= db.Region(db.DBox(core_box.left, core_box.bottom, ctime.left - 1.0, core_box.top).to_itype(0.001))
+strip_top = snap(beside.bbox().bottom / 1000 - GAP)
 
 # The bias sits under the footer, so NB drops straight from its track to the bias.
 nb_pad = pad(cells["petlux_bias"], "NB")
@@ -169,6 +185,26 @@ for x, y in (bias_pd, obuf_pd):
     box("met2", x - 0.15, y, x + 0.15, y_bus)
 box("met2", min(bias_pd[0], x_pd) - 0.15, y_bus - 0.15, max(obuf_pd[0], x_pd) + 0.15, y_bus + 0.15)
 
+# RANGE, from its track in the packet band straight down through the rows to its pin beside
+# PD's. The track may be stretched to reach a spot where a neighbouring track leaves room.
+ctime_left = ctime.left - 0.14 - core.RISER_PITCH
+track_rows = core.spans_by_row(tracks)
+x_range = None
+for step in range(int((ctime_left - x_pd) / 0.05) + 1):
+    x = snap(x_pd + core.RISER_PITCH + step * 0.05)
+    if x > ctime_left or jog[0] < x < jog[1] or any(abs(x - t) < core.RISER_PITCH for t in taken):
+        continue
+    range_side = core.landing_side(track_rows, tracks["RANGE"], "RANGE", x)
+    if range_side is not None:
+        x_range = x
+        break
+if x_range is None:
+    raise SystemExit("no free landing on the RANGE track right of PD")
+taken.append(x_range)
+range_track_y = track_via("RANGE", x_range, range_side)
+range_xs = [p[0] for p in tracks["RANGE"]]
+box("met2", min(range_xs + [x_range]) - 0.2, range_track_y - 0.13, max(range_xs + [x_range]) + 0.2, range_track_y + 0.13)
+
 # supply straps right of everything, rails extended to them
 right = max(core_box.right, strip_right)
 x_vdd = snap(right + 1.0 + STRAP / 2)
@@ -202,7 +238,7 @@ box("met1", bias_at[0] + bias_box.left, strip_vdd[0] - 0.24, x_vdd + STRAP / 2, 
 stack(x_vdd, strip_vdd[0])
 box("met2", bias_at[0] + bias_box.left, y_spine - 0.2, x_vss + STRAP / 2, y_spine + 0.2)
 via2(x_vss, y_spine)
-pins_x = (bias_ibias[0], obuf_out[0], x_pd)
+pins_x = (bias_ibias[0], obuf_out[0], x_pd, x_range)
 for name, origin, cell_box in (("petlux_bias", bias_at, bias_box), ("petlux_obuf", obuf_at, obuf_box)):
     y_rail = snap(origin[1] + rail_y(cells[name], "VSS"))
     left, width = origin[0] + cell_box.left, cell_box.width()
@@ -219,14 +255,14 @@ for name, (x, y) in (("IBIAS", bias_ibias), ("PULSE", obuf_out)):
     pin("met3", name, x - WIRE / 2, y_macro_bottom, x + WIRE / 2, y_macro_bottom + 0.6)
 met3_line([(x_pd, pd_track_y), (x_pd, y_macro_bottom + WIRE / 2)])
 pin("met3", "PD", x_pd - WIRE / 2, y_macro_bottom, x_pd + WIRE / 2, y_macro_bottom + 0.6)
+met3_line([(x_range, range_track_y), (x_range, y_macro_bottom + WIRE / 2)])
+pin("met3", "RANGE", x_range - WIRE / 2, y_macro_bottom, x_range + WIRE / 2, y_macro_bottom + 0.6)
 pin("met3", "VDD", x_vdd - STRAP / 2, y_macro_bottom, x_vdd + STRAP / 2, y_macro_bottom + STRAP)
 pin("met3", "VSS", x_vss - STRAP / 2, y_macro_bottom, x_vss + STRAP / 2, y_macro_bottom + STRAP)
 
 # IPD on met4 at the left edge, straight onto the integration capacitor's top plate, so the top
 # level adds almost nothing to the integration node
-plates = sorted((p.bbox() for p in db.Region(cells["petlux_core"].begin_shapes_rec(layout.layer(*core.LAYERS["capm"]))).each()),
-                key=lambda b: b.left)
-plate = plates[0].to_dtype(0.001)
+plate = core_geometry["cint"]
 x_edge = snap(min(core_box.left, bias_at[0] + bias_box.left) - 0.3)
 y_ipd = snap(plate.center().y)
 pin("met4", "IPD", x_edge, y_ipd - 0.5, snap(plate.left + 0.5), y_ipd + 0.5)

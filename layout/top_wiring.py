@@ -13,7 +13,7 @@ OUT = os.path.join(ROOT, "build", "layout", f"{TOP}_wiring.spice")
 # The core's nets go into their own subcircuit, so that the model's block decks can load the core
 # with the same wiring as the analog top does.
 CORE_NETS = ("IPD", "NB", "PD", "RST")
-OTHER_NETS = ("IBIAS", "PULSE")
+OTHER_NETS = ("IBIAS", "PULSE", "RANGE")
 SUPPLIES = ("VDD", "VSS")
 
 
