@@ -666,3 +666,72 @@ plane placed the res-cap corners on their own line and held them within 0.23%, b
 read 0.58% off. The kept form uses the plane for a part that it places within a quarter step of
 the grid's square and the scaled line for any other. The margin was chosen on the same run, and
 the off-grid run on 2995155 gave the same figures with it.
+
+Strips of one column touched across the channel
+-----------------------------------------------
+
+The first drawing of the low-light range failed LVS with PCB joined to QP2 and PKBD in the packet
+band and DONE joined to DONEN in the one-shot, while DRC was clean. The layout script kept a
+node's contact clear of the gate pads of its own strip only, so a node of a second strip in the
+same column ran its met1 up the channel across a gate pad of the other row. Met1 shapes that
+touch merge, so neither DRC deck can see them. Strips of a column now share their leading gates
+in pairs, a node keeps clear of the gate pads of the strip beside it, a later strip that shares
+no gate is placed past everything before it, and the script checks every pair of met1 shapes of
+different nets that it draws in a band before it writes the GDS.
+
+The VSS strap between the bands crossed a gate track
+----------------------------------------------------
+
+LVS then found PKBE on VSS. The met2 strap that joins the packet band's VSS rail to the rows'
+was placed 0.65 um past the D island at the rows' right end, but the packet band ends 0.7 um
+further right, so the strap crossed the PKBE track. The strap now stands past the ends of both
+bands' tracks.
+
+Fingers of unequal width under one diffusion
+--------------------------------------------
+
+Putting the TRIG gate's new HOLD device (W 2 um) in one strip with its 1.5 um neighbours failed
+Magic's poly.7, because the step in width sat 0.1 um from the wider gate. Moving the precharge
+switch (W 0.84 um) into one strip with its 0.42 um dummy made LVS read the dummy as W 0.485 um,
+because the wider diffusion round the shared contact reached under the dummy's gate. A step on
+an uncontacted node now lies 0.255 um past the wider gate, and a contact beside a narrower gate
+stands L/2 + 0.23 um from it.
+
+Islands beside the new capacitors
+---------------------------------
+
+The first islands for IPD and M stood 0.3 um from the MIM bottom plates, which met3.2 allows
+but capm.2b does not. A bottom plate needs 1.2 um from other met3 (KLayout) and a capm edge
+1.34 um (Magic capm.11). The integration capacitor now sits 1.2 um above the IPD island, and the
+packet capacitor 1.34 um above the M island.
+
+The analog part ran onto the logic's VDD strap
+----------------------------------------------
+
+With the integration capacitor moved over the rows, the output buffer moved 6.1 um to the left
+inside the analog part. The macro placed the analog part with its PULSE pin over the logic's
+pulse pin, which put its right edge over the logic's VDD strap. The analog part now sits at the
+macro's left edge, 0.86 um in as before, and PULSE reaches the logic's pin through a met3 jog.
+
+The analog part's top edge is now a p-tap rail
+----------------------------------------------
+
+The packet band's VSS rail is the core's top edge, and its p-implant stood 0.175 um from that of
+the tap ring's top bar (KLayout psdm.1, 0.38 um). The ring's top bar moved 0.3 um up.
+
+Wiring on M above the schematic's
+---------------------------------
+
+On the schematic, M carries 9.11 fF at tt, 3.66 fF of it beside the packet capacitor. The first
+drawing of the packet band gave 12.04 fF on its extraction, 6.60 fF beside the capacitor, with
+0.22 fF to PKB against 0.08 fF to PK, so the packet switch's gate wiring put about 0.26 fC of
+uncancelled charge into each packet. Both figures come from an AC run at 1 MHz into M on the
+flat extraction at tt, with PKB and PCB held at VDD (both switches open, both dummies on) and
+M at 1.3 V. A VSS shield on the packet band's top track over both switch columns, and the
+precharge switch drawn as one finger beside its dummy, so that M no longer crosses its VDD
+contact, brought M to 11.12 fF, 5.68 fF beside the capacitor, with 0.075 fF to PKB and 0.079 fF
+to PK (commit 00d43e4). The 2.0 fF that the layout still adds is wiring (2.35 fF of capacitors
+on M in the extraction), mostly the packet switch's own well (about 0.3 fF to the substrate),
+the M track between the wells and the capacitor's island. From C_p and C_node alone we estimate
+the low-light gain about 15% lower on the extraction than on the schematic at equal device
+sizes. No RANGE = 1 row was run on the extraction.
