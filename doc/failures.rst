@@ -683,8 +683,8 @@ The VSS strap between the bands crossed a gate track
 ----------------------------------------------------
 
 LVS then found PKBE on VSS. The met2 strap that joins the packet band's VSS rail to the rows'
-was placed 0.65 um past the D island at the rows' right end, but the packet band ends 0.7 um
-further right, so the strap crossed the PKBE track. The strap now stands past the ends of both
+was placed 0.65 um past the D island at the rows' right end, but the packet band reaches
+further right than the rows, so the strap crossed the PKBE track. The strap now stands past the ends of both
 bands' tracks.
 
 Fingers of unequal width under one diffusion
