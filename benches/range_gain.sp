@@ -20,24 +20,27 @@ iph ipd 0 1n
 set num_threads=1
 save ipd vdd pulse
 
-* RANGE = 0: two whole periods after the first
+* RANGE = 0: one whole period after the pre-discharge's pulse
 alter vrange dc=0
-tran 10n 220u
+tran 50n 140u
 let half = v(vdd)[0]/2
 let vrange_high = v(vdd)[0]
-meas tran ta when v(pulse)=half rise=2
-meas tran tb when v(pulse)=half rise=4
-let period0 = (tb - ta)/2
+meas tran ta when v(pulse)=half rise=1
+meas tran tb when v(pulse)=half rise=2
+let period0 = tb - ta
+let tstop1 = 0.75*period0 + 2u
 set half = $&half
 set period0 = $&period0
+set tstop1 = $&tstop1
 
-* RANGE = 1: four periods once the node has settled
+* RANGE = 1: two periods once the first packet has set M's charge. The run covers two periods
+* down to a gain ratio of 5.
 set vrange_high = $&vrange_high
 alter vrange dc=$vrange_high
-tran 5n 50u
-meas tran tc when v(pulse)=$half rise=3
-meas tran td when v(pulse)=$half rise=7
-let period1 = (td - tc)/4
+tran 20n $tstop1
+meas tran tc when v(pulse)=$half rise=2
+meas tran td when v(pulse)=$half rise=4
+let period1 = (td - tc)/2
 let gain_ratio = $period0/period1
 let period0_us = $period0*1e6
 let period1_us = period1*1e6

@@ -35,8 +35,9 @@ foreach current 10p 30p 100p 300p 1n 3n 10n 30n 100n 300n 1u 3u 10u
     let periods = 20
   end
   let last = 3 + periods
-  let stop = 250n + (periods + 2)*8f/$current
-  let step = stop/5000
+  * a packet is at most about 8 fC, and the leakage slows the lowest steps by up to a third
+  let stop = 250n + (periods + 2)*12f/$current
+  let step = stop/1500
   tran $&step $&stop
   let half = v(vdd)[0]/2
   meas tran t3 when v(pulse)=half rise=3
@@ -61,7 +62,7 @@ echo "saturation_ua = $&saturation_ua"
 * 30 uA, the rating: IPD's lowest level in the running loop from 200 ns, and over the whole run
 * with the wake-up, where the clamp's bias is still rising
 alter iph dc=30u
-tran 10p 400n
+tran 50p 400n
 let ipd_min = 99
 let ipd_wake_min = 99
 meas tran ipd_min min v(ipd) from=200n

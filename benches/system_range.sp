@@ -31,7 +31,7 @@ xctrl clk pd pulse wsel1 wsel0 range
 save v(vdd) v(pd) v(pulse) v(ready) v(ovf)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
-tran 50p 4.6u
+tran 100p 7u
 let vsup = v(vdd)[0]
 let half = vsup/2
 let low = 0.1*vsup

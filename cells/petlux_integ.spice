@@ -29,11 +29,11 @@ xcint IPD VSS sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75
 * In RANGE = 1 the packet switch joins M to the node between pulses. Each pulse opens it,
 * precharges M to VDD and closes it again, so every packet returns C_p times the swing from the
 * node's level to VDD, and the share settles over the whole period and not inside the pulse.
-* The gain is then about C_node / C_p times that of RANGE = 0. 1.5 x 1.5 um is 5.4 fF at tt and
-* near 8 fF on M with the switches, a ratio of 11 at tt. The small MIM moves more with the cap
-* corner than C_int and the fixed photodiode, so the ratio is least with cap high (9.9 at ss).
-* A larger MIM took that corner towards the limit of 8.
-xcpacket M VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* The gain is then about C_node / C_p times that of RANGE = 0. 1.3 x 1.3 um is 4.2 fF at tt and
+* 8.6 fF on M with the switches and the drawn core's wiring. The small MIM moves more with the
+* cap corner than C_int and the fixed photodiode, so the ratio is least with cap high (9.4 at ss
+* on the drawn core). 1.5 um left 7.8 there once the wiring was drawn.
+xcpacket M VSS sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 
 * packet switch, gate PKB
 * At ss, 1.62 V and 0 C the node sits near 0.9 V, so a PMOS with its gate at VSS is barely on

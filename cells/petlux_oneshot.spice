@@ -71,7 +71,8 @@ xrngn RANGEB RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 * R1 = RANGE and not PD. Between pulses the packet switch is on and the precharge off. Q
 * opens the packet switch and then closes the precharge, and its fall opens the precharge and
 * then closes the packet switch again. The break-before-make comes from PKB and PCB looped back
-* through six inverters each, 150 ps at ff and 470 ps at ss.
+* through six inverters each, 110 ps at ff on the schematic and 380 ps on the drawn core, and
+* 1.2 ns at ss on the drawn core.
 xpdip PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdin PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr1pa R1B RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -85,25 +86,33 @@ xqin QN Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 xqjp QP2 QN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xqjn QP2 QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* PKB = not (R1 and QN and PCBD)
+* PKB = not (R1 and QN and PCB and PCBD)
+* The interlock takes the other gate's output both as it is and after the loop-back delay. With
+* the delayed copy alone, a precharge that started late in a pulse was not yet seen when Q fell,
+* and the packet switch closed onto it.
 xpkbpa PKB R1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpkbpb PKB QN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpkbpc PKB PCBD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpkbpd PKB PCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpkbna PKB PCBD PKBN1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpkbnb PKBN1 QN PKBN2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpkbnd PKBN1 PCB PKBN3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpkbnb PKBN3 QN PKBN2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpkbnc PKBN2 R1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PCB = not (R1B or (Q and PKBD)), with Q through two small inverters to keep its load low
+* PCB = not (R1B or (Q and PKB and PKBD)), with Q through two small inverters to keep its load
+* low
 xpcbpa PCBP R1B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xpcbpb PCB QP2 PCBP VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xpcbpc PCB PKBD PCBP VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xpcbpd PCB PKB PCBP VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xpcbna PCB R1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpcbnb PCB QP2 PCBN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpcbnc PCBN PKBD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpcbnb PCB QP2 PCBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcbnc PCBN PKBD PCBM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcbnd PCBM PKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * loop-back delays
-* Minimum inverters, because long-channel stages slow far more at ss than at ff. With them the
-* ss interlock saw the precharge only after the pulse had ended.
+* Minimum inverters, because long-channel stages slow far more at ss than at ff. Each chain's
+* stages sit side by side with the other chain's, so that only the two ends run far.
 xdla1p PCBI1 PCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdla1n PCBI1 PCB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdla2p PCBI2 PCBI1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -77,15 +77,19 @@ DEVICES = {
     "xpkbpa": ("pfet", 0.84, 0.25, 1),
     "xpkbpb": ("pfet", 0.84, 0.25, 1),
     "xpkbpc": ("pfet", 0.84, 0.25, 1),
+    "xpkbpd": ("pfet", 0.84, 0.25, 1),
     "xpkbna": ("nfet", 1, 0.15, 1),
     "xpkbnb": ("nfet", 1, 0.15, 1),
     "xpkbnc": ("nfet", 1, 0.15, 1),
+    "xpkbnd": ("nfet", 1, 0.15, 1),
     "xpcbpa": ("pfet", 1.26, 0.25, 1),
     "xpcbpb": ("pfet", 1.26, 0.25, 1),
     "xpcbpc": ("pfet", 1.26, 0.25, 1),
+    "xpcbpd": ("pfet", 1.26, 0.25, 1),
     "xpcbna": ("nfet", 0.42, 0.15, 1),
-    "xpcbnb": ("nfet", 0.84, 0.15, 1),
-    "xpcbnc": ("nfet", 0.84, 0.15, 1),
+    "xpcbnb": ("nfet", 1, 0.15, 1),
+    "xpcbnc": ("nfet", 1, 0.15, 1),
+    "xpcbnd": ("nfet", 1, 0.15, 1),
     **{f"xdl{chain}{n}p": ("pfet", 0.42, 0.25, 1) for chain in "ab" for n in range(1, 7)},
     **{f"xdl{chain}{n}n": ("nfet", 0.42, 0.15, 1) for chain in "ab" for n in range(1, 7)},
     "xdlcp": ("pfet", 0.42, 2, 1),
@@ -95,7 +99,7 @@ DEVICES = {
     "xholdna": ("nfet", 0.42, 0.15, 1),
     "xholdnb": ("nfet", 0.42, 0.15, 1),
 }
-MIMS = {"xcint": (3.75, 3.75), "xctime": (4.9, 4.9), "xcpacket": (1.5, 1.5)}  # cap_mim_m3_1 W, L
+MIMS = {"xcint": (3.75, 3.75), "xctime": (4.9, 4.9), "xcpacket": (1.3, 1.3)}  # cap_mim_m3_1 W, L
 RESISTORS = {"xrtime": (0.35, 17)}  # res_high_po W, L
 
 GATES = {
@@ -113,8 +117,10 @@ GATES = {
     "xrngp": "RANGE", "xrngn": "RANGE", "xpdip": "PD", "xpdin": "PD",
     "xr1pa": "RANGE", "xr1pb": "PDB", "xr1na": "RANGE", "xr1nb": "PDB", "xr1ip": "R1B", "xr1in": "R1B",
     "xqip": "Q", "xqin": "Q", "xqjp": "QN", "xqjn": "QN",
-    "xpkbpa": "R1", "xpkbpb": "QN", "xpkbpc": "PCBD", "xpkbna": "PCBD", "xpkbnb": "QN", "xpkbnc": "R1",
-    "xpcbpa": "R1B", "xpcbpb": "QP2", "xpcbpc": "PKBD", "xpcbna": "R1B", "xpcbnb": "QP2", "xpcbnc": "PKBD",
+    "xpkbpa": "R1", "xpkbpb": "QN", "xpkbpc": "PCBD", "xpkbpd": "PCB",
+    "xpkbna": "PCBD", "xpkbnb": "QN", "xpkbnc": "R1", "xpkbnd": "PCB",
+    "xpcbpa": "R1B", "xpcbpb": "QP2", "xpcbpc": "PKBD", "xpcbpd": "PKB",
+    "xpcbna": "R1B", "xpcbnb": "QP2", "xpcbnc": "PKBD", "xpcbnd": "PKB",
     **{f"xdl{chain}{n}{kind}": (source if n == 1 else f"{source}I{n - 1}")
        for chain, source in (("a", "PCB"), ("b", "PKB")) for n in range(1, 7) for kind in "pn"},
     "xdlcp": "PKBD", "xdlcn": "PKBD",
@@ -167,25 +173,25 @@ PACKET_COLUMNS = [
     (["IPD xpacket M xkdummy M"], []),
     (["M xcdummy M xprecharge VDD"], []),
     (["PK xpkp VDD xpcp PC"], ["PK xpkn VSS xpcn PC"]),
-    (["VDD xpkbpc PKB xpkbpb VDD xpkbpa PKB"], ["PKB xpkbna - xpkbnb - xpkbnc VSS"]),
-    (["VDD xpcbpa PCBP xpcbpb PCB xpcbpc PCBP"], ["VSS xpcbna PCB xpcbnb - xpcbnc VSS"]),
-    (["VDD xholdpa - xholdpb HOLD"], ["VSS xholdna HOLD xholdnb VSS"]),
-    (["PCBI1 xdla1p VDD xdla2p PCBI2"], ["PCBI1 xdla1n VSS xdla2n PCBI2"]),
-    (["PCBI3 xdla3p VDD xdla4p PCBI4"], ["PCBI3 xdla3n VSS xdla4n PCBI4"]),
-    (["PCBI5 xdla5p VDD xdla6p PCBD"], ["PCBI5 xdla5n VSS xdla6n PCBD"]),
-    (["RANGEB xrngp VDD xpdip PDB"], ["RANGEB xrngn VSS xpdin PDB"]),
-    (["R1B xr1pa VDD xr1pb R1B"], ["R1B xr1na - xr1nb VSS"]),
-    (["R1 xr1ip VDD xqip QN"], ["R1 xr1in VSS xqin QN"]),
-    (["PKBI1 xdlb1p VDD xdlb2p PKBI2"], ["PKBI1 xdlb1n VSS xdlb2n PKBI2"]),
-    (["PKBI3 xdlb3p VDD xdlb4p PKBI4"], ["PKBI3 xdlb3n VSS xdlb4n PKBI4"]),
-    (["PKBI5 xdlb5p VDD xdlb6p PKBD"], ["PKBI5 xdlb5n VSS xdlb6n PKBD"]),
+    (["VDD xpkbpc PKB xpkbpd VDD xpkbpb PKB xpkbpa VDD"], ["PKB xpkbna - xpkbnd - xpkbnb - xpkbnc VSS"]),
+    (["VDD xpcbpa PCBP xpcbpb PCB xpcbpc PCBP xpcbpd PCB"], ["VSS xpcbna PCB xpcbnb - xpcbnc - xpcbnd VSS"]),
+    (["PCBI1 xdla1p VDD xdlb1p PKBI1"], ["PCBI1 xdla1n VSS xdlb1n PKBI1"]),
+    (["PCBI2 xdla2p VDD xdlb2p PKBI2"], ["PCBI2 xdla2n VSS xdlb2n PKBI2"]),
+    (["PCBI3 xdla3p VDD xdlb3p PKBI3"], ["PCBI3 xdla3n VSS xdlb3n PKBI3"]),
+    (["PCBI4 xdla4p VDD xdlb4p PKBI4"], ["PCBI4 xdla4n VSS xdlb4n PKBI4"]),
+    (["PCBI5 xdla5p VDD xdlb5p PKBI5"], ["PCBI5 xdla5n VSS xdlb5n PKBI5"]),
+    (["PCBD xdla6p VDD xdlb6p PKBD"], ["PCBD xdla6n VSS xdlb6n PKBD"]),
     (["QP2 xqjp VDD xdlcp PKBE"], ["QP2 xqjn VSS xdlcn PKBE"]),
+    (["VDD xholdpa - xholdpb HOLD"], ["VSS xholdna HOLD xholdnb VSS"]),
+    (["R1 xr1ip VDD xqip QN"], ["R1 xr1in VSS xqin QN"]),
+    (["R1B xr1pa VDD xr1pb R1B"], ["R1B xr1na - xr1nb VSS"]),
+    (["RANGEB xrngp VDD xpdip PDB"], ["RANGEB xrngn VSS xpdin PDB"]),
 ]
 # The top track over the packet switches is a VSS shield between their M nodes and the gate
 # tracks below it.
-PACKET_CHANNEL = [["VSS", "PCBD", "RANGE", "PKBI3", "PKBI5"], ["PKB", "PKBI2", "PKBI4"],
-                  ["PK", "PCBI2", "PCBI4", "PDB", "PKBI1"], ["PC", "QN"], ["PCB", "PCBI3", "PCBI5"], ["R1"], ["R1B"],
-                  ["QP2"], ["PKBD"], ["PKBE"], ["HOLD", "PCBI1", "RANGEB", "PD", "Q"]]
+PACKET_CHANNEL = [["VSS", "PKBI1", "HOLD", "Q"], ["PCBI4", "PC", "RANGEB", "PKBE", "PCBI1", "PKBI5", "PKBI2"],
+                  ["PKBI3", "PCB", "PCBI5", "PCBI2", "PDB"], ["QN", "PK", "PD"], ["PKB", "PKBI4", "PCBI3"], ["R1B"],
+                  ["PCBD"], ["R1"], ["PKBD"], ["QP2", "RANGE"]]
 PACKET_OUTER = [["M", "PCBP"], ["IPD"]]
 OWN_WELL = {"xpacket", "xkdummy"}  # body on the strip's last node, in a well of its own
 
