@@ -14,7 +14,7 @@ vpd pdsrc 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
 .control
 set num_threads=1
 save ipd vdd pulse vsupply#branch
-tran 5n 40u
+tran 20n 30u
 let half = v(vdd)[0]/2
 
 * two whole periods from the third pulse, once the pre-discharge has stopped

@@ -270,3 +270,58 @@ file is given.
      - The datasheet gives absolute maximum ratings, with the photocurrent above which IPD
        leaves VSS - 0.3 V to VDD + 0.3 V at some corner.
      - ``characterise/petlux_absmax.toml`` (datasheet, "Absolute maximum ratings")
+
+Review of the low-light range
+-----------------------------
+
+The plan for the second range, a packet capacitor behind the RANGE pin, was worked by hand at
+the worst corners before it was drawn. These are the cases it found. The rows are in
+``signoff/petlux.toml``, and the figures come from the drawn core's extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 38 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A precharge switch in series with the reset switch would carry every RANGE = 0 reset.
+       At ss, 1.62 V and low res and cap it would leave about 20 mV of the reset unsettled,
+       and a precharge wide enough to avoid that holds some 70 fC of channel charge.
+     - high
+     - The reset switch stays on VDD and carries every RANGE = 0 reset. In RANGE = 1 its gate
+       is held off while PD is low, and a separate packet switch joins M to IPD.
+     - every RANGE = 0 row on the extraction (``rate_1u``, ``reset_settle``,
+       ``reset_pedestal_*``)
+   * - With the precharge held off while RSTB is low, the node and M would float in
+       power-down in RANGE = 1 and reach VSS within 2 us at 100 nA.
+     - high
+     - PD holds the node through the reset switch in both ranges (RSTB = not (PD or Q and not
+       RANGE)), with the precharge on and the packet switch off.
+     - ``range_pd_hold`` (IPD within 50 mV of VDD at 1 and 10 uA), ``range_pd_no_pulse``,
+       ``range_pd_current``
+   * - Above about 1.2 uA at ss the packets cannot keep up, and nothing would return the
+       photocurrent. IPD would run far below VSS.
+     - high
+     - An nfet clamp of 4/0.5 um from VDD to IPD, its gate on the detector's bias NB, holds IPD
+       near -0.13 V in overload and leaks well under a pA at the node's levels.
+     - ``range_ipd_30u``, ``range_monotonic`` (saturation current printed), ``range_leak``
+   * - Each switch's channel charge is a large part of a 5 fC packet. A dummy sized for the
+       RANGE = 0 case would leave about 0.5 fC at RANGE = 1's own voltages, which does not
+       scale with the swing and moves with temperature.
+     - medium
+     - Both new switches carry dummies sized at M near VDD and the node near the trip, and the
+       packet switch sits with its dummy in a well of its own on M. RANGE = 1 has its own
+       points in the grid.
+     - ``range_packet`` (the packet against C_p times its swing, with mismatch),
+       ``range_gain_ratio``, the RANGE = 1 model rows
+   * - The first discharge in RANGE = 1 lasts several steady periods. At 20 nA, WSEL 0 and
+       50 MHz it outlasts a window, so a window opened at PD would publish one or two pulses
+       against four or five.
+     - high
+     - In RANGE = 1 the first window opens at the first PULSE after the settle time, and the
+       dark is declared only after 8192 CLK steps without a PULSE, when READY rises with
+       COUNT 0.
+     - ``range_count`` at 100 nA and 20 nA with the logic in co-simulation; logic testbench
+       cases for the dark and for a change of RANGE in each direction

@@ -911,10 +911,13 @@ def draw():
         low = min(p[0] for points in ends_of for p in points) - 1.5
         high = max(p[0] for points in ends_of for p in points) + 1.5
         wanted = sum(p[0] for p in upper[net]) / len(upper[net])
+        # a riser that passes the D island keeps met3 spacing from it
+        span = sorted(points[0][1] for points in ends_of)
+        passes_d = span[0] - 0.6 < y_d < span[1] + 0.6
         best = None
         for step in range(int((high - low) / 0.05) + 1):
             x = snap(low + step * 0.05)
-            if any(abs(x - r[0]) < RISER_PITCH for r in risers):
+            if any(abs(x - r[0]) < RISER_PITCH for r in risers) or (passes_d and abs(x - d_island) < 0.75):
                 continue
             sides = [landing_side(rows_all, points, net, x) for points in ends_of]
             if None not in sides and (best is None or abs(x - wanted) < abs(best[0] - wanted)):
