@@ -173,6 +173,8 @@ box("met2", 0, y_pd - WIRE / 2, logic_pd.right, y_pd + WIRE / 2)
 box("met2", logic_pd.left, logic_pd.bottom, logic_pd.right, y_pd + WIRE / 2)
 via2(x_pd, y_pd)
 met3_line([(pd.center().x, pd.bottom), (pd.center().x, y_pd), (x_pd, y_pd)])
+# the run along y_pd as tall as the via's pad, which leaves no notch between pad and corner
+box("met3", min(pd.center().x, x_pd) - WIRE / 2, y_pd - 0.165, max(pd.center().x, x_pd) + 0.165, y_pd + 0.165)
 pin("met2", "PD", db.DBox(0, y_pd - WIRE / 2, 0.6, y_pd + WIRE / 2))
 
 # RANGE: from the macro's pin beside PD's to the logic's pin and up to the analog part's
