@@ -152,3 +152,57 @@ The ff case is kept in CI as the project row ``reset_settle_low_supply`` (ff_1v9
 ``at = {vdd = 1.62}``). The ss case with low res and cap cannot be a CI row, because a row picks
 res and cap only through its corner, so it is covered by this run alone and must be rerun with
 ``make crossings`` after any change to the switch or the one-shot.
+
+Whole macro in power-down
+-------------------------
+
+The runs above hold the analog blocks alone. The whole macro's power-down current comes mostly
+from the routed logic, so we also run ``macro_powerdown`` on the macro's flat extraction at all
+27 crossings of supply (1.62, 1.8 and 1.98 V), temperature (0, 27 and 70 C) and process (tt, ss
+and ff). Res and cap follow the convention of ``signoff/petlux_macro.toml``, so they are nominal
+at tt, high at ss and low at ff. The configuration is ``crossings/petlux_macro_crossings.toml``,
+with one corner for each crossing and the macro sign-off's two rows and limits (2 uA with CLK
+stopped, 3 uA with CLK at 50 MHz). Run it from the project root after ``make flow-build`` with::
+
+    make macro-crossings
+
+which assembles and extracts the macro and calls ``signoff run -j 2
+crossings/petlux_macro_crossings.toml``. DRC, LVS, extraction and the LEF check run first, as
+in the macro's sign-off. Each corner is one run of 2 to 3.5 minutes on a shared core that holds about 6 GB, so two
+at a time need 12 GB free. A run that the kernel kills for memory prints no figure, and the row
+then fails.
+
+The record below was printed by ``make macro-crossings`` on commit 7f4fce1. The figures come from
+the extracted layout (flat, capacitance only) of the macro with the logic of that commit's flow
+run, which holds no ``dlygate4sd3_1``. The command took 2274 s on two cores, the macro's assembly
+included, and ended in SIGNOFF PASS, with both rows met at all 27 crossings. A first run on the same commit lost
+ff_1v80_27C and ff_1v80_70C to the out-of-memory killer while other simulations shared the
+machine, and ended in SIGNOFF FAIL. Its other 25 corners printed the same figures as the record.
+
+=======  ======  =========  =========  =========  =========  =========  =========
+Process  VDD     Stopped    Stopped    Stopped    Clocked    Clocked    Clocked
+                 0 C (nA)   27 C (nA)  70 C (nA)  0 C (uA)   27 C (uA)  70 C (uA)
+=======  ======  =========  =========  =========  =========  =========  =========
+tt       1.62 V  7.1        7.2        9.0        0.610      0.628      0.663
+tt       1.80 V  9.7        9.9        12.0       0.791      0.793      0.796
+tt       1.98 V  15.6       15.8       18.2       0.841      0.846      0.858
+ss       1.62 V  6.9        7.0        7.5        0.569      0.567      0.595
+ss       1.80 V  9.4        9.4        10.1       0.669      0.682      0.703
+ss       1.98 V  14.8       14.9       15.6       0.832      0.843      0.854
+ff       1.62 V  7.3        8.0        28.6       0.715      0.705      0.708
+ff       1.80 V  10.1       11.0       36.7       0.771      0.775      0.806
+ff       1.98 V  16.6       17.7       49.5       0.823      0.833      0.880
+=======  ======  =========  =========  =========  =========  =========  =========
+
+Both rows are largest at ff, 1.98 V and 70 C (49.5 nA stopped and 0.880 uA clocked), which is
+already the fast corner of ``signoff/petlux_macro.toml``. CI's sign-off of the macro therefore
+judges the worst crossing, and no corner was added there. With CLK stopped the current is
+leakage, and only ff rises steeply with temperature. With CLK running it follows the supply
+more than the process or the temperature.
+
+At ss, 70 C and 1.98 V, where the hold buffers once drew 7.34 uA with CLK stopped (Design
+failures, "The hold buffers leaked through a model bin that ngspice rejects"), the macro now
+draws 15.6 nA. Note that run M's 0.36 uA and 0.94 uA at ss_1v62_0C (README, "Whole macro's supply
+current") came from the logic routed on 829c7fc, before the flow left ``dlygate4sd3_1`` out and
+the die grew to 47 rows. The same corner gives 6.9 nA and 0.569 uA here. We did not trace that
+difference further.
