@@ -23,7 +23,7 @@ count clocked by PULSE itself, hands both to the CLK domain in codes that change
 step, and publishes the pulses of each window of 64, 512, 4096 or 32768 CLK cycles on COUNT. PD
 powers the analog blocks down, holds the integration node in reset, stops CLK inside the macro
 and resets the logic. The routed logic sits inside the macro, so a chip places one hard macro,
-``petlux``, 80 x 154.77 um, with every pin and its LEF.
+``petlux``, 80 x 172.565 um, with every pin and its LEF.
 
 Block diagram
 -------------
@@ -817,48 +817,48 @@ Layout
 
 .. image:: petlux_layout.png
 
-The delivered macro ``petlux`` is 80 x 154.77 um (12382 um2). The drawn analog part sits at the
-top left inside a VSS tap ring, and the routed window logic fills the lower 123.68 um, 6.0 um
+The delivered macro ``petlux`` is 80 x 172.565 um (13805 um2). The drawn analog part sits at the
+top left inside a VSS tap ring, and the routed window logic fills the lower 131.84 um, 6.0 um
 below the analog part, so no wire of the logic comes within 5 um of IPD, NB or the detector.
 The analog part's PULSE and PD pins drop straight onto the logic's pins on its top edge, and
 the top level's own wires (PULSE, PD and IBIAS to the left edge, the supplies to the straps)
 run in the channel between them. The outline and pins below are read from the macro's LEF,
 ``build/layout/petlux.lef``, which ``make macro`` writes from the drawn macro and its flat
-extraction (``signoff extract``), on commit 1f5cc87.
+extraction (``signoff extract``), on commit b248051.
 
 =============  =====  =============================================  ==========================
 Pin            Metal  Position (um from the lower-left corner)       Antenna area (um2)
 =============  =====  =============================================  ==========================
-IPD            met4   left edge, y 151.205 to 152.205, 2.28 long     gate 5.0, diffusion 2.57
-IBIAS          met3   left edge, y 126.73 to 127.03                  diffusion 3.73
-PULSE          met3   left edge, y 125.73 to 126.03                  gate 0.43, diffusion 3.96
-PD             met2   left edge, y 124.73 to 125.03                  gate 15.4
-CLK            met2   bottom edge, x 11.20 to 11.34                  gate 0.32
-WSEL[1:0]      met2   bottom edge, x 63.64 and 64.56 (0.14 wide)     gate 0.126 each
-COUNT[15:0]    met2   bottom edge, x 59.96 to 77.58                  diffusion 0.34 each
-OVF, READY     met2   bottom edge, x 73.76 and 74.68                 diffusion 0.34 each
+IPD            met4   left edge, y 163.915 to 164.915, 2.085 long    gate 5.0, diffusion 3.41
+IBIAS          met3   left edge, y 135.29 to 135.59                  diffusion 3.73
+PULSE          met3   left edge, y 134.29 to 134.59                  gate 0.43, diffusion 3.96
+RANGE          met2   left edge, y 133.59 to 133.89                  gate 0.53
+PD             met2   left edge, y 132.89 to 133.19                  gate 15.6
+CLK            met2   bottom edge, x 5.68 to 5.82                    gate 0.32
+WSEL[1:0]      met2   bottom edge, x 62.72 and 61.80 (0.14 wide)     gate 0.159 each
+COUNT[15:0]    met2   bottom edge, x 60.88 to 77.58                  diffusion 0.34 each
+OVF, READY     met2   bottom edge, x 64.56 and 54.44                 diffusion 0.34 each
 VDD            met4   strap x 53.5 to 55.1, the macro's full height
 VSS            met4   strap x 56.7 to 58.3, the macro's full height
 =============  =====  =============================================  ==========================
 
 The bottom-edge pins are 0.14 x 0.485 um on the flow's met2 tracks, and COUNT's bits lie in the
-order that the flow chose (COUNT[10] at 59.96 um, COUNT[15] at 77.44 um); the LEF gives each
+order that the flow chose (COUNT[11] at 60.88 um, COUNT[14] at 77.44 um); the LEF gives each
 one. The LEF obstructs li1 and met1 to met4 over the whole outline except the pins, and met5
-over the analog part with a 5 um margin (x 0 to 55.33, y 124.68 to the top). Below that met5 is
+over the analog part with a 5 um margin (x 0 to 54.505, y 132.84 to the top). Below that met5 is
 free for the chip's grid, which can land on the VDD and VSS straps. The antenna areas are the
 gate and diffusion areas that the flat extraction finds on each pin's net.
 
 ===================================  ==================  =======================================
 Part                                 Area                Share of the macro
 ===================================  ==================  =======================================
-Whole macro                          12382 um2           100%
-Window logic (die of the flow)       9894 um2            79.9%
-Analog part (core, bias, buffer)     1200 um2            9.7%
-Channel, tap ring and straps         1288 um2            10.4%
+Whole macro                          13805 um2           100%
+Window logic (die of the flow)       10547 um2           76.4%
+Analog part (core, bias, buffer)     1634 um2            11.8%
+Channel, tap ring and straps         1624 um2            11.8%
 ===================================  ==================  =======================================
 
-The logic's die holds 8823 um2 of core rows at 70% utilisation, with 181 decap cells in its
-spare sites. Its grid is met1 rails and one pair of met4 straps, which the macro carries up past
+The logic's die holds 47 rows of core (9716 um2), with 135 decap cells in its spare sites. Its grid is met1 rails and one pair of met4 straps, which the macro carries up past
 the analog part as its VDD and VSS pins, so the logic's current reaches the pins by its own
 metal and meets the analog part's only there. The substrate-cut marker (81/53) covers the
 logic's die, so in extraction its taps form a node of their own and LVS needs the metal from its

@@ -824,3 +824,37 @@ on M in the extraction), mostly the packet switch's own well (about 0.3 fF to th
 the M track between the wells and the capacitor's island. From C_p and C_node alone we estimate
 the low-light gain about 15% lower on the extraction than on the schematic at equal device
 sizes. No RANGE = 1 row was run on the extraction.
+
+The interlock was blind to a late precharge on the drawn core
+-------------------------------------------------------------
+
+On the first extraction of the packet band the six-stage loop-backs took about 1 ns at tt,
+because their stages sat in three columns apart from the gates they fed and every link ran
+the length of the band. The precharge then came on late in the pulse, and PKB, which saw only
+the delayed copy of PCB, let the packet switch close while the precharge was still on. Packets
+reached 1.48 to 1.92 times the nominal one and the gain ratio fell to 6.7 at ss. Each interlock
+gate now takes the other drive both directly and after its loop-back, so that no order of edges
+can close one switch while the other is on, and the two chains are drawn side by side between
+the gates. The non-overlap on the drawn core is now 380 ps at ff, 680 ps at tt and 1.18 ns at
+ss (``signoff sim signoff/petlux.toml packet`` on effe93e). With two stages in each chain the
+schematic gave only 20 to 48 ps at ff, so six stages stay.
+
+The packet capacitor on the drawn core
+--------------------------------------
+
+With the 1.5 x 1.5 um packet capacitor, the drawn core's wiring on M brought the gain ratio at
+ss to 7.8 (7.77 to 7.88 over five mismatch samples), against at least 8. At 1.3 x 1.3 um it is
+9.45 at ss, 11.0 at tt and 16.5 at ff (``signoff sim signoff/petlux.toml range_gain`` at each
+corner on effe93e, extracted core).
+
+The rate at the top of RANGE = 1 does not rise
+----------------------------------------------
+
+Above about 1 uA in RANGE = 1 the loop runs at its own top rate, and the clamp holds IPD near
+-0.13 V at ss. The detector then sees the same input at 3 uA and at 10 uA, so the rate is flat
+to within the period-to-period spread of the simulation, and the least ratio of successive
+rates falls just below 1 at one corner. Averaging two periods gave 0.99876 on the schematic,
+twenty periods gave 0.99993 on the schematic, and the drawn core with the present interlock
+gives 0.99996 at ss (119.29 MHz at 3 uA and 10 uA), with 1.00011 at tt and 1.00173 at ff
+(``signoff sim signoff/petlux.toml range_monotonic`` at each corner on effe93e). The row stays
+listed as unmet.

@@ -2,12 +2,17 @@
 
 Petlux is a SKY130 hard macro that turns the photocurrent of an on-die tap photodiode into a
 pulse rate and a 16-bit window count, for optical-power monitoring in transceiver chips. It
-covers 1 nA to 1 uA with a full-scale rate above 12 MHz, and it gives its second pulse 70 to
-150 ns after leaving power-down, so it can follow a link's power-saving states.
+has two ranges, chosen by the static RANGE pin. With RANGE low it covers 1 nA to 1 uA with a
+full-scale rate above 12 MHz, and it gives its second pulse 70 to 150 ns after leaving
+power-down, so it can follow a link's power-saving states. With RANGE high each pulse returns a
+small packet of charge from a second capacitor instead of resetting the node, which raises the
+gain 9.4 to 17 times (9.45 at ss, 11.0 at tt, 16.5 at ff, at 1 nA) and gives at least 1.4 kHz
+at 10 pA, for 10 pA to 100 nA (extracted core, `signoff sim signoff/petlux.toml range_gain` and
+`range_monotonic` at each corner on commit b248051).
 
-The macro that a chip places is `petlux`, 80 x 154.77 um. It holds the drawn analog part
+The macro that a chip places is `petlux`, 80 x 172.565 um. It holds the drawn analog part
 (`petlux_analog`: converter core, bias and output buffer) and the window logic (`petlux_ctrl`,
-routed by the stock OpenROAD flow) with every pin: IPD, IBIAS, PD and PULSE on the left edge,
+routed by the stock OpenROAD flow) with every pin: IPD, IBIAS, PD, RANGE and PULSE on the left edge,
 CLK, WSEL[1:0], COUNT[15:0], OVF and READY on the bottom edge, and VDD and VSS as met4 straps
 the height of the macro. Its LEF is `build/layout/petlux.lef`, written by `make macro`.
 
@@ -138,7 +143,7 @@ allowed in all).
 
 ![petlux layout](doc/petlux_layout.png)
 
-The delivered macro, 80 x 154.77 um (12382 um^2), is drawn by `layout/petlux.py`. It places the
+The delivered macro, 80 x 172.565 um (13805 um^2, LEF of commit b248051), is drawn by `layout/petlux.py`. It places the
 analog part's GDS at the top left and the routed logic's GDS (`6_final.gds` of the flow) below
 it as cells, and draws the few straight wires that join them in a 6 um channel: PULSE from the
 buffer straight down onto the logic's pin and out to the left edge, PD from the left edge to the
@@ -152,10 +157,10 @@ extraction, and obstructs met5 over the analog part with a 5 um margin only.
 
 | Part | Area | Share |
 |---|---|---|
-| Whole macro | 12382 um^2 | 100% |
-| Window logic, the flow's die at 70% utilisation | 9894 um^2 | 79.9% |
-| Analog part (core, bias, buffer) | 1200 um^2 | 9.7% |
-| Channel, tap ring and straps | 1288 um^2 | 10.4% |
+| Whole macro | 13805 um^2 | 100% |
+| Window logic, the flow's die of 47 rows | 10547 um^2 | 76.4% |
+| Analog part (core, bias, buffer) | 1634 um^2 | 11.8% |
+| Channel, tap ring and straps | 1624 um^2 | 11.8% |
 
 | Pin | Metal | Position (um, from the lower-left corner) |
 |---|---|---|
