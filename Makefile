@@ -14,7 +14,7 @@ TYPICAL := tt_1v80_27C
 LOGIC := build/logic
 PYTHON_EXE ?= python3
 
-.PHONY: all logic logic-test cosim-smoke layout layout-plot macro macro-branch macro-active trip-shift run test signoff crossings macro-crossings pending flow flow-build flow-report flow-gatesim model-test characterise grid clean
+.PHONY: all logic logic-test cosim-smoke layout layout-plot macro macro-branch macro-active trip-shift run test signoff crossings macro-crossings pending characterise-range grid-range flow flow-build flow-report flow-gatesim model-test characterise grid clean
 
 all: logic
 
@@ -62,12 +62,28 @@ characterise: logic layout
 	$(MAKE) --no-print-directory grid || status=1; \
 	exit $$status
 
+# the grid's RANGE = 1 bench alone, as make grid runs it, with its grid file and table
+grid-range: logic layout
+	status=0; \
+	signoff sim characterise/petlux_grid.toml grid_range --out build/signoff/petlux_grid_range || status=1; \
+	python3 model/build_grid_range.py build/signoff/petlux_grid_range --commit $$(git describe --always --dirty) || status=1; \
+	exit $$status
+
+# the low-light range's model against the extracted core from 10 pA to 100 nA at the
+# specification's corners, its datasheet plot and tables; kept out of CI
+characterise-range: logic layout
+	status=0; \
+	signoff run characterise/petlux_range.toml || status=1; \
+	python3 model/plots_range.py build/signoff/petlux_range --commit $$(git describe --always --dirty) || status=1; \
+	exit $$status
+
 # The model's grid over temperature, supply and process. The grid run writes
 # model/petlux_grid.json, which the off-grid run then holds against the loop.
 grid: logic layout
 	status=0; \
 	signoff run characterise/petlux_grid.toml || status=1; \
 	python3 model/build_grid.py build/signoff/petlux_grid --commit $$(git describe --always --dirty) || exit 1; \
+	python3 model/build_grid_range.py build/signoff/petlux_grid --commit $$(git describe --always --dirty) || status=1; \
 	signoff run characterise/petlux_off_grid.toml || status=1; \
 	python3 model/grid_plots.py --commit $$(git describe --always --dirty) || status=1; \
 	exit $$status

@@ -17,6 +17,9 @@ import petlux_model as m  # noqa: E402
 GRID_CURRENTS = bench.SWEEPS["full"]
 GRID_LOOPS = (10e-9, 100e-9, 1e-6, 3e-6, 10e-6)
 OFF_GRID_LOOPS = (1e-9, 10e-9, 100e-9, 1e-6, 3e-6, 10e-6)
+# the low-light range's block tables and loops at each grid point
+GRID_R1_CURRENTS = [10e-12, 100e-12, 1e-9, 10e-9, 100e-9]
+GRID_R1_LOOPS = (10e-12, 1e-9, 30e-9)
 # the part's calibration at 27 C and 1.8 V: the first current alone, or both
 CALIBRATION_CURRENTS = (100e-9, 1e-6)
 
@@ -72,6 +75,27 @@ def grid_point(names, folder):
     print(f"err_max_pct = {max(errors):.4f}")
     print(f"dv_1u_v = {float(m.swing(p, 1e-6)):.5f}")
     print(f"c_node_ff = {1e15 * p.c_node:.3f}")
+
+
+def grid_point_range(names, folder):
+    """The low-light range's block parameters at this grid point, and the loop against them."""
+    p = bench.block_params1(names, folder, GRID_R1_CURRENTS)
+    rows = []
+    for current in GRID_R1_LOOPS:
+        f_loop = bench.loop_rate1(names, folder, p, current)
+        rows.append((current, f_loop, float(m.rate1(p, current))))
+    with open(os.path.join(folder, "grid_rates_r1.csv"), "w", encoding="utf-8") as handle:
+        handle.write("current_a,rate_loop_hz,rate_model_hz\n")
+        for row in rows:
+            handle.write(",".join(f"{x:.9g}" for x in row) + "\n")
+    loop = {current: f_loop for current, f_loop, _ in rows}
+    print(f"rate_r1_10p_hz = {loop[10e-12]:.2f}")
+    print(f"gain_r1_1n_khz_per_na = {loop[1e-9] / 1e3:.4f}")
+    errors = [100 * abs(f_model / f_loop - 1) for _, f_loop, f_model in rows]
+    for (current, _, _), error in zip(rows, errors):
+        print(f"err_r1_{bench.label(current)}_pct = {error:.4f}")
+    print(f"err_r1_max_pct = {max(errors):.4f}")
+    print(f"packet_fc = {1e15 * m.packet(p):.4f}")
 
 
 def specified(current):
@@ -155,7 +179,7 @@ def off_grid_point(names, folder, grid_path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("mode", choices=("grid", "off-grid"))
+    parser.add_argument("mode", choices=("grid", "grid-range", "off-grid"))
     parser.add_argument("--grid", default=g.GRID_FILE, help="grid file of the off-grid bench")
     args = parser.parse_args()
     try:
@@ -164,6 +188,8 @@ def main():
         process_of(names["SIGNOFF_CORNER"])
         if args.mode == "grid":
             grid_point(names, folder)
+        elif args.mode == "grid-range":
+            grid_point_range(names, folder)
         else:
             off_grid_point(names, folder, args.grid)
     except (deck.SimulationError, m.ParameterError, ValueError) as err:

@@ -24,6 +24,25 @@ Noise, per period, as a fraction of the period (the ramp's share of it):
     threshold noise       vn_trip / dV            (an estimate from .noise)
     photocurrent shot     1 / sqrt(C_node dV / q)
 
+In the low-light range (RANGE = 1) the reset switch stays off and a packet capacitor C_p on a
+node M sets the charge of each period. Between pulses a packet switch joins M to the
+integration node, so the two ramp down together. Each pulse opens the switch, precharges M
+towards VDD and closes the switch again, and M shares its charge into the node. The charge that
+the precharge adds per period is C_p times M's swing from the level where the switch opened to
+the precharge's. The switch opens t_det + t_pk after the node passes the trip, while the node
+and M fall at I_net / (C_p + C_node), so
+
+    dV1       = Q_p / C_p                   (Q_p: a packet into a node held at the trip)
+    f1(I)     = I_net1 / (C_p dV1 + I_net1 (t_det(I) + t_pk) C_p / (C_p + C_node(I)))
+
+This is the plan's transfer with the packet C_p dV1 in place of C_s dV1 and the switch's
+opening in place of the reset width, because the drawn core joins M between pulses instead
+of within them (doc/failures.rst, "The packet did not settle inside the pulse at ss"). I_net1
+takes the leakage where the node sits, just above the trip. Q_p includes the switches' own
+charge, so dV1 is an effective swing. C_node(I) is the node's capacitance without M over the
+last tens of millivolts above the trip at the slope of I, and t_pk runs from the detector's
+edge to the packet switch opening.
+
 The window count is the pulses in 64, 512, 4096 or 32768 CLK cycles (WSEL 0 to 3), saturated at
 65535 with OVF. The inverse gives the photocurrent for a measured rate or count, which is the
 correction of the dead-time compression and the leakage.
@@ -48,6 +67,10 @@ COUNT_MAX = 65535
 
 # the widest current that the inverse searches, in amperes
 I_SEARCH = (1e-15, 1e-2)
+
+REQUIRED_R1 = ("corner", "vdd", "temp", "c_p_f", "dv1_v", "v_trip_v", "i_leak_a", "t_pk_s",
+               "currents_a", "c_node_f", "t_det_s")
+TABLES_R1 = ("c_node_f", "t_det_s")
 
 REQUIRED = ("corner", "vdd", "temp", "c_core_f", "v_trip_v", "i_leak_a",
             "currents_a", "v_start_v", "t_det_s", "t_rst_s")
@@ -231,6 +254,133 @@ def current_from_rate(p, f, bounds=I_SEARCH):
     if gap(lo) > 0 or gap(hi) < 0:
         raise ValueError(f"rate {f:g} Hz lies outside the model's range")
     return math.exp(brentq(gap, lo, hi, xtol=1e-12, rtol=1e-12))
+
+
+@dataclass(frozen=True)
+class Params1:
+    """Block figures of the low-light range at one corner. Units are SI."""
+
+    corner: str
+    vdd: float
+    temp: float
+    c_p: float
+    dv1: float
+    v_trip: float
+    i_leak: float
+    t_pk: float
+    currents: np.ndarray
+    c_node: np.ndarray
+    t_det: np.ndarray
+    i_dark: float = I_DARK
+    source: str = ""
+
+
+def params1_from_dict(data):
+    """Checked RANGE = 1 parameters from a dictionary as written by model/bench.py."""
+    if not isinstance(data, dict):
+        raise ParameterError("parameters are not a table")
+    missing = [key for key in REQUIRED_R1 if key not in data]
+    if missing:
+        raise ParameterError(f"missing parameters: {', '.join(missing)}")
+    currents = data["currents_a"]
+    if not isinstance(currents, list) or len(currents) < 2:
+        raise ParameterError("currents_a needs two or more currents")
+    currents = np.array([_number(x, "currents_a") for x in currents])
+    if np.any(currents <= 0) or np.any(np.diff(currents) <= 0):
+        raise ParameterError("currents_a must be positive and rising")
+    tables = {}
+    for key in TABLES_R1:
+        values = data[key]
+        if not isinstance(values, list) or len(values) != len(currents):
+            raise ParameterError(f"{key} needs one value for each current")
+        tables[key] = np.array([_number(x, key) for x in values])
+    p = Params1(
+        corner=str(data["corner"]),
+        vdd=_number(data["vdd"], "vdd"),
+        temp=_number(data["temp"], "temp"),
+        c_p=_number(data["c_p_f"], "c_p_f"),
+        dv1=_number(data["dv1_v"], "dv1_v"),
+        v_trip=_number(data["v_trip_v"], "v_trip_v"),
+        i_leak=_number(data["i_leak_a"], "i_leak_a"),
+        t_pk=_number(data["t_pk_s"], "t_pk_s"),
+        currents=currents,
+        c_node=tables["c_node_f"],
+        t_det=tables["t_det_s"],
+        i_dark=_number(data.get("i_dark_a", I_DARK), "i_dark_a"),
+        source=str(data.get("source", "")),
+    )
+    if p.c_p <= 0 or np.any(p.c_node <= 0):
+        raise ParameterError("c_p_f and c_node_f must be positive")
+    if not 0 < p.dv1 < p.vdd:
+        raise ParameterError("dv1_v must lie between 0 and vdd")
+    if not 0 < p.v_trip < p.vdd:
+        raise ParameterError("v_trip_v must lie between 0 and vdd")
+    if p.t_pk <= 0 or np.any(p.t_det + p.t_pk <= 0):
+        raise ParameterError("t_pk_s and the dead time must be positive")
+    return p
+
+
+def params1_to_dict(p):
+    return {
+        "source": p.source,
+        "corner": p.corner,
+        "vdd": p.vdd,
+        "temp": p.temp,
+        "c_p_f": p.c_p,
+        "dv1_v": p.dv1,
+        "v_trip_v": p.v_trip,
+        "i_leak_a": p.i_leak,
+        "i_dark_a": p.i_dark,
+        "t_pk_s": p.t_pk,
+        "currents_a": [float(x) for x in p.currents],
+        "c_node_f": [float(x) for x in p.c_node],
+        "t_det_s": [float(x) for x in p.t_det],
+    }
+
+
+def load_params1(path):
+    """RANGE = 1 parameters from a JSON file; a missing or garbled file raises ParameterError."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            data = json.load(handle)
+    except OSError as err:
+        raise ParameterError(f"cannot read {path}: {err}") from err
+    except json.JSONDecodeError as err:
+        raise ParameterError(f"{path} is not JSON: {err}") from err
+    return params1_from_dict(data)
+
+
+def packet(p):
+    """C_p dV1: the charge that the precharge adds to M and the node each period."""
+    return p.c_p * p.dv1
+
+
+def rate1(p, current):
+    """Pulse rate f1(I) in Hz in the low-light range for a photocurrent I in A."""
+    i_net = np.asarray(current, dtype=float) + p.i_dark - p.i_leak
+    if np.any(i_net <= 0):
+        raise ValueError("the leakage exceeds the photocurrent: no pulses")
+    c_node = _table(p, p.c_node, current)
+    share = p.c_p / (p.c_p + c_node)
+    dead = _table(p, p.t_det, current) + p.t_pk
+    return i_net / (packet(p) + i_net * dead * share)
+
+
+def current_from_rate1(p, f, bounds=I_SEARCH):
+    """The photocurrent that gives the rate f in the low-light range: its correction."""
+    f = float(f)
+    if not f > 0:
+        raise ValueError("a rate must be positive")
+
+    def gap(log_i):
+        return math.log(rate1(p, math.exp(log_i))) - math.log(f)
+
+    lo, hi = (math.log(x) for x in bounds)
+    if p.i_leak > p.i_dark:
+        lo = max(lo, math.log((p.i_leak - p.i_dark) * (1 + 1e-6)))
+    if gap(lo) > 0 or gap(hi) < 0:
+        raise ValueError(f"rate {f:g} Hz lies outside the model's range")
+    return math.exp(brentq(gap, lo, hi, xtol=1e-15, rtol=1e-12))
 
 
 def window_cycles(wsel):

@@ -29,6 +29,11 @@ cdiode ipd 0 {cpd}
 
 .control
 set num_threads=1
+* In RANGE = 1 the decks run at the range benches' gmin (benches/range_monotonic.sp): the
+* default 1e-12 S across every junction adds about 1 pA per volt to the node, a tenth of 10 pA.
+if range = 1
+  option gmin=1e-15
+end
 save ipd vdd xcore.trig
 tran $&tstep $&tstop
 let half = v(vdd)[0]/2

@@ -22,6 +22,11 @@ vrstb xcore.rstb 0 {vdd}
 
 .control
 set num_threads=1
+* In RANGE = 1 the decks run at the range benches' gmin (benches/range_monotonic.sp): the
+* default 1e-12 S across every junction adds about 1 pA per volt to the node, a tenth of 10 pA.
+if range = 1
+  option gmin=1e-15
+end
 save ipd vdd xcore.trig vforce#branch
 
 * coarse sweep over the whole swing, for the trip and the leakage
@@ -44,6 +49,11 @@ if (trig_count = 1) and (trig_up[last] = 1) and (trig_up[0] = 0)
   set lo = "$&lo"
   set hi = "$&hi"
   set ileak = "$&ileak_a"
+  * the leakage 20 mV above the trip, the middle of the node's swing in the low-light range
+  let near = coarse - 20m
+  meas dc inear find i(vforce) at=$&near
+  let ileak_trip_a = -inear
+  set ileak_trip = "$&ileak_trip_a"
 
   * fine sweep about the coarse trip
   dc vforce $lo $hi 0.5m
@@ -78,6 +88,7 @@ if $found = 1
     let vtrip_v = v(vdd)[0] - fine
     echo "vtrip_v = $&vtrip_v"
     echo "ileak_a = $ileak"
+    echo "ileak_trip_a = $ileak_trip"
     set drop = "$&fine"
 
     * trip noise: input-referred at TRIG, up to TRIG's -3 dB frequency against the node

@@ -168,3 +168,69 @@ def test_missing_parameter_fails(tmp_path, key):
 def test_bad_parameter_fails(changes):
     with pytest.raises(m.ParameterError):
         m.params_from_dict(table(**changes))
+
+
+def table1(**changes):
+    """RANGE = 1 parameters near the tt corner, in the form model/bench.py --range 1 writes."""
+    data = {
+        "source": "test table",
+        "corner": "tt_1v80_27C",
+        "vdd": 1.8,
+        "temp": 27.0,
+        "c_p_f": 10e-15,
+        "dv1_v": 0.5,
+        "v_trip_v": 1.2,
+        "i_leak_a": 0.0,
+        "i_dark_a": 0.0,
+        "t_pk_s": 2e-9,
+        "currents_a": [1e-11, 1e-9, 1e-7],
+        "c_node_f": [90e-15, 90e-15, 90e-15],
+        "t_det_s": [0.0, 0.0, 0.0],
+    }
+    data.update(changes)
+    return data
+
+
+def test_range1_packet_is_the_packet_capacitance_times_the_swing():
+    # 10 fF times 0.5 V is 5 fC
+    p = m.params1_from_dict(table1(t_pk_s=1e-30))
+    assert m.packet(p) == pytest.approx(5e-15, rel=1e-12)
+    assert m.rate1(p, 1e-9) == pytest.approx(1e-9 / 5e-15, rel=1e-9)
+
+
+def test_range1_dead_time_counts_by_the_packet_capacitors_share():
+    # 100 nA, 3 ns of detector delay and 2 ns to the switch's opening, a tenth of the fall on
+    # C_p: 0.5 ns a period
+    p = m.params1_from_dict(table1(t_det_s=[3e-9] * 3))
+    expected = 1e-7 / (5e-15 + 1e-7 * 5e-9 * 0.1)
+    assert m.rate1(p, 1e-7) == pytest.approx(expected, rel=1e-9)
+
+
+def test_range1_leakage_and_the_inverse():
+    p = m.params1_from_dict(table1(i_leak_a=2e-12, t_det_s=[3e-6, 5e-9, 3e-9]))
+    assert m.rate1(p, 10e-12) == pytest.approx(8e-12 / (5e-15 + 8e-12 * 3.002e-6 * 0.1),
+                                               rel=1e-9)
+    for current in (10e-12, 1e-9, 30e-9):
+        f = m.rate1(p, current)
+        assert m.current_from_rate1(p, f) == pytest.approx(current, rel=1e-9)
+    with pytest.raises(ValueError):
+        m.rate1(p, 1e-12)
+
+
+@pytest.mark.parametrize("changes", [
+    {"c_p_f": -1e-15},
+    {"dv1_v": 2.0},
+    {"t_pk_s": 0.0},
+    {"c_node_f": [90e-15, 90e-15]},
+    {"currents_a": [1e-9, 1e-11, 1e-7]},
+])
+def test_range1_rejects_bad_parameters(changes):
+    with pytest.raises(m.ParameterError):
+        m.params1_from_dict(table1(**changes))
+
+
+def test_range1_missing_parameter_is_named():
+    data = table1()
+    del data["dv1_v"]
+    with pytest.raises(m.ParameterError, match="dv1_v"):
+        m.params1_from_dict(data)

@@ -1,0 +1,157 @@
+"""Petlux low-light range (RANGE = 1) over temperature, supply and process, and its calibration.
+
+The grid points are those of the RANGE = 0 grid (petlux_grid): at each of the five processes,
+0, 27 and 70 C at 1.8 V, and 1.62 and 1.98 V at 27 C. Each holds one parameter set of the
+RANGE = 1 model (petlux_model.Params1) from the block decks there, and the loop's rates at
+10 pA, 1 nA and 30 nA. A parameter q between the points is interpolated as in RANGE = 0,
+
+    q(T, V) = q_T(T) + q_V(V) - q(27 C, 1.8 V)
+
+with monotone cubic (PCHIP) curves through the three points of each axis. The leakage is
+interpolated in its logarithm, because it changes by orders of magnitude over temperature.
+
+A part is calibrated by one rate at a known current, temperature and supply. In RANGE = 1 the
+period is nearly all packet, so one reading gives the packet: the calibration scales C_p of the
+typical process's model to match it and keeps that scale at every other temperature and supply.
+"""
+
+import json
+import os
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+import petlux_grid as g
+import petlux_model as m
+
+SCALARS = ("c_p", "dv1", "v_trip", "log_leak", "t_pk")
+TABLES = ("c_node", "t_det")
+# a leakage that reads zero or below is held at this floor before its logarithm
+LEAK_FLOOR = 1e-18
+CALIBRATION_PROCESS = "tt"
+
+GRID_FILE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "petlux_grid_r1.json")
+
+
+def quantities(p):
+    return {
+        "c_p": p.c_p,
+        "dv1": p.dv1,
+        "v_trip": p.v_trip,
+        "log_leak": np.log(max(p.i_leak, LEAK_FLOOR)),
+        "t_pk": p.t_pk,
+        "c_node": p.c_node,
+        "t_det": p.t_det,
+    }
+
+
+class Process1:
+    """The five RANGE = 1 grid points of one process and their interpolation."""
+
+    def __init__(self, name, points):
+        self.name = name
+        self.points = points
+        missing = [key for key in g.Process.keys() if key not in points]
+        if missing:
+            raise m.ParameterError(
+                f"{name}: no grid point at " + ", ".join(f"{t:g} C {v:g} V" for t, v in missing))
+        first = points[g.REFERENCE]
+        self.currents = first.currents
+        for key, p in points.items():
+            if not np.array_equal(p.currents, self.currents):
+                raise m.ParameterError(f"{name}: currents differ at {key[0]:g} C {key[1]:g} V")
+        self.i_dark = first.i_dark
+        along_temp = [quantities(points[(t, g.REFERENCE[1])]) for t in g.TEMPS]
+        along_vdd = [quantities(points[(g.REFERENCE[0], v)]) for v in g.VDDS]
+        self.centre = quantities(first)
+        self.by_temp = {key: PchipInterpolator(g.TEMPS, np.array([q[key] for q in along_temp]))
+                        for key in SCALARS + TABLES}
+        self.by_vdd = {key: PchipInterpolator(g.VDDS, np.array([q[key] for q in along_vdd]))
+                       for key in SCALARS + TABLES}
+
+    def params(self, temp, vdd, c_p_scale=1.0):
+        g.check_conditions(temp, vdd)
+        q = {key: self.by_temp[key](temp) + self.by_vdd[key](vdd) - self.centre[key]
+             for key in SCALARS + TABLES}
+        return m.Params1(
+            corner=f"{self.name} {temp:g} C {vdd:g} V", vdd=vdd, temp=temp,
+            c_p=float(q["c_p"]) * c_p_scale, dv1=float(q["dv1"]), v_trip=float(q["v_trip"]),
+            i_leak=float(np.exp(q["log_leak"])), t_pk=float(q["t_pk"]), currents=self.currents,
+            c_node=np.asarray(q["c_node"]), t_det=np.asarray(q["t_det"]), i_dark=self.i_dark,
+            source=f"RANGE = 1 grid, {self.name}")
+
+
+class Grid1:
+    """The RANGE = 1 model at every characterised process, with temperature and supply."""
+
+    def __init__(self, processes, source=""):
+        self.processes = processes
+        self.source = source
+        if CALIBRATION_PROCESS not in processes:
+            raise m.ParameterError(f"the grid has no process {CALIBRATION_PROCESS}")
+        self.currents = processes[CALIBRATION_PROCESS].currents
+
+    def params(self, process, temp, vdd):
+        if process not in self.processes:
+            raise ValueError(f"no process {process!r} in the grid")
+        return self.processes[process].params(temp, vdd)
+
+    def rate(self, process, current, temp, vdd):
+        g.check_current(self.currents, current)
+        return m.rate1(self.params(process, temp, vdd), current)
+
+    def calibrate(self, current, temp, vdd, rate):
+        """A part of unknown process from one rate at a known current, temperature, supply."""
+        g.check_current(self.currents, current)
+        typical = self.processes[CALIBRATION_PROCESS]
+
+        def gap(scale):
+            return float(m.rate1(typical.params(temp, vdd, scale), current)) / rate - 1
+
+        if gap(0.25) < 0 or gap(4.0) > 0:
+            raise ValueError(f"rate {rate:g} Hz at {current:g} A lies beyond a packet four times "
+                             "that of the typical process either way")
+        return Calibration1(typical, brentq(gap, 0.25, 4.0, xtol=1e-12))
+
+
+class Calibration1:
+    """The typical process's RANGE = 1 model with its packet capacitance scaled to one part."""
+
+    def __init__(self, process, scale):
+        self.process = process
+        self.scale = scale
+
+    def params(self, temp, vdd):
+        return self.process.params(temp, vdd, self.scale)
+
+    def rate(self, current, temp, vdd):
+        return m.rate1(self.params(temp, vdd), current)
+
+    def current_from_rate(self, f, temp, vdd):
+        return m.current_from_rate1(self.params(temp, vdd), f)
+
+
+def grid_from_dict(data):
+    if not isinstance(data, dict) or not isinstance(data.get("points"), list):
+        raise m.ParameterError("a grid needs a list of points")
+    points = {}
+    for entry in data["points"]:
+        if not isinstance(entry, dict) or "process" not in entry:
+            raise m.ParameterError("a grid point needs its process")
+        p = m.params1_from_dict(entry)
+        key = (round(p.temp, 6), round(p.vdd, 6))
+        points.setdefault(str(entry["process"]), {})[key] = p
+    processes = {name: Process1(name, found) for name, found in points.items()}
+    return Grid1(processes, source=str(data.get("generated_by", "")))
+
+
+def load_grid(path=GRID_FILE):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            data = json.load(handle)
+    except OSError as err:
+        raise m.ParameterError(f"cannot read {path}: {err}") from err
+    except json.JSONDecodeError as err:
+        raise m.ParameterError(f"{path} is not JSON: {err}") from err
+    return grid_from_dict(data)
