@@ -735,16 +735,150 @@ with the prescaler, so an upset corrupts at most the window it falls in.
 Low-light range
 ~~~~~~~~~~~~~~~
 
-The logic has a static RANGE input for the low-light range, which the analog part and the
-macro's pins do not have yet. In that range each PULSE returns a small packet of charge, so the
-first period after PD falls, or after RANGE changes, is a full discharge of the node from where
-it was, about eight steady periods long. The logic therefore opens the first window at the first
-64-cycle step boundary whose count sample shows that PULSE has moved, and drops the pulses before
-it. When no pulse comes within 8192 steps of the first boundary (524,288 CLK cycles, 10.5 ms at
-50 MHz), the dark is declared: READY rises with COUNT 0 and OVF 0, and the windows run on as
-usual. The dark time is 8192, 1024, 128 or 16 windows at WSEL 0, 1, 2 or 3. It covers the first
-discharge at 10 pA, about 7.5 ms at the slow corner, at every CLK from 1 to 50 MHz, and a first
-pulse that comes later is counted in a normal window.
+With RANGE high each period ends with a small packet of charge instead of a full reset, which
+raises the gain 9.4 to 17.8 times over RANGE low and covers 10 pA to 100 nA. The reset switch
+stays on VDD and holds the node while PD is high in both ranges, and its gate is held off while
+PD is low in RANGE = 1. A packet capacitor C_p (cap_mim_m3_1, 1.3 x 1.3 um, about 9 fF with the
+wiring and switches on its node M) sits beside it. Between pulses a packet switch joins M to
+IPD, so the two ramp down together. Each pulse opens the packet switch, turns on a precharge
+PMOS that brings M to VDD, turns it off and closes the packet switch again, and M then shares its
+charge into the node. Each gate of the pair waits for the other switch to be off, directly and
+after a six-stage loop-back, so the two are never on together: at least 381 ps apart at ff with
+mismatch. Both switches carry dummies sized for RANGE = 1's own voltages. Above the range a clamp
+returns IPD to VSS, so IPD stays above -0.24 V at 30 uA, and the rate then stays at the loop's
+top rate.
+
+The precharge adds C_p times M's swing each period. The switch opens t_det + t_pk after the node
+passes the trip, while the node and M fall together, so the model's transfer in this range is::
+
+    f1(I) = I_net1 / (C_p * dV1 + I_net1 * (t_det(I) + t_pk) * C_p / (C_p + C_node(I)))
+
+with dV1 the packet into a node held at the trip, over C_p, so that the switches' own charge is
+in it. ``model/bench.py --range 1`` takes C_p and dV1 from two packets into a node held 5 and
+55 mV above the trip, t_pk from the detector's edge to the switch's opening in the same deck,
+C_node and t_det from ramps of the node near the trip at each current, and the leakage I_leak1
+20 mV above the trip from the trip deck, all on the extracted core. The form differs from the
+plan's, whose switch shared M into the node within each pulse, because the drawn core shares
+between pulses (``doc/failures.rst``).
+
+The figures below are from CI's rows on the extracted analog part (``signoff/petlux.toml``), the
+window counts with the logic in Icarus. The mismatch rows run five fixed-seed samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RANGE = 1 figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - gain against RANGE = 0 at 1 nA (5 samples)
+     - at least 8
+     - 11.04 to 11.18
+     - 9.45 to 9.61
+     - 16.55 to 17.77
+   * - rate at 10 pA, leakage included
+     - at least 1 kHz
+     - 2132 Hz
+     - 1447 Hz
+     - 3171 Hz
+   * - charge per period at 100 nA
+     -
+     - 4.77 fC
+     - 7.03 fC
+     - 2.74 fC
+   * - largest packet against the nominal one (5 samples)
+     - at most 1.5
+     - 1.001
+     - 1.017
+     - 0.966
+   * - switches' non-overlap (5 samples)
+     - at least 100 ps at ff
+     -
+     -
+     - 381 ps
+   * - leakage at IPD, 70 C
+     - at most 5 pA at ff
+     -
+     -
+     - 0.70 pA
+   * - least ratio of successive rates, 10 pA to 10 uA
+     - at least 1
+     - 1.00011
+     - 0.99996, missed
+     - 1.00173
+   * - saturation current
+     - printed
+     - 0.89 uA
+     - 0.83 uA
+     - 0.74 uA
+   * - lowest IPD at 30 uA
+     - at least -0.3 V
+     - -0.186 V
+     - -0.133 V
+     - -0.239 V
+   * - first window count at 100 nA and 20 nA, WSEL 0, CLK 50 MHz
+     - within 1 LSB
+     - 0.16 and 0.42 LSB
+     - 0.24 and 0.33 LSB
+     - 0.54 and 0.42 LSB
+   * - power-down current, dark
+     - at most 100 nA at ff
+     -
+     -
+     - 0.63 nA
+   * - PULSE edges with PD high at 1 and 10 uA
+     - 0
+     - 0
+     - 0
+     - 0
+   * - IPD below VDD with PD high at 1 and 10 uA
+     - at most 50 mV
+     - 13.7 mV
+     - 17.6 mV
+     - 11.6 mV
+   * - supply current at 1 nA
+     - 15 uA budget at tt
+     - 13.95 uA
+     -
+     -
+
+The saturation current is where the slope at 1 nA would reach the top rate at 10 uA. Above it
+the rate is flat, and at ss it is flat to within the simulation's period-to-period spread, so
+the least ratio of successive rates misses 1 by 0.004% there (``signoff/pending``).
+
+.. image:: petlux_rate_range1.png
+
+The model against the extracted core from 10 pA to 100 nA, from ``make characterise-range``
+(``characterise/petlux_range.toml``, extracted core, nominal devices):
+
+.. include:: model_sweep_range.rst
+
+Over temperature and supply the RANGE = 1 gain has its own grid points at the five processes
+(``make grid-range``, the RANGE = 1 bench of ``make grid``), because what is left of the
+switches' charge does not scale with the swing. The temperature coefficient is that of the 1 nA
+rate from 0 to 70 C at 1.8 V, and the supply coefficient that from 1.62 to 1.98 V at 27 C, both
+on the loop. A part is calibrated in RANGE = 1 by one rate at 1 nA, 27 C and 1.8 V, which scales
+the typical process's packet capacitance; the calibrated correction is the worst error of the
+photocurrent that this calibration and the grid's temperature and supply give back from the
+loop's rate at 10 pA, 1 nA and 30 nA over the process's five points, and the last column the
+same with the calibration alone, at 27 C and 1.8 V:
+
+.. include:: grid_range.rst
+
+In RANGE = 1 the first period after PD falls, or after RANGE changes, is a full discharge of the
+node and M from where they were, about twelve steady periods long. The logic therefore opens the
+first window at the first 64-cycle step boundary whose count sample shows that PULSE has moved,
+and drops the pulses before it. When no pulse comes within 8192 steps of the first boundary
+(524,288 CLK cycles, 10.5 ms at 50 MHz), the dark is declared: READY rises with COUNT 0 and OVF
+0, and the windows run on as usual. The dark time is 8192, 1024, 128 or 16 windows at WSEL 0, 1,
+2 or 3, the same time at every window length, and a first pulse that comes later is counted in a
+normal window. The first window is therefore exact for every window length down to the
+photocurrent whose first discharge takes the dark time: with the model's parameters (``make
+characterise-range``) the first discharge holds (C_p + C_node) dV1, 83 fC at ss, 57 fC at tt and
+36 fC at ff, so at 50 MHz that is 7.9 pA at ss, 5.4 pA at tt and 4.8 pA at ff (with its 1.5 pA
+of leakage), and at 1 MHz fifty times less. These least currents are estimates from the model's
+parameters, not simulated.
 
 For example, at 20 nA with WSEL 0 and CLK at 50 MHz the first pulse comes 2.44 us after PD falls
 and the next ones about every 290 ns. The first window opens at the step boundary 2.9 us after
@@ -866,8 +1000,8 @@ ground to VSS. The whole macro is signed off by ``signoff/petlux_macro.toml``: D
 KLayout and Magic, LVS against the analog schematics and the logic's CDL netlist, extraction and
 the LEF check.
 
-On IPD the macro adds 0.11 fF to the 0.12 fF of the analog part's own top level (flat
-extractions of ``petlux`` and ``petlux_analog``, commit 1f5cc87), because the IPD stub must cross
+On IPD the macro adds 0.10 fF to the 0.10 fF of the analog part's own top level (flat
+extractions of ``petlux`` and ``petlux_analog``, commit 00d43e4), because the IPD stub must cross
 the tap ring's left bar to reach the macro's edge. The ring runs under it as bare tap, and the
 analog part sits 0.86 um from the edge.
 
@@ -886,19 +1020,21 @@ these pins are joined by the macro's top level, as above.
 ==========  =====  ==========================================  ==============================
 Pin         Metal  Position (um from the lower-left corner)    Size (um)
 ==========  =====  ==========================================  ==============================
-IPD         met4   left edge, y 21.525 to 22.525               1.425 x 1.0
-IBIAS       met3   bottom edge, x 13.335 to 13.635             0.3 x 0.6
-PULSE       met3   bottom edge, x 20.385 to 20.685             0.3 x 0.6
-PD          met3   bottom edge, x 25.19 to 25.49               0.3 x 0.6
-VDD         met3   bottom edge, x 47.275 to 48.075             0.8 x 0.8
-VSS         met3   bottom edge, x 48.675 to 49.475             0.8 x 0.8
+IPD         met4   left edge, y 26.075 to 27.075               1.225 x 1.0
+IBIAS       met3   bottom edge, x 7.305 to 7.605               0.3 x 0.6
+PULSE       met3   bottom edge, x 14.355 to 14.655             0.3 x 0.6
+PD          met3   bottom edge, x 24.915 to 25.215             0.3 x 0.6
+RANGE       met3   bottom edge, x 33.615 to 33.915             0.3 x 0.6
+VDD         met3   bottom edge, x 46.445 to 47.245             0.8 x 0.8
+VSS         met3   bottom edge, x 47.845 to 48.645             0.8 x 0.8
 ==========  =====  ==========================================  ==============================
 
-The outline is 49.475 x 24.255 um (1200 um2). Of that the core takes 585.7 um2, the bias
-59.5 um2 and the buffer 58.6 um2.
+The outline is 48.645 x 33.59 um (1634 um2). Of that the core takes 1231.6 um2 with the packet
+capacitor and its switches, the bias 59.5 um2 and the buffer 58.6 um2 (the sign-off of each
+block in CI on f49db9a).
 
 The IPD pin lands straight on the integration capacitor's top plate, and the analog part's top
-level adds 0.12 fF to the integration node (``make layout``, from the extraction of the drawn
+level adds 0.10 fF to the integration node (``make layout``, from the extraction of the drawn
 analog part). Every
 fF on IPD lowers the full-scale rate by about 1.1%, so the capacitance outside the macro on IPD,
 the photodiode and its wiring together, sets the rate at ss. The full-scale rate row holds at
@@ -907,7 +1043,7 @@ benches. With the photodiode's capacitance raised in a copy of the ``fullscale``
 extracted macro gives 13.79, 12.33 and 12.01 MHz at ss with 30, 42 and 45 fF (``signoff sim`` on
 commit 02bbe2a, nominal). The worst mismatch sample of run G lies 0.06 MHz below the nominal
 rate, which costs about 0.5 fF more, so 44 fF is the limit with mismatch. Outside the delivered macro
-the limit is 0.11 fF lower, the share of the IPD stub across the tap ring, which still rounds
+the limit is 0.10 fF lower, the share of the IPD stub across the tap ring, which still rounds
 to 44 fF.
 
 Not met and not built
@@ -920,8 +1056,9 @@ Not met and not built
 - The logic has no block sign-off of its own. Its layout is checked inside the macro's
   configuration (DRC, LVS and extraction), and its timing by STA in the flow at the kit's slow
   and fast Liberty corners, with 0.021 ns of setup slack at the slow one (commit 2337728).
-- The macro adds 0.11 fF on IPD to the analog part's 0.12 fF, because the IPD stub must cross the
-  tap ring to reach the macro's edge. This is listed in ``signoff/pending``.
+- The macro adds 0.10 fF on IPD to the analog part's 0.10 fF, against 0.12 fF in all, because
+  the IPD stub must cross the tap ring to reach the macro's edge. This is listed in
+  ``signoff/pending``.
 - With the logic running, the whole macro draws 32.9 uA at 100 nA with CLK at 50 MHz at tt,
   against the 30 uA that the specification's active figure allows
   (``characterise/petlux_macro_active.toml`` on commit 1f5cc87, whole extraction, one 64-cycle
@@ -931,7 +1068,9 @@ Not met and not built
 - Above the 30 uA photocurrent rating IPD falls below VSS, to -0.87 to -0.92 V at 1 mA, which
   puts up to 2.9 V across the detector's lvt gate oxide (absmax characterisation on commit
   18f838a). Reliability under such overload was not assessed.
-- The low-light range is built in the logic alone. The packet capacitor and its switches, the
-  analog part's and the macro's RANGE pin, and the macro drawn around the taller logic of commit
-  2337728 are not built, so the least photocurrent at which the first window is exact for each
-  window length is not given yet.
+- In RANGE = 1 the least ratio of successive rates from 10 pA to 10 uA is 0.99996 at ss against
+  at least 1: above the saturation current the rate is flat to within the simulation's
+  period-to-period spread. Three attempts are recorded in ``doc/failures.rst``, and the row is
+  listed in ``signoff/pending``.
+- The least photocurrent at which the first RANGE = 1 window is exact is an estimate from the
+  model's parameters (see "Low-light range"), not a simulation.

@@ -315,7 +315,9 @@ the worst corners before it was drawn. These are the cases it found. The rows ar
        packet switch sits with its dummy in a well of its own on M. RANGE = 1 has its own
        points in the grid.
      - ``range_packet`` (the packet against C_p times its swing, with mismatch),
-       ``range_gain_ratio``, the RANGE = 1 model rows
+       ``range_gain_ratio``, and ``model_r1_10p``, ``model_r1_1n`` and ``model_r1_30n``, whose
+       dV1 comes from a packet into a held node with both switches' charge in it; the RANGE = 1
+       grid points of ``make grid`` (``make grid-range``)
    * - The first discharge in RANGE = 1 lasts several steady periods. At 20 nA, WSEL 0 and
        50 MHz it outlasts a window, so a window opened at PD would publish one or two pulses
        against four or five.

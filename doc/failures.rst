@@ -858,3 +858,41 @@ twenty periods gave 0.99993 on the schematic, and the drawn core with the presen
 gives 0.99996 at ss (119.29 MHz at 3 uA and 10 uA), with 1.00011 at tt and 1.00173 at ff
 (``signoff sim signoff/petlux.toml range_monotonic`` at each corner on effe93e). The row stays
 listed as unmet.
+
+The plan's RANGE = 1 transfer missed the loop by 6%
+---------------------------------------------------
+
+The plan's transfer shares M into the node within each pulse, so its packet is C_s dV1 with
+C_s the series value of C_p and C_node, and the reset width is its dead time. The drawn core
+joins M to the node between pulses instead ("The packet did not settle inside the pulse at
+ss" above), so the precharge adds C_p times M's swing each period and the node's capacitance
+only enters through the share of the current that falls on M before the switch opens. The
+first cut of ``model/bench.py --range 1`` used the plan's form and read 4.8% at 10 pA, 6.2% at
+1 nA and 6.4% at 30 nA against the loop at tt, and its leakage came from the trip deck at the
+default gmin, which adds about 1 pA per volt (1.06 pA against 0.022 pA at gmin 1e-15 S, as the
+range benches run). With the packet C_p dV1, the switch's opening in place of the reset width
+and gmin 1e-15 S in the RANGE = 1 decks, it read 2.2 to 2.5%: the packet deck fired its pulse
+40 ns after PD fell, while the bias and the detector still settled, and their currents into the
+held node moved the packet by a fraction of a fC and more as the charge window grew. Fired 1 us
+after PD, the packet holds to 0.02% for windows of 20 to 150 ns, and the model is within
+0.27% at 10 pA, 0.016% at 1 nA and 0.059% at 30 nA at tt (``signoff sim signoff/petlux.toml
+model_range --corner tt_1v80_27C`` on eac996e's code). From 10 pA to 100 nA the worst is 1.6% at
+100 nA at ff (``make characterise-range`` on eac996e).
+
+The model bench stopped at tt on a stiff RANGE source
+-----------------------------------------------------
+
+CI on f49db9a failed on the model rows at tt: the reset deck at 1 nA stopped with a timestep too
+small as the forced TRIG edge began, with ngspice naming the branch of the 0 V source that the
+block decks put straight on the core's RANGE pin. The bench frame drives RANGE through 1 kOhm,
+and the block decks now do the same; the deck then runs (2.60 ns reset width, 1.801 V start).
+
+The co-simulation benches took over half an hour in CI
+------------------------------------------------------
+
+The two benches with the logic in Icarus, ``system`` (at most 50 ps steps) and ``system_range``
+(100 ps), take 46 s and 68 s alone at tt, but 25 and 34 to 37 minutes in CI on f49db9a, where
+every core is busy: each analog step waits for the co-simulation, and under load every wait
+grows. They were the longest benches of that run, which took 2913 s. With steps of at most
+250 ps and 1 ns the counts, READY's time and the count errors are the same (to 0.01 ns and
+0.0004 LSB at tt), and the runs take 17 s and 26 s alone.

@@ -15,7 +15,6 @@ period is nearly all packet, so one reading gives the packet: the calibration sc
 typical process's model to match it and keeps that scale at every other temperature and supply.
 """
 
-import json
 import os
 
 import numpy as np
@@ -147,11 +146,4 @@ def grid_from_dict(data):
 
 
 def load_grid(path=GRID_FILE):
-    try:
-        with open(path, encoding="utf-8") as handle:
-            data = json.load(handle)
-    except OSError as err:
-        raise m.ParameterError(f"cannot read {path}: {err}") from err
-    except json.JSONDecodeError as err:
-        raise m.ParameterError(f"{path} is not JSON: {err}") from err
-    return grid_from_dict(data)
+    return grid_from_dict(m.read_json(path))

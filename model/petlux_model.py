@@ -115,11 +115,9 @@ def _number(value, name):
     return value
 
 
-def params_from_dict(data):
-    """Checked parameters from a dictionary as written by model/bench.py."""
-    if not isinstance(data, dict):
-        raise ParameterError("parameters are not a table")
-    missing = [key for key in REQUIRED if key not in data]
+def _currents_and_tables(data, required, table_keys):
+    """The checked current list and the tables against it, from a parameter dictionary."""
+    missing = [key for key in required if key not in data]
     if missing:
         raise ParameterError(f"missing parameters: {', '.join(missing)}")
     currents = data["currents_a"]
@@ -129,11 +127,30 @@ def params_from_dict(data):
     if np.any(currents <= 0) or np.any(np.diff(currents) <= 0):
         raise ParameterError("currents_a must be positive and rising")
     tables = {}
-    for key in TABLES:
+    for key in table_keys:
         values = data[key]
         if not isinstance(values, list) or len(values) != len(currents):
             raise ParameterError(f"{key} needs one value for each current")
         tables[key] = np.array([_number(x, key) for x in values])
+    return currents, tables
+
+
+def read_json(path):
+    """A JSON file's data; a missing or garbled file raises ParameterError."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            return json.load(handle)
+    except OSError as err:
+        raise ParameterError(f"cannot read {path}: {err}") from err
+    except json.JSONDecodeError as err:
+        raise ParameterError(f"{path} is not JSON: {err}") from err
+
+
+def params_from_dict(data):
+    """Checked parameters from a dictionary as written by model/bench.py."""
+    if not isinstance(data, dict):
+        raise ParameterError("parameters are not a table")
+    currents, tables = _currents_and_tables(data, REQUIRED, TABLES)
     p = Params(
         corner=str(data["corner"]),
         vdd=_number(data["vdd"], "vdd"),
@@ -185,14 +202,7 @@ def params_to_dict(p):
 
 def load_params(path):
     """Parameters from a JSON file; a missing or garbled file raises ParameterError."""
-    try:
-        with open(path, encoding="utf-8") as handle:
-            data = json.load(handle)
-    except OSError as err:
-        raise ParameterError(f"cannot read {path}: {err}") from err
-    except json.JSONDecodeError as err:
-        raise ParameterError(f"{path} is not JSON: {err}") from err
-    return params_from_dict(data)
+    return params_from_dict(read_json(path))
 
 
 def save_params(p, path):
@@ -279,21 +289,7 @@ def params1_from_dict(data):
     """Checked RANGE = 1 parameters from a dictionary as written by model/bench.py."""
     if not isinstance(data, dict):
         raise ParameterError("parameters are not a table")
-    missing = [key for key in REQUIRED_R1 if key not in data]
-    if missing:
-        raise ParameterError(f"missing parameters: {', '.join(missing)}")
-    currents = data["currents_a"]
-    if not isinstance(currents, list) or len(currents) < 2:
-        raise ParameterError("currents_a needs two or more currents")
-    currents = np.array([_number(x, "currents_a") for x in currents])
-    if np.any(currents <= 0) or np.any(np.diff(currents) <= 0):
-        raise ParameterError("currents_a must be positive and rising")
-    tables = {}
-    for key in TABLES_R1:
-        values = data[key]
-        if not isinstance(values, list) or len(values) != len(currents):
-            raise ParameterError(f"{key} needs one value for each current")
-        tables[key] = np.array([_number(x, key) for x in values])
+    currents, tables = _currents_and_tables(data, REQUIRED_R1, TABLES_R1)
     p = Params1(
         corner=str(data["corner"]),
         vdd=_number(data["vdd"], "vdd"),
@@ -340,14 +336,7 @@ def params1_to_dict(p):
 
 def load_params1(path):
     """RANGE = 1 parameters from a JSON file; a missing or garbled file raises ParameterError."""
-    try:
-        with open(path, encoding="utf-8") as handle:
-            data = json.load(handle)
-    except OSError as err:
-        raise ParameterError(f"cannot read {path}: {err}") from err
-    except json.JSONDecodeError as err:
-        raise ParameterError(f"{path} is not JSON: {err}") from err
-    return params1_from_dict(data)
+    return params1_from_dict(read_json(path))
 
 
 def packet(p):

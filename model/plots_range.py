@@ -19,7 +19,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import petlux_model as m  # noqa: E402
-from plots import COLOURS, CORNERS, DPI, ROOT, SIZE  # noqa: E402
+from plots import COLOURS, CORNERS, DPI, ROOT, SIZE, comparison  # noqa: E402
 
 
 def read_corner(run, corner):
@@ -82,21 +82,7 @@ def tables(results, run, commit, path):
                  f"{p.t_pk * 1e9:.3f}", f"{p.i_leak * 1e12:.3f}"]
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]
-    lines += ["", "RANGE = 1 model against the extracted core",
-              "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~", "",
-              ".. list-table::", "   :header-rows: 1", "", "   * - Photocurrent"]
-    lines += [f"     - {corner} loop (Hz)\n     - error (%)" for corner in results]
-    currents = sorted({r["current_a"] for _, rows in results.values() for r in rows})
-    for current in currents:
-        lines.append(f"   * - {current:.0e} A".replace("e-0", "e-"))
-        for corner, (p, rows) in results.items():
-            row = next((r for r in rows if r["current_a"] == current), None)
-            if row is None:
-                lines += ["     - no run", "     - no run"]
-                continue
-            error = 100 * (row["rate_model_hz"] - row["rate_loop_hz"]) / row["rate_loop_hz"]
-            lines += [f"     - {row['rate_loop_hz']:.5g}", f"     - {error:+.3f}"]
-    lines.append("")
+    lines += comparison("RANGE = 1 model against the extracted core", results)
     with open(path, "w", encoding="utf-8") as handle:
         handle.write("\n".join(lines))
 

@@ -99,6 +99,19 @@ reset width and the ramp's start), with the top level's wiring on the core's por
 then runs the whole loop at seven currents from 1 nA to 1 uA to compare. Outside CI, `make
 characterise` takes the same comparison from 100 pA to 10 uA (`doc/characterisation.rst`).
 
+In RANGE = 1 the model is
+
+    f1 = I_net1 / (C_p * dV1 + I_net1 * (t_det + t_pk) * C_p / (C_p + C_node))
+
+because the packet switch joins M to the node between pulses, and each pulse precharges M and
+shares it back. `model/bench.py --range 1` (the `model_range` bench) takes C_p and dV1 from two
+packets into a node held just above the trip, so that the switches' charge is in dV1, t_pk from
+the same deck, C_node and t_det from ramps near the trip, and the leakage where the node sits,
+all on the extracted core; then it runs the loop in RANGE = 1 at 10 pA, 1 nA and 30 nA. The model
+is within 0.27% of the loop at tt (rows `model_r1_*`), and `make characterise-range` holds it
+within 1.6% from 10 pA to 100 nA at the three corners (`doc/model_sweep_range.rst`,
+`doc/petlux_rate_range1.png`, commit eac996e).
+
 ## Temperature and supply
 
 The gain is 1/(C_node dV), and the swing is one |Vgs| of the lvt input, which falls 1.64 mV/K at
@@ -136,8 +149,8 @@ Every row of the specification is built and met on the drawn analog part. `signo
 holds one row of the off-grid characterisation, out of CI: the calibrated correction at ff,
 70 C and 1.98 V (0.21% at 1 uA) against the 0.1% that the one-point calibration left over ff's
 grid points. It also holds the whole macro's active current with its logic running (32.9 uA at
-tt against 30 uA, out of CI) and the macro's added wiring on IPD (0.11 fF over the 0.12 fF
-allowed in all).
+tt against 30 uA, out of CI) and the macro's added wiring on IPD (0.10 fF on the analog part's
+0.10 fF, against 0.12 fF allowed in all).
 
 ## Layout
 
@@ -175,8 +188,9 @@ extraction, and obstructs met5 over the analog part with a 5 um margin only.
 
 The figures are from `make flow` and `make macro` on commit 1f5cc87. The macro passes DRC
 (KLayout and Magic), LVS against the analog schematics and the logic's CDL netlist, extraction
-and the LEF check in `signoff/petlux_macro.toml` (run M). On IPD the macro adds 0.11 fF to the
-analog part's 0.12 fF, because the stub crosses the tap ring to reach the edge.
+and the LEF check in `signoff/petlux_macro.toml` (run M). On IPD the macro adds 0.10 fF to the
+analog part's 0.10 fF (flat extractions on 00d43e4), because the stub crosses the tap ring to
+reach the edge.
 
 | Whole macro's supply current (whole extraction) | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -217,7 +231,7 @@ from its pin to all three blocks, and the VDD and VSS straps.
 
 The core runs along the top. Its integration capacitor sits at the left end, and the IPD pin is
 a short met4 stub at the macro's left edge straight onto that capacitor's top plate, so the top
-level adds only 0.12 fF to the integration node and no switching wire runs beside it. Each fF on
+level adds only 0.10 fF to the integration node and no switching wire runs beside it. Each fF on
 IPD moves the rate by about 1.1%, which is why the core is placed this way. The bias and the
 output buffer sit under the core, the bias below the detector footer so that NB drops straight
 down on met3. RST and PD come down on met3 left of and across the one-shot's timing resistor
@@ -234,20 +248,21 @@ under the VSS rail.
 
 | Figure | Value | Source |
 |---|---|---|
-| Analog part's outline | 49.475 x 24.255 um (1200 um^2) | `build/layout/petlux_analog.lef` |
-| Core, bias, buffer | 585.7, 59.5 and 58.6 um^2 | sign-off of each block, run G |
-| Top-level wiring on IPD, NB, RST and PD | 0.12, 0.67, 0.85 and 3.6 fF | `make layout` (layout/top_wiring.py) |
-| DRC (KLayout deck and Magic) | 0 errors on each block and on the analog part | sign-off of each configuration, run G |
-| LVS (Magic and netgen) | match on each block and on the analog part | sign-off of each configuration, run G |
+| Analog part's outline | 48.645 x 33.59 um (1634 um^2) | `build/layout/petlux_analog.lef` |
+| Core (with the packet capacitor and its switches), bias, buffer | 1231.6, 59.5 and 58.6 um^2 | sign-off of each block, CI on f49db9a |
+| Top-level wiring on IPD, NB, RST, PD and RANGE | 0.10, 0.71, 1.02, 4.5 and 4.7 fF | `make layout` (layout/top_wiring.py) |
+| DRC (KLayout deck and Magic) | 0 errors on each block and on the analog part | sign-off of each configuration, CI on f49db9a |
+| LVS (Magic and netgen) | match on each block and on the analog part | sign-off of each configuration, CI on f49db9a |
 
 | Pin | Metal | Position (um, from the lower-left corner) |
 |---|---|---|
-| IPD | met4 | left edge, x 0 to 1.425, y 21.525 to 22.525 |
-| IBIAS | met3 | bottom edge, x 13.335 to 13.635 |
-| PULSE | met3 | bottom edge, x 20.385 to 20.685 |
-| PD | met3 | bottom edge, x 25.19 to 25.49 |
-| VDD | met3 | bottom edge, x 47.275 to 48.075 |
-| VSS | met3 | bottom edge, x 48.675 to 49.475 |
+| IPD | met4 | left edge, x 0 to 1.225, y 26.075 to 27.075 |
+| IBIAS | met3 | bottom edge, x 7.305 to 7.605 |
+| PULSE | met3 | bottom edge, x 14.355 to 14.655 |
+| PD | met3 | bottom edge, x 24.915 to 25.215 |
+| RANGE | met3 | bottom edge, x 33.615 to 33.915 |
+| VDD | met3 | bottom edge, x 46.445 to 47.245 |
+| VSS | met3 | bottom edge, x 47.845 to 48.645 |
 
 These are the analog part's own pins, which the macro's top level joins. Its bottom-edge pins
 are 0.6 um (signals) and 0.8 um (supplies) tall.
