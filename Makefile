@@ -14,7 +14,7 @@ TYPICAL := tt_1v80_27C
 LOGIC := build/logic
 PYTHON_EXE ?= python3
 
-.PHONY: all logic logic-test cosim-smoke layout layout-plot macro macro-branch macro-active trip-shift run test signoff crossings macro-crossings pending characterise-range grid-range flow flow-build flow-report flow-gatesim model-test characterise grid clean
+.PHONY: all logic logic-test cosim-smoke layout layout-plot macro macro-branch macro-active trip-shift run test signoff crossings macro-crossings range-crossings pending characterise-range grid-range flow flow-build flow-report flow-gatesim model-test characterise grid clean
 
 all: logic
 
@@ -150,6 +150,11 @@ signoff: logic layout
 # blocks and loop at the range crossings, kept out of CI
 crossings: layout
 	signoff run crossings/petlux_crossings.toml
+
+# the low-light range at the crossings of supply, temperature and process, on the extracted core,
+# kept out of CI
+range-crossings: logic layout
+	signoff run crossings/petlux_range_crossings.toml
 
 # The whole macro in power-down at the 27 crossings of supply, temperature and process, kept out
 # of CI. Each corner is one run on the flat extraction, about 6 minutes and 5.4 GB.

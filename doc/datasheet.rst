@@ -742,7 +742,8 @@ PD is low in RANGE = 1. A packet capacitor C_p (cap_mim_m3_1, 1.3 x 1.3 um, abou
 wiring and switches on its node M) sits beside it. Between pulses a packet switch joins M to
 IPD, so the two ramp down together. Each pulse opens the packet switch, turns on a precharge
 PMOS that brings M to VDD, turns it off and closes the packet switch again, and M then shares its
-charge into the node. Each gate of the pair waits for the other switch to be off, directly and
+charge into the node. The one-shot's timing ramp starts only when the precharge comes on, so
+the precharge always has the RC time. Each gate of the pair waits for the other switch to be off, directly and
 after a six-stage loop-back, so the two are never on together: at least 381 ps apart at ff with
 mismatch. Both switches carry dummies sized for RANGE = 1's own voltages. Above the range a clamp
 returns IPD to VSS, so IPD stays above -0.24 V at 30 uA, and the rate then stays at the loop's
@@ -1020,18 +1021,18 @@ these pins are joined by the macro's top level, as above.
 ==========  =====  ==========================================  ==============================
 Pin         Metal  Position (um from the lower-left corner)    Size (um)
 ==========  =====  ==========================================  ==============================
-IPD         met4   left edge, y 26.075 to 27.075               1.225 x 1.0
+IPD         met4   left edge, y 26.475 to 27.475               1.225 x 1.0
 IBIAS       met3   bottom edge, x 7.305 to 7.605               0.3 x 0.6
 PULSE       met3   bottom edge, x 14.355 to 14.655             0.3 x 0.6
-PD          met3   bottom edge, x 24.915 to 25.215             0.3 x 0.6
+PD          met3   bottom edge, x 25.365 to 25.665             0.3 x 0.6
 RANGE       met3   bottom edge, x 33.615 to 33.915             0.3 x 0.6
 VDD         met3   bottom edge, x 46.445 to 47.245             0.8 x 0.8
 VSS         met3   bottom edge, x 47.845 to 48.645             0.8 x 0.8
 ==========  =====  ==========================================  ==============================
 
-The outline is 48.645 x 33.59 um (1634 um2). Of that the core takes 1231.6 um2 with the packet
+The outline is 48.645 x 33.99 um (1653 um2). Of that the core takes 1249.6 um2 with the packet
 capacitor and its switches, the bias 59.5 um2 and the buffer 58.6 um2 (the sign-off of each
-block in CI on f49db9a).
+block).
 
 The IPD pin lands straight on the integration capacitor's top plate, and the analog part's top
 level adds 0.10 fF to the integration node (``make layout``, from the extraction of the drawn

@@ -896,3 +896,24 @@ every core is busy: each analog step waits for the co-simulation, and under load
 grows. They were the longest benches of that run, which took 2913 s. With steps of at most
 250 ps and 1 ns the counts, READY's time and the count errors are the same (to 0.01 ns and
 0.0004 LSB at tt), and the runs take 17 s and 26 s alone.
+
+The precharge ran short at the low supply
+-----------------------------------------
+
+The RANGE = 1 grid points (``make grid-range`` on eac996e, extracted core) put the model 12.9%
+from the loop at 1 nA and 57% at 10 pA at tt with res and cap low, 1.62 V and 27 C, where the
+loop ran at 437 kHz/nA against 242 at 1.8 V, and 30% at 10 pA at ss, 1.62 V and 27 C with
+nominal res and cap. CI's corners did not see it: ss there has res and cap high, which gives
+the longest pulse. The one-shot timed its pulse from Q alone, while the precharge came on only
+after PKB had risen and passed its six-stage loop-back. At 1.62 V with a short RC that chain
+took the whole pulse: Q fell 1.9 ns after it rose, PCB reached only 0.33 V and for under 0.5 ns,
+and M rose to 1.44 V instead of 1.62 V, so each packet held about half its charge and followed
+the gates' timing instead of C_p. At 10 pA the slow TRIG edge shortened the precharge further.
+The timing ramp's discharge device now has a second NMOS in series, gated by PKBD, so that in
+RANGE = 1 the ramp starts only when the precharge comes on and the precharge always has the RC
+time. PKBD is high in RANGE = 0 and in power-down, where the device is simply on. With it the
+model is within 0.09% at the first crossing and 0.24% at the second (``signoff sim
+characterise/petlux_grid.toml grid_range`` at each, extracted core), and the row
+``model_r1_crossing`` in ``signoff/petlux_core.toml`` holds both crossings in CI. Drawing it
+took a seventh track in the rows' channel for PKBD, which rises beside the discharge device,
+and the core grew by 0.4 um in height.

@@ -37,6 +37,7 @@ DEVICES = {
     "xqnc": ("nfet", 0.42, 0.15, 1),
     "xrestore": ("pfet", 2, 0.25, 1),
     "xdischarge": ("nfet", 2, 0.15, 1),
+    "xdisgate": ("nfet", 2, 0.15, 1),
     "xdonep": ("pfet", 1.5, 0.25, 1),
     "xdonena": ("nfet", 0.42, 0.15, 1),
     "xdonenb": ("nfet", 0.42, 0.15, 1),
@@ -109,7 +110,7 @@ GATES = {
     "xnorna": "XB", "xnornb": "PD", "xnornc": "HOLD",
     "xsetpa": "TRIG", "xsetpb": "Q", "xsetsnap": "SETB", "xsetna": "TRIG", "xsetnb": "Q",
     "xqpc": "PD", "xqpb": "DONE", "xqpa": "SETB", "xqna": "SETB", "xqnb": "DONE", "xqnc": "PD",
-    "xrestore": "Q", "xdischarge": "Q", "xdonep": "D", "xdonena": "D", "xdonenb": "D", "xdonef": "DONE",
+    "xrestore": "Q", "xdischarge": "Q", "xdisgate": "PKBD", "xdonep": "D", "xdonena": "D", "xdonenb": "D", "xdonef": "DONE",
     "xbufap": "Q", "xbufan": "Q", "xbufbp": "QB", "xbufbn": "QB",
     "xrstpa": "Q", "xrstpb": "PD", "xrstpr": "RANGEB", "xrstna": "Q", "xrstnb": "PD", "xrstnr": "RANGEB",
     "xpacket": "PKB", "xkdummy": "PK", "xprecharge": "PCB", "xcdummy": "PC",
@@ -144,7 +145,7 @@ COLUMNS = [
     (["VDD xsqp XB"], ["VSS xsqn XB"]),
     (["VDD xnorpc - xnorpa - xnorpb TRIG"], ["TRIG xnornc VSS xnorna TRIG xnornb VSS"]),
     # one-shot
-    ([], ["VSS xdischarge RBOT"]),
+    ([], ["VSS xdisgate - xdischarge RBOT"]),
     (["VDD xrstpa RSTBP xrstpb RSTB xrstpb RSTBP xrstpa VDD xrstpr RSTBP"],
      ["RSTN xrstna RSTB xrstnb VSS xrstnb RSTB xrstna RSTN xrstnr VSS xrstnr RSTN"]),
     (["VDD xsetpa SETP xsetpb SETB", "SETP xsetsnap VSS"], ["VSS xsetna SETB xsetnb VSS"]),
@@ -160,7 +161,7 @@ COLUMNS = [
 # The top track under the reset switch and its dummy is a VSS shield between their IPD drains
 # and the RSTB and RSTD tracks.
 CHANNEL = [["VSS", "X", "TRIG", "QB", "DONEN"], ["RSTB", "SETP", "DONE"], ["RSTD", "PD"], ["RST"], ["Q"],
-           ["NB", "XB", "RSTN", "SETB", "D"], ["HOLD", "RANGEB"]]
+           ["NB", "XB", "RSTN", "SETB", "D"], ["HOLD", "RANGEB"], ["PKBD"]]
 # met2 tracks above the PMOS row, bottom to top
 OUTER = [["IPD", "RSTBP", "QP"], ["HEAD", "QPD"]]
 OUTER_GATES = {"IPD"}
@@ -196,7 +197,10 @@ PACKET_OUTER = [["M", "PCBP"], ["IPD"]]
 OWN_WELL = {"xpacket", "xkdummy"}  # body on the strip's last node, in a well of its own
 
 # nets that the two bands share, joined by met3 risers
-RISERS = ["PD", "Q", "RANGEB", "HOLD"]
+RISERS = ["PD", "Q", "RANGEB", "HOLD", "PKBD"]
+# PKBD rises beside the discharge device that it gates. Its packet-band track has a row of its
+# own and may run to it, where a long run on the rows' bottom track would shut HOLD's riser out.
+RISE_AT_ROWS = {"PKBD"}
 
 LABELS = {"IPD": "IPD", "NB": "NB", "PD": "PD", "RST": "RST", "RSTB": "RSTB", "TRIG": "TRIG",
           "X": "xdet_x", "Q": "Q"}
@@ -910,7 +914,8 @@ def draw():
         rows_all = spans_by_row(vias, upper)
         low = min(p[0] for points in ends_of for p in points) - 1.5
         high = max(p[0] for points in ends_of for p in points) + 1.5
-        wanted = sum(p[0] for p in upper[net]) / len(upper[net])
+        near = vias[net] if net in RISE_AT_ROWS else upper[net]
+        wanted = sum(p[0] for p in near) / len(near)
         # a riser that passes the D island keeps met3 spacing from it
         span = sorted(points[0][1] for points in ends_of)
         passes_d = span[0] - 0.6 < y_d < span[1] + 0.6

@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -76,7 +77,28 @@ def environment():
         if not value:
             raise deck.SimulationError(f"{key} is not set: run through signoff")
         names[key] = value
-    return names
+    return with_blocks(names)
+
+
+def with_blocks(names):
+    """The sign-off netlist, with the bias and buffer schematics where it holds the core alone.
+
+    The core's own configuration lists the core alone, as the full-scale deck does there, so
+    its bias and output buffer are their schematics.
+    """
+    path = names["SIGNOFF_NETLIST"]
+    with open(path, encoding="utf-8") as handle:
+        text = handle.read()
+    missing = [cell for cell in ("petlux_bias", "petlux_obuf")
+               if not re.search(rf"^\.subckt\s+{cell}\s", text, re.IGNORECASE | re.MULTILINE)]
+    if not missing:
+        return names
+    joined = os.path.join(names["SIGNOFF_DIR"], "netlist_with_blocks.spice")
+    with open(joined, "w", encoding="utf-8") as handle:
+        handle.write(f".include {path}\n")
+        for cell in missing:
+            handle.write(f".include {os.path.join(deck.ROOT, 'cells', cell + '.spice')}\n")
+    return {**names, "SIGNOFF_NETLIST": joined}
 
 
 def block_params(names, folder, currents):

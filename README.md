@@ -248,18 +248,18 @@ under the VSS rail.
 
 | Figure | Value | Source |
 |---|---|---|
-| Analog part's outline | 48.645 x 33.59 um (1634 um^2) | `build/layout/petlux_analog.lef` |
-| Core (with the packet capacitor and its switches), bias, buffer | 1231.6, 59.5 and 58.6 um^2 | sign-off of each block, CI on f49db9a |
-| Top-level wiring on IPD, NB, RST, PD and RANGE | 0.10, 0.71, 1.02, 4.5 and 4.7 fF | `make layout` (layout/top_wiring.py) |
+| Analog part's outline | 48.645 x 33.99 um (1653 um^2) | `build/layout/petlux_analog.lef` |
+| Core (with the packet capacitor and its switches), bias, buffer | 1249.6, 59.5 and 58.6 um^2 | sign-off of each block |
+| Top-level wiring on IPD, NB, RST, PD and RANGE | 0.10, 0.75, 1.03, 4.6 and 5.3 fF | `make layout` (layout/top_wiring.py) |
 | DRC (KLayout deck and Magic) | 0 errors on each block and on the analog part | sign-off of each configuration, CI on f49db9a |
 | LVS (Magic and netgen) | match on each block and on the analog part | sign-off of each configuration, CI on f49db9a |
 
 | Pin | Metal | Position (um, from the lower-left corner) |
 |---|---|---|
-| IPD | met4 | left edge, x 0 to 1.225, y 26.075 to 27.075 |
+| IPD | met4 | left edge, x 0 to 1.225, y 26.475 to 27.475 |
 | IBIAS | met3 | bottom edge, x 7.305 to 7.605 |
 | PULSE | met3 | bottom edge, x 14.355 to 14.655 |
-| PD | met3 | bottom edge, x 24.915 to 25.215 |
+| PD | met3 | bottom edge, x 25.365 to 25.665 |
 | RANGE | met3 | bottom edge, x 33.615 to 33.915 |
 | VDD | met3 | bottom edge, x 46.445 to 47.245 |
 | VSS | met3 | bottom edge, x 47.845 to 48.645 |
