@@ -851,19 +851,26 @@ the least ratio of successive rates misses 1 by 0.004% there (``signoff/pending`
 .. image:: petlux_rate_range1.png
 
 The model against the extracted core from 10 pA to 100 nA, from ``make characterise-range``
-(``characterise/petlux_range.toml``, extracted core, nominal devices):
+(``characterise/petlux_range.toml`` on commit afd8e4b, extracted core, nominal devices). It is
+within 1.1% up to 30 nA at every corner, and at 100 nA at ff it reads 3.9% below the loop,
+which is listed in ``signoff/pending``:
 
 .. include:: model_sweep_range.rst
 
 Over temperature and supply the RANGE = 1 gain has its own grid points at the five processes
-(``make grid-range``, the RANGE = 1 bench of ``make grid``), because what is left of the
-switches' charge does not scale with the swing. The temperature coefficient is that of the 1 nA
-rate from 0 to 70 C at 1.8 V, and the supply coefficient that from 1.62 to 1.98 V at 27 C, both
-on the loop. A part is calibrated in RANGE = 1 by one rate at 1 nA, 27 C and 1.8 V, which scales
-the typical process's packet capacitance; the calibrated correction is the worst error of the
-photocurrent that this calibration and the grid's temperature and supply give back from the
-loop's rate at 10 pA, 1 nA and 30 nA over the process's five points, and the last column the
-same with the calibration alone, at 27 C and 1.8 V:
+(``make grid-range``, the RANGE = 1 bench of ``make grid``, here on commit afd8e4b), because
+what is left of the switches' charge does not scale with the swing. The model from each point's
+block decks is within 0.39% of the loop at all 25 points, and the rate at 10 pA is at least
+1659 Hz. The supply coefficient is nearly twice that of RANGE = 0 (+17.3 against +9.6 %/V at
+tt); where the difference comes from was not traced. The temperature coefficient is that of
+the 1 nA rate from 0 to 70 C at 1.8 V, and the supply coefficient that from 1.62 to 1.98 V at
+27 C, both on the loop. A part is calibrated in RANGE = 1 by one rate at 1 nA, 27 C and 1.8 V, which places
+it on the MOS process line ss - tt - ff as in RANGE = 0 (``model/petlux_grid_range.py``). The
+calibrated correction is the worst error of the photocurrent that this calibration and the
+grid's temperature and supply give back from the loop's rate at 10 pA, 1 nA and 30 nA over the
+process's five points; the last column is the same with the calibration held at 27 C and 1.8 V,
+which shows what the die temperature and supply are worth. One reading cannot tell res and cap
+from the MOS process, so the res-cap corners keep up to 1.65%:
 
 .. include:: grid_range.rst
 
@@ -876,9 +883,9 @@ and drops the pulses before it. When no pulse comes within 8192 steps of the fir
 2 or 3, the same time at every window length, and a first pulse that comes later is counted in a
 normal window. The first window is therefore exact for every window length down to the
 photocurrent whose first discharge takes the dark time: with the model's parameters (``make
-characterise-range``) the first discharge holds (C_p + C_node) dV1, 83 fC at ss, 57 fC at tt and
-36 fC at ff, so at 50 MHz that is 7.9 pA at ss, 5.4 pA at tt and 4.8 pA at ff (with its 1.5 pA
-of leakage), and at 1 MHz fifty times less. These least currents are estimates from the model's
+characterise-range`` on afd8e4b) the first discharge holds (C_p + C_node) dV1, 89 fC at ss,
+56 fC at tt and 36 fC at ff, so at 50 MHz that is 8.5 pA at ss, 5.3 pA at tt and 4.8 pA at ff
+(with its 1.5 pA of leakage), and at 1 MHz fifty times less. These least currents are estimates from the model's
 parameters, not simulated.
 
 For example, at 20 nA with WSEL 0 and CLK at 50 MHz the first pulse comes 2.44 us after PD falls

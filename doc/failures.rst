@@ -917,3 +917,9 @@ characterise/petlux_grid.toml grid_range`` at each, extracted core), and the row
 ``model_r1_crossing`` in ``signoff/petlux_core.toml`` holds both crossings in CI. Drawing it
 took a seventh track in the rows' channel for PKBD, which rises beside the discharge device,
 and the core grew by 0.4 um in height.
+
+After the change ``make characterise-range`` (afd8e4b) reads the model 3.93% from the loop at
+100 nA at ff, the top of the range, where it read 1.6% before: the loop's charge per period
+there is 2.2% below the packet of the held-node deck. From 10 pA to 30 nA at ff and at every
+current at tt and ss it stays within 1.1%. The cause at 100 nA is not traced, and the sweep's
+row is listed in ``signoff/pending``.

@@ -62,7 +62,7 @@ def table(points, grid, run, commit):
         "     - supply coefficient, 1.62 to 1.98 V (%/V)",
         "     - least rate at 10 pA (Hz)",
         "     - calibrated correction, worst (%)",
-        "     - one-point scale alone, worst (%)",
+        "     - calibration at 27 C, 1.8 V alone, worst (%)",
     ]
     worst = {"cal": 0.0, "flat": 0.0}
     temp0, vdd0 = g.REFERENCE

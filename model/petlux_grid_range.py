@@ -10,9 +10,10 @@ RANGE = 1 model (petlux_model.Params1) from the block decks there, and the loop'
 with monotone cubic (PCHIP) curves through the three points of each axis. The leakage is
 interpolated in its logarithm, because it changes by orders of magnitude over temperature.
 
-A part is calibrated by one rate at a known current, temperature and supply. In RANGE = 1 the
-period is nearly all packet, so one reading gives the packet: the calibration scales C_p of the
-typical process's model to match it and keeps that scale at every other temperature and supply.
+A part is calibrated by one rate at a known current, temperature and supply, as in RANGE = 0 with
+one reading: it is placed on the MOS process line ss - tt - ff by that rate and takes the blend
+of its two neighbours everywhere else. A rate beyond ss or ff keeps the end process and scales
+its packet capacitance.
 """
 
 import os
@@ -28,7 +29,6 @@ SCALARS = ("c_p", "dv1", "v_trip", "log_leak", "t_pk")
 TABLES = ("c_node", "t_det")
 # a leakage that reads zero or below is held at this floor before its logarithm
 LEAK_FLOOR = 1e-18
-CALIBRATION_PROCESS = "tt"
 
 GRID_FILE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "petlux_grid_r1.json")
 
@@ -69,16 +69,23 @@ class Process1:
         self.by_vdd = {key: PchipInterpolator(g.VDDS, np.array([q[key] for q in along_vdd]))
                        for key in SCALARS + TABLES}
 
-    def params(self, temp, vdd, c_p_scale=1.0):
+    def quantities(self, temp, vdd):
         g.check_conditions(temp, vdd)
-        q = {key: self.by_temp[key](temp) + self.by_vdd[key](vdd) - self.centre[key]
-             for key in SCALARS + TABLES}
-        return m.Params1(
-            corner=f"{self.name} {temp:g} C {vdd:g} V", vdd=vdd, temp=temp,
-            c_p=float(q["c_p"]) * c_p_scale, dv1=float(q["dv1"]), v_trip=float(q["v_trip"]),
-            i_leak=float(np.exp(q["log_leak"])), t_pk=float(q["t_pk"]), currents=self.currents,
-            c_node=np.asarray(q["c_node"]), t_det=np.asarray(q["t_det"]), i_dark=self.i_dark,
-            source=f"RANGE = 1 grid, {self.name}")
+        return {key: self.by_temp[key](temp) + self.by_vdd[key](vdd) - self.centre[key]
+                for key in SCALARS + TABLES}
+
+    def params(self, temp, vdd):
+        return params_from_quantities(self.quantities(temp, vdd), self.currents, temp, vdd,
+                                      self.i_dark, f"RANGE = 1 grid, {self.name}")
+
+
+def params_from_quantities(q, currents, temp, vdd, i_dark, source, c_p_scale=1.0):
+    return m.Params1(
+        corner=f"{source} {temp:g} C {vdd:g} V", vdd=vdd, temp=temp,
+        c_p=float(q["c_p"]) * c_p_scale, dv1=float(q["dv1"]), v_trip=float(q["v_trip"]),
+        i_leak=float(np.exp(q["log_leak"])), t_pk=float(q["t_pk"]), currents=currents,
+        c_node=np.asarray(q["c_node"]), t_det=np.asarray(q["t_det"]), i_dark=i_dark,
+        source=source)
 
 
 class Grid1:
@@ -87,9 +94,10 @@ class Grid1:
     def __init__(self, processes, source=""):
         self.processes = processes
         self.source = source
-        if CALIBRATION_PROCESS not in processes:
-            raise m.ParameterError(f"the grid has no process {CALIBRATION_PROCESS}")
-        self.currents = processes[CALIBRATION_PROCESS].currents
+        for name in g.PROCESS_LINE:
+            if name not in processes:
+                raise m.ParameterError(f"the grid has no process {name}")
+        self.currents = processes["tt"].currents
 
     def params(self, process, temp, vdd):
         if process not in self.processes:
@@ -101,28 +109,44 @@ class Grid1:
         return m.rate1(self.params(process, temp, vdd), current)
 
     def calibrate(self, current, temp, vdd, rate):
-        """A part of unknown process from one rate at a known current, temperature, supply."""
+        """A part of unknown process from one rate at a known current, temperature and supply.
+
+        The part is placed on the MOS process line ss - tt - ff by its rate there, and takes the
+        blend of its two neighbours at every other temperature and supply. A rate beyond ss or
+        ff keeps the end process and scales its packet capacitance to match.
+        """
         g.check_current(self.currents, current)
-        typical = self.processes[CALIBRATION_PROCESS]
+        line = [self.processes[name] for name in g.PROCESS_LINE]
 
-        def gap(scale):
-            return float(m.rate1(typical.params(temp, vdd, scale), current)) / rate - 1
+        def rate_at(position, scale=1.0):
+            return float(m.rate1(Calibration1(line, position, scale).params(temp, vdd), current))
 
-        if gap(0.25) < 0 or gap(4.0) > 0:
-            raise ValueError(f"rate {rate:g} Hz at {current:g} A lies beyond a packet four times "
-                             "that of the typical process either way")
-        return Calibration1(typical, brentq(gap, 0.25, 4.0, xtol=1e-12))
+        ends = (0.0, float(len(line) - 1))
+        # the rate rises from ss to ff: a slower reading lies below ss, a faster one above ff
+        if rate < rate_at(ends[0]) or rate > rate_at(ends[1]):
+            end = ends[0] if rate < rate_at(ends[0]) else ends[1]
+            scale = brentq(lambda k: rate_at(end, k) / rate - 1, 0.25, 4.0, xtol=1e-12)
+            return Calibration1(line, end, scale)
+        position = brentq(lambda x: rate_at(x) / rate - 1, *ends, xtol=1e-12)
+        return Calibration1(line, position, 1.0)
 
 
 class Calibration1:
-    """The typical process's RANGE = 1 model with its packet capacitance scaled to one part."""
+    """A part between two processes of the MOS line, or beyond an end with its C_p scaled."""
 
-    def __init__(self, process, scale):
-        self.process = process
+    def __init__(self, line, position, scale):
+        self.line = line
+        self.position = position
         self.scale = scale
 
     def params(self, temp, vdd):
-        return self.process.params(temp, vdd, self.scale)
+        low = min(int(self.position), len(self.line) - 2)
+        weight = self.position - low
+        first, second = (self.line[i].quantities(temp, vdd) for i in (low, low + 1))
+        q = {key: (1 - weight) * np.asarray(first[key]) + weight * np.asarray(second[key])
+             for key in first}
+        return params_from_quantities(q, self.line[0].currents, temp, vdd, self.line[0].i_dark,
+                                      "RANGE = 1 calibration", self.scale)
 
     def rate(self, current, temp, vdd):
         return m.rate1(self.params(temp, vdd), current)

@@ -29,7 +29,7 @@ def point(process, temp, vdd, c_p=9e-15, dv1=0.5):
 
 def grid_data(**c_p):
     points = []
-    for process, cap in {"tt": 9e-15, **c_p}.items():
+    for process, cap in {"ss": 11e-15, "tt": 9e-15, "ff": 7.5e-15, **c_p}.items():
         for temp, vdd in g.Process.keys():
             points.append(point(process, temp, vdd, c_p=cap))
     return {"generated_by": "test", "points": points}
@@ -52,13 +52,26 @@ def test_grid_between_points_lies_between_them():
     assert low > mid > high
 
 
-def test_calibration_recovers_a_larger_packet():
-    grid = gr.grid_from_dict(grid_data(big=10.8e-15))
+def test_calibration_places_a_part_on_the_process_line():
+    grid = gr.grid_from_dict(grid_data())
+    f = grid.rate("ss", 1e-9, 27.0, 1.8)
+    calibration = grid.calibrate(1e-9, 27.0, 1.8, f)
+    assert calibration.position == pytest.approx(0.0, abs=1e-9)
+    assert calibration.scale == 1.0
+    f_hot = grid.rate("ss", 30e-9, 70.0, 1.8)
+    assert calibration.current_from_rate(f_hot, 70.0, 1.8) == pytest.approx(30e-9, rel=1e-6)
+    between = grid.calibrate(1e-9, 27.0, 1.8, grid.rate("tt", 1e-9, 27.0, 1.8) * 1.1)
+    assert 1.0 < between.position < 2.0
+
+
+def test_calibration_beyond_an_end_scales_the_packet():
+    grid = gr.grid_from_dict(grid_data(big=13.2e-15))
     f = grid.rate("big", 1e-9, 27.0, 1.8)
     calibration = grid.calibrate(1e-9, 27.0, 1.8, f)
+    assert calibration.position == 0.0
     assert calibration.scale == pytest.approx(1.2, rel=1e-6)
-    # elsewhere the typical process's shape carries the part
-    f_hot = grid.rate("big", 30e-9, 70.0, 1.98 - 0.18)
+    # elsewhere the slow process's shape carries the part
+    f_hot = grid.rate("big", 30e-9, 70.0, 1.8)
     assert calibration.current_from_rate(f_hot, 70.0, 1.8) == pytest.approx(30e-9, rel=1e-6)
 
 

@@ -141,6 +141,14 @@ alone. Off the grid the model with the process known holds the loop within 0.25%
 slow and fast corners with their res and cap), where one count left up to 0.79% at 1 uA. The
 datasheet shows how to correct a count, and gives the supply current from 1 nA to 1 uA.
 
+In RANGE = 1 the grid has its own points at the same 25 conditions (`make grid-range`, the
+RANGE = 1 bench of `make grid`, on commit afd8e4b, extracted core), with the model from each
+point's block decks within 0.39% of the loop at 10 pA, 1 nA and 30 nA, and `model/petlux_grid_r1.json`
+holds them. The gain at 1 nA rises 0.28 to 0.42 %/K and 14 to 20 %/V. One rate at 1 nA, 27 C and
+1.8 V places a part on the MOS process line, and the correction with the die temperature and
+supply then holds the loop within 0.19 to 0.43% at ss, tt and ff and within 1.65% at the res-cap
+corners (`doc/grid_range.rst`).
+
 A footer current about three times the present one would cut the coefficient by a third, but it
 would raise the swing at ss above 0.8 V and the rate at 1 uA below 12 MHz, so the detector's
 bias is unchanged.
@@ -284,6 +292,9 @@ are 0.6 um (signals) and 0.8 um (supplies) tall.
 | `make trip-shift` | Starts the integration node 3 mV above the detector's trip at the 1 nA slope on the whole extracted macro, with CLK stopped and at 50 MHz in four phases, at tt and ff (`characterise/petlux_trip_shift.toml`), and writes the trip shifts to `doc/trip_shift.rst` (`characterise/trip_shift.py`). Kept out of CI. |
 | `make characterise` | Compares the model with the extracted core from 100 pA to 10 uA at the three corners, records the wake-up trace and the supply current from 1 nA to 1 uA (`characterise/petlux_characterise.toml`), writes the datasheet's plots and `doc/model_sweep.rst`, and then runs `make grid`. Kept out of CI. |
 | `make grid` | Takes the model's block parameters and the loop's gain at five MOS and res-cap processes, each at 0, 27 and 70 C at 1.8 V and at 1.62 and 1.98 V at 27 C (`characterise/petlux_grid.toml`), writes them to `model/petlux_grid.json`, holds that grid against the loop at eleven points off it, among them four processes that the grid does not hold (`characterise/petlux_off_grid.toml`), and writes `doc/temperature.rst` and its plots. The grid takes about 35 minutes with two cores and the off-grid points about 8 (`doc/characterisation.rst`). Kept out of CI. |
+| `make characterise-range` | Compares the RANGE = 1 model with the extracted core from 10 pA to 100 nA at the three corners (`characterise/petlux_range.toml`, about 9 minutes) and writes `doc/petlux_rate_range1.png` and `doc/model_sweep_range.rst`. Kept out of CI. |
+| `make grid-range` | Runs the RANGE = 1 bench of the grid alone at its 25 points (about 13 minutes on six cores), writes `model/petlux_grid_r1.json` and `doc/grid_range.rst`. `make grid` runs the same bench with the rest. Kept out of CI. |
+| `make range-crossings` | Runs the low-light range's packet, gain and model benches on the extracted core at the crossings of supply, temperature and process (`crossings/petlux_range_crossings.toml`). The record is in `doc/crossings.rst`. Kept out of CI. |
 
 `.ci/run` installs what these need and calls `make test`.
 
