@@ -12,7 +12,9 @@ vpd pdsrc 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
 
 .control
 set num_threads=1
-tran 20p 2u
+* Steps of at most 100 ps: 20 ps gave the same rate to 0.03% at ss (13.0787 against 13.0823 MHz,
+* sample 1 of CI on 91aef28) in three times the run time.
+tran 100p 2u
 let vsup = v(vdd)[0]
 let half = vsup/2
 

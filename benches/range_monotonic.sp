@@ -35,8 +35,13 @@ foreach current 10p 30p 100p 300p 1n 3n 10n 30n 100n 300n 1u 3u 10u
     let periods = 20
   end
   let last = 3 + periods
-  * a packet is at most about 8 fC, and the leakage slows the lowest steps by up to a third
-  let stop = 250n + (periods + 2)*12f/$current
+  * A packet is at most about 8 fC, and the leakage slows the lowest steps by up to a third.
+  * At the top of the range a period is the pulse itself, about 15 ns at ss.
+  let period = 12f/$current
+  if period lt 20n
+    let period = 20n
+  end
+  let stop = 250n + (periods + 2)*period
   let step = stop/1500
   tran $&step $&stop
   let half = v(vdd)[0]/2

@@ -28,9 +28,8 @@ xctrl clk pd pulse wsel1 wsel0 0
 save v(vdd) v(pd) v(clk) v(pulse) v(ready) v(ovf)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
-* Steps of at most 250 ps. With 50 ps the count and READY's time were the same to 0.01 ns at
-* tt (46 s against 17 s alone), and a co-simulation's cost per step grows many times over when
-* every core is busy, as in CI, where the 50 ps run took 25 minutes.
+* Steps of at most 250 ps: 50 ps gave the same count and READY's time to 0.01 ns at tt
+* (1730.18 against 1730.19 ns).
 tran 250p 1.75u
 let vsup = v(vdd)[0]
 let half = vsup/2

@@ -31,9 +31,9 @@ xctrl clk pd pulse wsel1 wsel0 range
 save v(vdd) v(pd) v(pulse) v(ready) v(ovf)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
-* Steps of at most 1 ns. With 100 ps the count and its error were the same to 0.0004 LSB at
-* tt and 20 nA (68 s against 26 s alone), and a co-simulation's cost per step grows many times
-* over when every core is busy, as in CI, where the 100 ps runs took over 30 minutes.
+* Steps of at most 1 ns. Against 100 ps at tt and 20 nA the count error was the same to
+* 0.0004 LSB, in a run by hand without the kit's ngspice compatibility mode (hsa) that signoff
+* sets, so that comparison is indicative only; the row itself runs with it.
 tran 1n 7u
 let vsup = v(vdd)[0]
 let half = vsup/2

@@ -10,7 +10,9 @@ vpd pdsrc 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
 set num_threads=1
 
 * 1 uA, 16 periods after wake-up
-tran 20p 2u
+* Steps of at most 100 ps at 1 uA: 20 ps gave a compression 0.025 points higher at ss (10.235
+* against 10.211%, sample 1 of CI on 91aef28) in about twice the run time.
+tran 100p 2u
 let vsup = v(vdd)[0]
 let half = vsup/2
 let level = vsup - 0.15

@@ -31,12 +31,14 @@ xqnc Q PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 * The restore PMOS recharges D in well under a nanosecond, so the width does not shrink at
 * high rates.
 xrestore D Q VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdischarge RBOT Q RBOTN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * In RANGE = 1 the ramp starts only when PKBD rises, which is when the precharge comes on, so the
 * precharge always has the RC time. Timed from Q alone, the chains to PCB took the whole pulse
 * at 1.62 V with res and cap low or nominal, and M was left short of VDD. PKBD stays high in
-* RANGE = 0 and in power-down, where this device is just on; at W 2 u it adds about 1% to the RC.
-xdisgate RBOTN PKBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RANGE = 0 and in power-down, where this device is just on. It sits above the Q device, whose
+* source stays on VSS: below it, it took the Q device's drive while Q rose slowly at 10 pA, and
+* Q, D and DONE settled at mid-supply with no pulse.
+xdisgate RBOT PKBD RBOTN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdischarge RBOTN Q VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * RC of about 0.9 ns, which with the gate delays gives 2.2 ns at ss and 1.1 ns at ff
 xrtime D RBOT VSS sky130_fd_pr__res_high_po w=0.35 l=17
 xctime D VSS sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9

@@ -887,15 +887,21 @@ small as the forced TRIG edge began, with ngspice naming the branch of the 0 V s
 block decks put straight on the core's RANGE pin. The bench frame drives RANGE through 1 kOhm,
 and the block decks now do the same; the deck then runs (2.60 ns reset width, 1.801 V start).
 
-The co-simulation benches took over half an hour in CI
-------------------------------------------------------
+CI ran for 45 to 49 minutes
+---------------------------
 
-The two benches with the logic in Icarus, ``system`` (at most 50 ps steps) and ``system_range``
-(100 ps), take 46 s and 68 s alone at tt, but 25 and 34 to 37 minutes in CI on f49db9a, where
-every core is busy: each analog step waits for the co-simulation, and under load every wait
-grows. They were the longest benches of that run, which took 2913 s. With steps of at most
-250 ps and 1 ns the counts, READY's time and the count errors are the same (to 0.01 ns and
-0.0004 LSB at tt), and the runs take 17 s and 26 s alone.
+CI took 2913 s on f49db9a and 2712 s on 91aef28, against the 30 minutes it aims at. In the
+second run the main configuration's benches took 301 minutes of simulation over 40.5 minutes,
+and the full-scale and transfer benches alone took 186 of them: their 30 runs each (ten
+mismatch samples at three corners) stepped at most 20 ps through 2 us at 1 uA. Those 1 uA runs
+now step at most 100 ps, which gives the same rate to 0.03% (13.0823 against 13.0787 MHz at ss,
+sample 1) and a compression 0.025 points lower (10.211 against 10.235%), in about a third of
+the time. The two benches with the logic in Icarus now step at most 250 ps (``system``) and 1 ns
+(``system_range``); with 50 ps ``system`` gives the same count and READY's time to 0.01 ns at
+tt (1730.18 against 1730.19 ns). An earlier reading of these runs, which took each run folder's
+first file as the run's start, had put the co-simulation benches at half an hour each; the
+folders are written when the run is queued, and from ``run.log.cmd`` on the runs took at most
+0.3 and 2.1 minutes.
 
 The precharge ran short at the low supply
 -----------------------------------------

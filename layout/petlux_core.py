@@ -145,7 +145,7 @@ COLUMNS = [
     (["VDD xsqp XB"], ["VSS xsqn XB"]),
     (["VDD xnorpc - xnorpa - xnorpb TRIG"], ["TRIG xnornc VSS xnorna TRIG xnornb VSS"]),
     # one-shot
-    ([], ["VSS xdisgate - xdischarge RBOT"]),
+    ([], ["VSS xdischarge - xdisgate RBOT"]),
     (["VDD xrstpa RSTBP xrstpb RSTB xrstpb RSTBP xrstpa VDD xrstpr RSTBP"],
      ["RSTN xrstna RSTB xrstnb VSS xrstnb RSTB xrstna RSTN xrstnr VSS xrstnr RSTN"]),
     (["VDD xsetpa SETP xsetpb SETB", "SETP xsetsnap VSS"], ["VSS xsetna SETB xsetnb VSS"]),
