@@ -223,36 +223,39 @@ corner gets one nominal run.
 The RANGE = 1 grid points of ``make grid-range`` on eac996e first found the precharge cut short
 at 1.62 V with res and cap low or nominal (Design failures, "The precharge ran short at the low
 supply"), which CI's corners did not see. After the fix the record below was printed by
-``signoff run crossings/petlux_range_crossings.toml``, which ``make range-crossings`` runs, on
-commit afd8e4b: SIGNOFF PASS, with all five rows met at all 16 corners in 378 s. Two of the
-corners that once failed, tt at 1.62 V and 27 C with res and cap low and ss at 1.62 V and
-27 C, are held in CI by the row ``model_r1_crossing`` of ``signoff/petlux_core.toml``.
+``signoff run -j 3 crossings/petlux_range_crossings.toml``, which ``make range-crossings`` runs,
+on commit 85e7226: SIGNOFF PASS, with all five rows met at all 16 corners in 1029 s on three
+cores beside other runs. An earlier run of the fix, with the new device in its first order
+(afd8e4b), also passed; that order later locked the loop at 10 pA at ff (Design failures). Two
+of the corners that once failed, tt at 1.62 V and 27 C with res and cap low and ss at 1.62 V
+and 27 C, are held in CI by the row ``model_r1_crossing`` of ``signoff/petlux_core.toml``.
 
 ==================  ======  =======  =======  ========  ========
 Corner              Gain    Packet   Packet   Non-      Model
                     ratio   largest  least    overlap   error
                                               (ps)      (%)
 ==================  ======  =======  =======  ========  ========
-tt_1v62_0C          10.95   1.012    1.012    984       0.157
-tt_1v62_70C         12.63   1.006    1.001    870       0.127
-tt_1v98_0C          10.98   0.994    0.994    540       0.048
-tt_1v98_70C         12.13   0.981    0.979    505       0.170
-ss_1v62_0C          9.52    1.015    1.015    1239      1.184
-ss_1v62_70C         10.16   1.016    1.016    1122      0.105
-ss_1v98_0C          10.05   1.013    1.013    671       0.027
-ss_1v98_70C         10.33   1.001    1.001    649       0.145
-ff_1v62_0C          13.51   1.003    0.996    793       0.097
-ff_1v62_70C         17.98   0.976    0.808    688       0.140
-ff_1v98_0C          12.88   0.967    0.966    438       0.162
-ff_1v98_70C         16.94   0.953    0.868    399       0.300
-tt_1v62_0C_rclow    12.41   1.010    1.009    984       0.196
-tt_1v62_70C_rclow   14.77   0.999    0.994    870       0.123
-ss_1v62_70C_rclow   13.26   1.015    1.009    1122      0.154
-ff_1v98_0C_rchigh   10.37   0.986    0.986    438       0.109
+tt_1v62_0C          10.96   1.012    1.012    984       0.084
+tt_1v62_70C         12.65   1.006    1.001    870       0.132
+tt_1v98_0C          10.98   0.994    0.994    539       0.696
+tt_1v98_70C         12.14   0.981    0.979    505       0.195
+ss_1v62_0C          9.53    1.015    1.015    1239      0.920
+ss_1v62_70C         10.17   1.016    1.016    1122      0.106
+ss_1v98_0C          10.05   1.013    1.013    671       0.033
+ss_1v98_70C         10.33   1.001    1.001    648       0.158
+ff_1v62_0C          13.53   1.003    0.996    793       0.145
+ff_1v62_70C         18.02   0.976    0.806    688       0.056
+ff_1v98_0C          12.89   0.968    0.966    438       0.137
+ff_1v98_70C         16.96   0.953    0.866    399       0.233
+tt_1v62_0C_rclow    12.43   1.010    1.009    984       0.124
+tt_1v62_70C_rclow   14.80   0.999    0.994    870       0.154
+ss_1v62_70C_rclow   13.29   1.015    1.009    1122      0.233
+ff_1v98_0C_rchigh   10.37   0.986    0.986    438       0.049
 ==================  ======  =======  =======  ========  ========
+
 The smallest packet falls to 0.81 of the nominal one at ff, 1.62 V and 70 C, and to 0.87 at ff,
 1.98 V and 70 C, against a largest of 0.98 and 0.95 there: at 100 nA and ff the packets of
 successive periods differ by up to 17%, while the average that sets the rate stays with the
-model (within 0.3% at 30 nA). The row's bound of 0.8 is the project's own, set to catch a
-precharge cut short, which leaves the packet near a half. The model's 3.9% at 100 nA and ff
+model (within 0.25% at 30 nA). The row's bound of 0.8 is the project's own, set to catch a
+precharge cut short, which leaves the packet near a half. The model's 4.1% at 100 nA and ff
 (``signoff/pending``) may be the same effect; it was not traced.

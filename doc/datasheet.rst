@@ -4,7 +4,7 @@ Petlux datasheet
 Petlux is a SKY130 hard macro that turns the photocurrent of an on-die tap photodiode into a
 pulse stream and a 16-bit window count, for optical-power monitoring in transceiver chips. It
 covers 1 nA to 1 uA with a full-scale rate above 12 MHz at every corner, and it gives its second
-pulse within 150 ns of leaving power-down, so it can follow a link's power-saving states.
+pulse 79 to 153 ns after leaving power-down (run N), so it can follow a link's power-saving states.
 
 The converter is an inverter-based current-to-frequency converter. The photocurrent discharges
 the integration node IPD from VDD. When the node reaches the trip point of a current-starved
@@ -23,7 +23,7 @@ count clocked by PULSE itself, hands both to the CLK domain in codes that change
 step, and publishes the pulses of each window of 64, 512, 4096 or 32768 CLK cycles on COUNT. PD
 powers the analog blocks down, holds the integration node in reset, stops CLK inside the macro
 and resets the logic. The routed logic sits inside the macro, so a chip places one hard macro,
-``petlux``, 80 x 172.565 um, with every pin and its LEF.
+``petlux``, 80 x 172.965 um, with every pin and its LEF.
 
 Block diagram
 -------------
@@ -197,6 +197,16 @@ Every figure comes from one of these runs:
   now are. It exited 0 in 1557 s on 8 cores with SIGNOFF PASS on all five configurations and
   the four faults caught. The other rows of this table were read against run K and gave run
   G's figures.
+- **Run N**: CI on a clean clone of commit 85e7226, the present circuit with the low-light range,
+  the one-shot that waits for the precharge in RANGE = 1 and the redrawn core. It exited 0 in
+  1894 s on 8 cores with SIGNOFF PASS on the five drawn configurations and the macro, and SIGNOFF
+  OPEN on ``signoff/petlux.toml`` (64 of 65 rows, the open one being the RANGE = 1 monotonic row
+  listed in ``signoff/pending``), with the six planted faults caught. Its RANGE = 0 figures
+  differ from the table's by the circuit's changes since run G: rate at 1 uA 12.81 to 13.30 MHz
+  at ss, 17.09 to 17.89 at tt and 25.15 to 26.80 at ff; compression at 1 uA at most 13.26% (ff);
+  second pulse after PD falls 79 ns (ff), 115 ns (tt) and 153 ns (ss); dark power-down current
+  at most 0.60 nA (ff); active current at 100 nA 4.93 uA (tt); the model within 0.10% at 1 nA,
+  100 nA and 1 uA at every corner. The rest of this table was not re-read against it.
 - **Run M**: CI on a clean clone of commit 829c7fc, the first with the delivered macro's
   clock tree as it now is. It exited 0 in 1466 s on 8 cores with SIGNOFF PASS on all six
   configurations, the whole macro's among them, and the five faults caught. The analog rows of
@@ -736,7 +746,7 @@ Low-light range
 ~~~~~~~~~~~~~~~
 
 With RANGE high each period ends with a small packet of charge instead of a full reset, which
-raises the gain 9.4 to 17.8 times over RANGE low and covers 10 pA to 100 nA. The reset switch
+raises the gain 9.4 to 17.9 times over RANGE low and covers 10 pA to 100 nA. The reset switch
 stays on VDD and holds the node while PD is high in both ranges, and its gate is held off while
 PD is low in RANGE = 1. A packet capacitor C_p (cap_mim_m3_1, 1.3 x 1.3 um, about 9 fF with the
 wiring and switches on its node M) sits beside it. Between pulses a packet switch joins M to
@@ -744,7 +754,7 @@ IPD, so the two ramp down together. Each pulse opens the packet switch, turns on
 PMOS that brings M to VDD, turns it off and closes the packet switch again, and M then shares its
 charge into the node. The one-shot's timing ramp starts only when the precharge comes on, so
 the precharge always has the RC time. Each gate of the pair waits for the other switch to be off, directly and
-after a six-stage loop-back, so the two are never on together: at least 381 ps apart at ff with
+after a six-stage loop-back, so the two are never on together: at least 378 ps apart at ff with
 mismatch. Both switches carry dummies sized for RANGE = 1's own voltages. Above the range a clamp
 returns IPD to VSS, so IPD stays above -0.24 V at 30 uA, and the rate then stays at the loop's
 top rate.
@@ -762,8 +772,9 @@ C_node and t_det from ramps of the node near the trip at each current, and the l
 plan's, whose switch shared M into the node within each pulse, because the drawn core shares
 between pulses (``doc/failures.rst``).
 
-The figures below are from CI's rows on the extracted analog part (``signoff/petlux.toml``), the
-window counts with the logic in Icarus. The mismatch rows run five fixed-seed samples.
+The figures below are from CI's rows on the extracted analog part (``signoff/petlux.toml``, CI
+on a clean clone of 85e7226), the window counts with the logic in Icarus. The mismatch rows run
+five fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -775,29 +786,34 @@ window counts with the logic in Icarus. The mismatch rows run five fixed-seed sa
      - ff
    * - gain against RANGE = 0 at 1 nA (5 samples)
      - at least 8
-     - 11.04 to 11.18
-     - 9.45 to 9.61
-     - 16.55 to 17.77
+     - 10.95 to 11.12
+     - 9.43 to 9.53
+     - 15.99 to 17.92
    * - rate at 10 pA, leakage included
      - at least 1 kHz
-     - 2132 Hz
-     - 1447 Hz
-     - 3171 Hz
-   * - charge per period at 100 nA
+     - 2129 Hz
+     - 1440 Hz
+     - 3173 Hz
+   * - model against the loop at 10 pA, 1 nA and 30 nA
+     - within 3%
+     - 0.063, 0.050, 0.008%
+     - 0.92, 0.92, 0.84%
+     - 0.23, 0.17, 0.10%
+   * - charge per period at 100 nA (sample 1)
      -
-     - 4.77 fC
-     - 7.03 fC
-     - 2.74 fC
+     - 4.71 fC
+     - 6.99 fC
+     - 2.65 fC
    * - largest packet against the nominal one (5 samples)
      - at most 1.5
-     - 1.001
+     - 1.003
      - 1.017
-     - 0.966
+     - 0.961
    * - switches' non-overlap (5 samples)
      - at least 100 ps at ff
      -
      -
-     - 381 ps
+     - 378 ps
    * - leakage at IPD, 70 C
      - at most 5 pA at ff
      -
@@ -805,29 +821,29 @@ window counts with the logic in Icarus. The mismatch rows run five fixed-seed sa
      - 0.70 pA
    * - least ratio of successive rates, 10 pA to 10 uA
      - at least 1
-     - 1.00011
-     - 0.99996, missed
-     - 1.00173
+     - 0.99957, missed
+     - 0.99986, missed
+     - 0.99986, missed
    * - saturation current
      - printed
-     - 0.89 uA
-     - 0.83 uA
-     - 0.74 uA
+     - 0.51 uA
+     - 0.47 uA
+     - 0.42 uA
    * - lowest IPD at 30 uA
      - at least -0.3 V
      - -0.186 V
      - -0.133 V
-     - -0.239 V
+     - -0.238 V
    * - first window count at 100 nA and 20 nA, WSEL 0, CLK 50 MHz
      - within 1 LSB
-     - 0.16 and 0.42 LSB
-     - 0.24 and 0.33 LSB
-     - 0.54 and 0.42 LSB
+     - 0.15 and 0.42 LSB
+     - 0.19 and 0.34 LSB
+     - 0.62 and 0.44 LSB
    * - power-down current, dark
      - at most 100 nA at ff
      -
      -
-     - 0.63 nA
+     - 0.62 nA
    * - PULSE edges with PD high at 1 and 10 uA
      - 0
      - 0
@@ -840,28 +856,29 @@ window counts with the logic in Icarus. The mismatch rows run five fixed-seed sa
      - 11.6 mV
    * - supply current at 1 nA
      - 15 uA budget at tt
-     - 13.95 uA
+     - 13.97 uA
      -
      -
 
 The saturation current is where the slope at 1 nA would reach the top rate at 10 uA. Above it
-the rate is flat, and at ss it is flat to within the simulation's period-to-period spread, so
-the least ratio of successive rates misses 1 by 0.004% there (``signoff/pending``).
+the rate is the loop's top rate (155 MHz at ff, 67 MHz at ss), flat to within the simulation's
+period-to-period spread, so the least ratio of successive rates misses 1 by up to 0.043%
+(``signoff/pending``).
 
 .. image:: petlux_rate_range1.png
 
 The model against the extracted core from 10 pA to 100 nA, from ``make characterise-range``
-(``characterise/petlux_range.toml`` on commit afd8e4b, extracted core, nominal devices). It is
-within 1.1% up to 30 nA at every corner, and at 100 nA at ff it reads 3.9% below the loop,
+(``characterise/petlux_range.toml`` on commit 85e7226, extracted core, nominal devices). It is
+within 0.92% up to 30 nA at every corner, and at 100 nA at ff it reads 4.1% below the loop,
 which is listed in ``signoff/pending``:
 
 .. include:: model_sweep_range.rst
 
 Over temperature and supply the RANGE = 1 gain has its own grid points at the five processes
-(``make grid-range``, the RANGE = 1 bench of ``make grid``, here on commit afd8e4b), because
+(``make grid-range``, the RANGE = 1 bench of ``make grid``, here on commit 85e7226), because
 what is left of the switches' charge does not scale with the swing. The model from each point's
-block decks is within 0.39% of the loop at all 25 points, and the rate at 10 pA is at least
-1659 Hz. The supply coefficient is nearly twice that of RANGE = 0 (+17.3 against +9.6 %/V at
+block decks is within 0.29% of the loop at all 25 points, and the rate at 10 pA is at least
+1659 Hz. The supply coefficient is nearly twice that of RANGE = 0 (+17.2 against +9.6 %/V at
 tt); where the difference comes from was not traced. The temperature coefficient is that of
 the 1 nA rate from 0 to 70 C at 1.8 V, and the supply coefficient that from 1.62 to 1.98 V at
 27 C, both on the loop. A part is calibrated in RANGE = 1 by one rate at 1 nA, 27 C and 1.8 V, which places
@@ -870,7 +887,7 @@ calibrated correction is the worst error of the photocurrent that this calibrati
 grid's temperature and supply give back from the loop's rate at 10 pA, 1 nA and 30 nA over the
 process's five points; the last column is the same with the calibration held at 27 C and 1.8 V,
 which shows what the die temperature and supply are worth. One reading cannot tell res and cap
-from the MOS process, so the res-cap corners keep up to 1.65%:
+from the MOS process, so the res-cap corners keep up to 1.71%:
 
 .. include:: grid_range.rst
 
@@ -883,8 +900,8 @@ and drops the pulses before it. When no pulse comes within 8192 steps of the fir
 2 or 3, the same time at every window length, and a first pulse that comes later is counted in a
 normal window. The first window is therefore exact for every window length down to the
 photocurrent whose first discharge takes the dark time: with the model's parameters (``make
-characterise-range`` on afd8e4b) the first discharge holds (C_p + C_node) dV1, 89 fC at ss,
-56 fC at tt and 36 fC at ff, so at 50 MHz that is 8.5 pA at ss, 5.3 pA at tt and 4.8 pA at ff
+characterise-range`` on 85e7226) the first discharge holds (C_p + C_node) dV1, 89 fC at ss,
+57 fC at tt and 36 fC at ff, so at 50 MHz that is 8.5 pA at ss, 5.4 pA at tt and 4.8 pA at ff
 (with its 1.5 pA of leakage), and at 1 MHz fifty times less. These least currents are estimates from the model's
 parameters, not simulated.
 
@@ -959,19 +976,19 @@ Layout
 
 .. image:: petlux_layout.png
 
-The delivered macro ``petlux`` is 80 x 172.565 um (13805 um2). The drawn analog part sits at the
+The delivered macro ``petlux`` is 80 x 172.965 um (13837 um2). The drawn analog part sits at the
 top left inside a VSS tap ring, and the routed window logic fills the lower 131.84 um, 6.0 um
 below the analog part, so no wire of the logic comes within 5 um of IPD, NB or the detector.
 The analog part's PULSE and PD pins drop straight onto the logic's pins on its top edge, and
 the top level's own wires (PULSE, PD and IBIAS to the left edge, the supplies to the straps)
 run in the channel between them. The outline and pins below are read from the macro's LEF,
 ``build/layout/petlux.lef``, which ``make macro`` writes from the drawn macro and its flat
-extraction (``signoff extract``), on commit b248051.
+extraction (``signoff extract``), in run N on commit 85e7226. Antenna areas are from b248051.
 
 =============  =====  =============================================  ==========================
 Pin            Metal  Position (um from the lower-left corner)       Antenna area (um2)
 =============  =====  =============================================  ==========================
-IPD            met4   left edge, y 163.915 to 164.915, 2.085 long    gate 5.0, diffusion 3.41
+IPD            met4   left edge, y 164.315 to 165.315, 2.085 long    gate 5.0, diffusion 3.41
 IBIAS          met3   left edge, y 135.29 to 135.59                  diffusion 3.73
 PULSE          met3   left edge, y 134.29 to 134.59                  gate 0.43, diffusion 3.96
 RANGE          met2   left edge, y 133.59 to 133.89                  gate 0.53
@@ -994,10 +1011,10 @@ gate and diffusion areas that the flat extraction finds on each pin's net.
 ===================================  ==================  =======================================
 Part                                 Area                Share of the macro
 ===================================  ==================  =======================================
-Whole macro                          13805 um2           100%
-Window logic (die of the flow)       10547 um2           76.4%
-Analog part (core, bias, buffer)     1634 um2            11.8%
-Channel, tap ring and straps         1624 um2            11.8%
+Whole macro                          13837 um2           100%
+Window logic (die of the flow)       10547 um2           76.2%
+Analog part (core, bias, buffer)     1653 um2            11.9%
+Channel, tap ring and straps         1637 um2            11.8%
 ===================================  ==================  =======================================
 
 The logic's die holds 47 rows of core (9716 um2), with 135 decap cells in its spare sites. Its grid is met1 rails and one pair of met4 straps, which the macro carries up past

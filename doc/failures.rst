@@ -901,7 +901,10 @@ the time. The two benches with the logic in Icarus now step at most 250 ps (``sy
 tt (1730.18 against 1730.19 ns). An earlier reading of these runs, which took each run folder's
 first file as the run's start, had put the co-simulation benches at half an hour each; the
 folders are written when the run is queued, and from ``run.log.cmd`` on the runs took at most
-0.3 and 2.1 minutes.
+0.3 and 2.1 minutes. With these steps, and the low-light rows first among the project's rows so
+that the monotonic sweep starts earlier, CI on 85e7226 took 1894 s, the main configuration 1583 s
+of it, still above 30 minutes; the monotonic sweep's single run of 11.3 minutes ends that
+configuration. This is listed in ``signoff/pending``.
 
 The precharge ran short at the low supply
 -----------------------------------------
@@ -917,9 +920,9 @@ and M rose to 1.44 V instead of 1.62 V, so each packet held about half its charg
 the gates' timing instead of C_p. At 10 pA the slow TRIG edge shortened the precharge further.
 The timing ramp's discharge device now has a second NMOS in series, gated by PKBD, so that in
 RANGE = 1 the ramp starts only when the precharge comes on and the precharge always has the RC
-time. PKBD is high in RANGE = 0 and in power-down, where the device is simply on. With it the
-model is within 0.09% at the first crossing and 0.24% at the second (``signoff sim
-characterise/petlux_grid.toml grid_range`` at each, extracted core), and the row
+time. PKBD is high in RANGE = 0 and in power-down, where the device is simply on. With it, in
+its final order below, the model is within 0.22% at the first crossing and 0.29% at the second
+(``make grid-range`` on 85e7226, extracted core), and the row
 ``model_r1_crossing`` in ``signoff/petlux_core.toml`` holds both crossings in CI. Drawing it
 took a seventh track in the rows' channel for PKBD, which rises beside the discharge device,
 and the core grew by 0.4 um in height.
@@ -927,5 +930,21 @@ and the core grew by 0.4 um in height.
 After the change ``make characterise-range`` (afd8e4b) reads the model 3.93% from the loop at
 100 nA at ff, the top of the range, where it read 1.6% before: the loop's charge per period
 there is 2.2% below the packet of the held-node deck. From 10 pA to 30 nA at ff and at every
-current at tt and ss it stays within 1.1%. The cause at 100 nA is not traced, and the sweep's
+current at tt and ss it stays within 1.1%. On 85e7226, with the device's final order below, it
+reads 4.08% there and within 0.92% elsewhere. The cause at 100 nA is not traced, and the sweep's
 row is listed in ``signoff/pending``.
+
+The first order of the new discharge device locked the loop at 10 pA
+--------------------------------------------------------------------
+
+The first cut of that change put the PKBD device between the Q device and VSS. In CI on
+91aef28 the RANGE = 1 sweep at ff, 1.98 V and 70 C stopped after its third pulse at 10 pA
+(``range_monotonic``, no fifth pulse in 4.8 ms) while the node ran down to 1.26 V. At 10 pA TRIG
+rises over microseconds, and Q rose slowly too. The packet switch's chain answered a Q still
+near 0.8 V, HOLD then took TRIG away, and with its source lifted by the device below it the Q
+device could no longer pull D through DONE's threshold: Q settled at 0.80 V, D at 1.32 V and
+DONE at VSS, with the precharge on and no pulse. The PKBD device now sits between the resistor
+and the Q device, whose source stays on VSS as before the change, and the same sweep at ff
+gives 3173 Hz at 10 pA and runs to 10 uA (``signoff sim signoff/petlux.toml range_monotonic`` at
+ff and ss on the circuit of 85e7226). The grid, crossing and characterisation runs were made
+again on 85e7226, and the datasheet and the crossings record give those.

@@ -3,14 +3,14 @@
 Petlux is a SKY130 hard macro that turns the photocurrent of an on-die tap photodiode into a
 pulse rate and a 16-bit window count, for optical-power monitoring in transceiver chips. It
 has two ranges, chosen by the static RANGE pin. With RANGE low it covers 1 nA to 1 uA with a
-full-scale rate above 12 MHz, and it gives its second pulse 70 to 150 ns after leaving
+full-scale rate above 12 MHz, and it gives its second pulse 79 to 153 ns after leaving
 power-down, so it can follow a link's power-saving states. With RANGE high each pulse returns a
 small packet of charge from a second capacitor instead of resetting the node, which raises the
-gain 9.4 to 17 times (9.45 at ss, 11.0 at tt, 16.5 at ff, at 1 nA) and gives at least 1.4 kHz
-at 10 pA, for 10 pA to 100 nA (extracted core, `signoff sim signoff/petlux.toml range_gain` and
-`range_monotonic` at each corner on commit b248051).
+gain 9.4 to 17.9 times (9.43 at ss, 10.95 at tt, 16.0 at ff at least, at 1 nA with mismatch)
+and gives at least 1.44 kHz at 10 pA, for 10 pA to 100 nA (extracted analog part, run N: CI on
+a clean clone of 85e7226).
 
-The macro that a chip places is `petlux`, 80 x 172.565 um. It holds the drawn analog part
+The macro that a chip places is `petlux`, 80 x 172.965 um. It holds the drawn analog part
 (`petlux_analog`: converter core, bias and output buffer) and the window logic (`petlux_ctrl`,
 routed by the stock OpenROAD flow) with every pin: IPD, IBIAS, PD, RANGE and PULSE on the left edge,
 CLK, WSEL[1:0], COUNT[15:0], OVF and READY on the bottom edge, and VDD and VSS as met4 straps
@@ -44,6 +44,15 @@ below the 32 to 35 uA at which IPD leaves VSS - 0.3 V at ss, 1.62 V and 0 C (ext
 ```
 
 ## Results
+
+The latest run is run N: `.ci/run` with `CI=true` and an empty HOME on a clean clone of commit
+85e7226, the present circuit. It exited 0 in 1894 s, above the 30 minutes that CI aims at (listed
+in `signoff/pending`), with SIGNOFF PASS on the four drawn analog levels and the whole macro and
+SIGNOFF OPEN on `signoff/petlux.toml`: 64 of 65 rows met, the RANGE = 1 monotonic row open as
+listed, and the six planted faults caught. Its RANGE = 0 figures that moved since run M are
+listed in the datasheet under run N (rate at 1 uA at least 12.81 MHz at ss, compression at most
+13.26% at ff, second pulse after PD at most 153 ns), and its RANGE = 1 rows are in the
+datasheet's "Low-light range". The table below is run M's and was not re-read against run N.
 
 The figures below come from run M: `.ci/run` with `CI=true` and an empty HOME on a clean clone
 of commit 829c7fc, with nothing else on the machine. It exited 0 in 1466 s (24.4 min) with
@@ -108,9 +117,10 @@ shares it back. `model/bench.py --range 1` (the `model_range` bench) takes C_p a
 packets into a node held just above the trip, so that the switches' charge is in dV1, t_pk from
 the same deck, C_node and t_det from ramps near the trip, and the leakage where the node sits,
 all on the extracted core; then it runs the loop in RANGE = 1 at 10 pA, 1 nA and 30 nA. The model
-is within 0.27% of the loop at tt (rows `model_r1_*`), and `make characterise-range` holds it
-within 1.6% from 10 pA to 100 nA at the three corners (`doc/model_sweep_range.rst`,
-`doc/petlux_rate_range1.png`, commit eac996e).
+is within 0.92% of the loop at every corner in run N (rows `model_r1_*`), and `make
+characterise-range` on 85e7226 holds it within 0.92% from 10 pA to 30 nA at the three corners;
+at 100 nA at ff it reads 4.1% low, which is listed in `signoff/pending`
+(`doc/model_sweep_range.rst`, `doc/petlux_rate_range1.png`).
 
 ## Temperature and supply
 
@@ -142,11 +152,11 @@ slow and fast corners with their res and cap), where one count left up to 0.79% 
 datasheet shows how to correct a count, and gives the supply current from 1 nA to 1 uA.
 
 In RANGE = 1 the grid has its own points at the same 25 conditions (`make grid-range`, the
-RANGE = 1 bench of `make grid`, on commit afd8e4b, extracted core), with the model from each
-point's block decks within 0.39% of the loop at 10 pA, 1 nA and 30 nA, and `model/petlux_grid_r1.json`
+RANGE = 1 bench of `make grid`, on commit 85e7226, extracted core), with the model from each
+point's block decks within 0.29% of the loop at 10 pA, 1 nA and 30 nA, and `model/petlux_grid_r1.json`
 holds them. The gain at 1 nA rises 0.28 to 0.42 %/K and 14 to 20 %/V. One rate at 1 nA, 27 C and
 1.8 V places a part on the MOS process line, and the correction with the die temperature and
-supply then holds the loop within 0.19 to 0.43% at ss, tt and ff and within 1.65% at the res-cap
+supply then holds the loop within 0.07 to 0.33% at ss, tt and ff and within 1.71% at the res-cap
 corners (`doc/grid_range.rst`).
 
 A footer current about three times the present one would cut the coefficient by a third, but it
@@ -164,7 +174,7 @@ tt against 30 uA, out of CI) and the macro's added wiring on IPD (0.10 fF on the
 
 ![petlux layout](doc/petlux_layout.png)
 
-The delivered macro, 80 x 172.565 um (13805 um^2, LEF of commit b248051), is drawn by `layout/petlux.py`. It places the
+The delivered macro, 80 x 172.965 um (13837 um^2, LEF of run N on 85e7226), is drawn by `layout/petlux.py`. It places the
 analog part's GDS at the top left and the routed logic's GDS (`6_final.gds` of the flow) below
 it as cells, and draws the few straight wires that join them in a 6 um channel: PULSE from the
 buffer straight down onto the logic's pin and out to the left edge, PD from the left edge to the
@@ -178,25 +188,26 @@ extraction, and obstructs met5 over the analog part with a 5 um margin only.
 
 | Part | Area | Share |
 |---|---|---|
-| Whole macro | 13805 um^2 | 100% |
-| Window logic, the flow's die of 47 rows | 10547 um^2 | 76.4% |
-| Analog part (core, bias, buffer) | 1634 um^2 | 11.8% |
-| Channel, tap ring and straps | 1624 um^2 | 11.8% |
+| Whole macro | 13837 um^2 | 100% |
+| Window logic, the flow's die of 47 rows | 10547 um^2 | 76.2% |
+| Analog part (core, bias, buffer) | 1653 um^2 | 11.9% |
+| Channel, tap ring and straps | 1637 um^2 | 11.8% |
 
 | Pin | Metal | Position (um, from the lower-left corner) |
 |---|---|---|
-| IPD | met4 | left edge, y 151.205 to 152.205 |
-| IBIAS | met3 | left edge, y 126.73 to 127.03 |
-| PULSE | met3 | left edge, y 125.73 to 126.03 |
-| PD | met2 | left edge, y 124.73 to 125.03 |
-| CLK | met2 | bottom edge, x 11.20 to 11.34 |
-| WSEL[1:0], COUNT[15:0], OVF, READY | met2 | bottom edge, x 59.96 to 77.58, each 0.14 wide (the LEF gives each one) |
+| IPD | met4 | left edge, y 164.315 to 165.315 |
+| IBIAS | met3 | left edge, y 135.29 to 135.59 |
+| PULSE | met3 | left edge, y 134.29 to 134.59 |
+| RANGE | met2 | left edge, y 133.59 to 133.89 |
+| PD | met2 | left edge, y 132.89 to 133.19 |
+| CLK | met2 | bottom edge, x 5.68 to 5.82 |
+| WSEL[1:0], COUNT[15:0], OVF, READY | met2 | bottom edge, x 54.44 to 77.58, each 0.14 wide (the LEF gives each one) |
 | VDD | met4 | strap, x 53.5 to 55.1, full height |
 | VSS | met4 | strap, x 56.7 to 58.3, full height |
 
-The figures are from `make flow` and `make macro` on commit 1f5cc87. The macro passes DRC
-(KLayout and Magic), LVS against the analog schematics and the logic's CDL netlist, extraction
-and the LEF check in `signoff/petlux_macro.toml` (run M). On IPD the macro adds 0.10 fF to the
+The figures are from the flow and `make macro` of run N (CI on a clean clone of 85e7226). The
+macro passes DRC (KLayout and Magic), LVS against the analog schematics and the logic's CDL
+netlist, extraction and the LEF check in `signoff/petlux_macro.toml` (run N). On IPD the macro adds 0.10 fF to the
 analog part's 0.10 fF (flat extractions on 00d43e4), because the stub crosses the tap ring to
 reach the edge.
 
