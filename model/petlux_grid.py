@@ -322,16 +322,22 @@ class Calibration:
         return self.current_from_rate(rate_from_count(count, f_clk, wsel), temp, vdd)
 
 
-def grid_from_dict(data):
+def points_by_process(data, parse):
+    """{process: {(temp, vdd): parameters}} from a grid file's data, each point read by parse."""
     if not isinstance(data, dict) or not isinstance(data.get("points"), list):
         raise m.ParameterError("a grid needs a list of points")
     points = {}
     for entry in data["points"]:
         if not isinstance(entry, dict) or "process" not in entry:
             raise m.ParameterError("a grid point needs its process")
-        p = m.params_from_dict(entry)
+        p = parse(entry)
         key = (round(p.temp, 6), round(p.vdd, 6))
         points.setdefault(str(entry["process"]), {})[key] = p
+    return points
+
+
+def grid_from_dict(data):
+    points = points_by_process(data, m.params_from_dict)
     processes = {name: Process(name, found) for name, found in points.items()}
     return Grid(processes, source=str(data.get("generated_by", "")))
 

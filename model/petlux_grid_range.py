@@ -156,15 +156,7 @@ class Calibration1:
 
 
 def grid_from_dict(data):
-    if not isinstance(data, dict) or not isinstance(data.get("points"), list):
-        raise m.ParameterError("a grid needs a list of points")
-    points = {}
-    for entry in data["points"]:
-        if not isinstance(entry, dict) or "process" not in entry:
-            raise m.ParameterError("a grid point needs its process")
-        p = m.params1_from_dict(entry)
-        key = (round(p.temp, 6), round(p.vdd, 6))
-        points.setdefault(str(entry["process"]), {})[key] = p
+    points = g.points_by_process(data, m.params1_from_dict)
     processes = {name: Process1(name, found) for name, found in points.items()}
     return Grid1(processes, source=str(data.get("generated_by", "")))
 

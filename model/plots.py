@@ -23,10 +23,12 @@ SIZE = (5.2, 3.4)
 DPI = 110
 
 
-def read_corner(run, corner):
-    folder = os.path.join(run, "spec", "sweep", corner)
-    params = m.load_params(os.path.join(folder, "model_params.json"))
-    with open(os.path.join(folder, "model_rates.csv"), encoding="utf-8") as handle:
+def read_corner(run, corner, bench="sweep", load=m.load_params, params="model_params.json",
+                rates="model_rates.csv"):
+    """One corner's model parameters and the rates of the model bench's loop runs."""
+    folder = os.path.join(run, "spec", bench, corner)
+    params = load(os.path.join(folder, params))
+    with open(os.path.join(folder, rates), encoding="utf-8") as handle:
         rows = [{key: float(value) for key, value in row.items()}
                 for row in csv.DictReader(handle)]
     if not rows:

@@ -6,7 +6,6 @@ doc/model_sweep_range.rst.
 """
 
 import argparse
-import csv
 import os
 import sys
 
@@ -19,18 +18,13 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import petlux_model as m  # noqa: E402
+import plots  # noqa: E402
 from plots import COLOURS, CORNERS, DPI, ROOT, SIZE, comparison  # noqa: E402
 
 
 def read_corner(run, corner):
-    folder = os.path.join(run, "spec", "sweep_range", corner)
-    params = m.load_params1(os.path.join(folder, "model_params_r1.json"))
-    with open(os.path.join(folder, "model_rates_r1.csv"), encoding="utf-8") as handle:
-        rows = [{key: float(value) for key, value in row.items()}
-                for row in csv.DictReader(handle)]
-    if not rows:
-        raise ValueError(f"no rates in {folder}")
-    return params, rows
+    return plots.read_corner(run, corner, "sweep_range", m.load_params1, "model_params_r1.json",
+                             "model_rates_r1.csv")
 
 
 def rate_plot(results, path):
