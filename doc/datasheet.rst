@@ -50,7 +50,9 @@ VDD, VSS       supply          1.62 to 1.98 V, shared by the analog blocks and t
 IPD            analog input    photodiode cathode and integration node; the photocurrent flows
                                out of the pin
 IBIAS          analog input    5 uA reference current, sunk while PD is low; held at 1.03 to
-                               1.22 V by the macro, and never to rise above VDD
+                               1.22 V by the macro, and never to rise above VDD. A source with
+                               a few pF on the pin, such as a pad, lengthens the first period
+                               after PD falls beyond the 2% wake-up row
 PD             digital input   power-down, active high and asynchronous; also resets the logic
 CLK            digital input   window clock, 1 to 50 MHz
 WSEL[1:0]      digital input   static window select, 64 x 8^WSEL CLK cycles
@@ -77,13 +79,15 @@ IBIAS reference                                           5                 uA
 IBIAS source compliance                          1.22              VDD      V
 CLK frequency                                    1                 50       MHz
 Photodiode junction capacitance, as simulated             30                fF
-Capacitance outside the macro on IPD                                44       fF
+Capacitance outside the macro on IPD                                30       fF
 Photodiode dark current, as simulated                     50                fA
+Capacitance on IBIAS, source and wiring                             0.5      pF
 PULSE load                                                         100      fF
 ===============================================  =======  =======  =======  ======
 
 The photodiode is a bench model. Its capacitance adds to the node capacitance and enters the
-model as C_pd, so a different diode only needs that parameter changed.
+model as C_pd, so a different diode only needs that parameter changed. The capacitance on IPD
+and on IBIAS is what the rows were simulated with.
 
 Absolute maximum ratings
 ------------------------
@@ -375,14 +379,17 @@ at the corner that matches the part's conditions::
 
 At tt, 1 uA gives 18.41 MHz, so a 4096-cycle window at 50 MHz holds 1508 pulses. The plain
 packet charge times the rate reads that as 0.898 uA, and the model's inverse gives 0.9998 uA,
-within one LSB (0.07%) of the input (model, run J). The count itself is exact to one pulse,
+within one LSB (0.07%) of the input (model, run J). These figures come from run J's
+parameters, of the core before the low-light range. The count itself is exact to one pulse,
 because a window holds either floor or ceiling of f times its length. ``window_count`` gives
 COUNT, OVF and the LSB for a rate, and ``current_from_rate`` inverts a rate measured on PULSE.
 
 Model parameters
 ~~~~~~~~~~~~~~~~
 
-Parameters of the extracted macro with the 30 fF photodiode, from run J. The trip noise is an
+These parameters are run J's, on the core before the low-light range, and read the delivered
+core's rate several percent high. The delivered core's parameters are made at each corner by the
+model bench. The table is of the extracted macro with the 30 fF photodiode. The trip noise is an
 estimate from ``.noise`` at the trip, integrated up to the -3 dB frequency of TRIG.
 
 ===============  =======  ======  ======  ======  =======  =======  =====  ======  ========
@@ -407,7 +414,8 @@ three corners (0.09% at tt, 0.11% at ss, 0.22% at ff, the last at 30 nA), a deca
 specified range at each end. The linearity after correction is 0.03, 0.08 and 0.09% at tt, ss
 and ff. At 10 uA the dead time is about half the period, and the model holds there because each
 block deck reproduces what the loop does at that slope (``doc/failures.rst``, "The model ran
-fast above the specified range").
+fast above the specified range"). The sweep, its table and the two plots below are run J's, on
+the core before the low-light range.
 
 .. image:: petlux_rate.png
 
@@ -426,8 +434,9 @@ temperature, and by more where the swing is small: 0.24 %/K at ss, 0.28 %/K at t
 0.35 %/K at ff. The supply moves the gain far less, by 8 to 12 %/V, about 3.5% over the whole
 supply range. The table gives the gain at 10 nA, where neither dead time nor leakage counts, on
 the extracted macro with the top level's IPD wiring (run J, and the grid run on e90b84a, which
-gave the same figures). The MOS process is characterised
-apart from res and cap, because a part's gain alone cannot tell them apart.
+gave the same figures). Both runs, the table and the plot below are of the core before the
+low-light range. The MOS process is characterised apart from res and cap, because a part's gain
+alone cannot tell them apart.
 
 .. list-table::
    :header-rows: 1
@@ -512,6 +521,10 @@ the supply's own change at 27 C, both as monotone cubics. The model raises an er
 tables gives. With the process known, ``grid.rate``, ``grid.current_from_rate`` and
 ``grid.current_from_count`` take the process's name, the temperature and the supply, and they
 hold the loop within 0.15% up to 10 uA at the grid's points.
+
+The grid was made on commit e90b84a, before the low-light range redrew the core, and has not
+been held against the delivered core, so the accuracy figures here and below are of that
+earlier core.
 
 A part is calibrated once, at a known temperature and supply, with two known photocurrents:
 100 nA, where the reading gives the gain, and 1 uA, where the dead time's share of the period
@@ -620,8 +633,10 @@ times a second.
 
 .. image:: petlux_supply.png
 
-The figures average whole periods on the extracted analog part (``supply`` bench, run J). The
-dashed line is the specification's active limit, which applies at 100 nA.
+The figures average whole periods on the extracted analog part (``supply`` bench, run J). They
+and the plot are run J's, on the circuit before the low-light range, not re-read on the
+delivered circuit. The dashed line is the specification's active limit, which applies at
+100 nA.
 
 The whole macro adds the logic. These figures come from the whole flat extraction, dark for
 power-down and at 100 nA with CLK at 50 MHz for the active figure, over one 64-cycle frame that
@@ -723,9 +738,15 @@ Wake-up
 
 .. image:: petlux_wake.png
 
-The trace is the ``wake`` bench of run J at 1 uA, with PD falling at 0 ns. The first ramp
-starts from VDD, so the first period is a full one, and the second pulse follows 73 to 143 ns
-after PD falls across the corners (run G, on the extracted macro).
+The trace is the ``wake`` bench of run J at 1 uA, with PD falling at 0 ns, on the core before
+the low-light range. The first ramp starts from VDD, so the first period is a full one, and the
+second pulse follows 79 to 153 ns after PD falls across the corners (run N, on the extracted
+macro).
+
+In power-down the bias sinks nothing, so IBIAS rises to the source's compliance. As PD falls,
+the charge held on the pin flows into the bias diode. The detector's footer then starts above
+its settled current, which lowers the trip, so the first period runs long until the pin has
+come down. The wake-up rows are met with the benches' 0.5 pF on IBIAS.
 
 Logic
 -----
@@ -1060,16 +1081,11 @@ block).
 
 The IPD pin lands straight on the integration capacitor's top plate, and the analog part's top
 level adds 0.10 fF to the integration node (``make layout``, from the extraction of the drawn
-analog part). Every
-fF on IPD lowers the full-scale rate by about 1.1%, so the capacitance outside the macro on IPD,
-the photodiode and its wiring together, sets the rate at ss. The full-scale rate row holds at
-ss with up to 44 fF outside the macro on IPD, 14 fF more than the 30 fF photodiode of the
-benches. With the photodiode's capacitance raised in a copy of the ``fullscale`` deck, the
-extracted macro gives 13.79, 12.33 and 12.01 MHz at ss with 30, 42 and 45 fF (``signoff sim`` on
-commit 02bbe2a, nominal). The worst mismatch sample of run G lies 0.06 MHz below the nominal
-rate, which costs about 0.5 fF more, so 44 fF is the limit with mismatch. Outside the delivered macro
-the limit is 0.10 fF lower, the share of the IPD stub across the tap ring, which still rounds
-to 44 fF.
+analog part). Every fF on IPD lowers the full-scale rate by about 1.1%, so the capacitance
+outside the macro on IPD, the photodiode and its wiring together, sets the rate at ss. The
+full-scale rate row is met with the benches' 30 fF photodiode. With 44 fF on IPD the rate at
+1 uA falls below 12 MHz at ss. The 44 fF figure was measured on commit 02bbe2a, before the
+low-light range added devices to the node.
 
 Not met and not built
 ---------------------

@@ -327,3 +327,8 @@ the worst corners before it was drawn. These are the cases it found. The rows ar
        COUNT 0.
      - ``range_count`` at 100 nA and 20 nA with the logic in co-simulation; logic testbench
        cases for the dark and for a change of RANGE in each direction
+   * - Once drawn, the range's devices and wiring on IPD lowered the rate at ss, so 44 fF
+       outside the macro no longer met 12 MHz.
+     - medium
+     - The datasheet allows the benches' 30 fF photodiode.
+     - ``rate_1u`` at ss

@@ -128,7 +128,9 @@ The gain is 1/(C_node dV), and the swing is one |Vgs| of the lvt input, which fa
 every process, so the gain rises with temperature. `make grid` characterises it at five
 processes, with the MOS process apart from res and cap, each at 0, 27 and 70 C at 1.8 V and at
 1.62 and 1.98 V at 27 C, on the extracted macro. The grid run of `make grid` on commit e90b84a
-gave these figures for the gain at 10 nA, the same as run J's:
+gave these figures for the gain at 10 nA, the same as run J's. Both runs are of the core before
+the low-light range, and the grid has not been held against the delivered core, so this table
+and the grid's figures below are of that earlier core.
 
 | Process | Gain at 27 C, 1.8 V | Temperature coefficient | 0 to 70 C | Supply | Error after calibration | One point only |
 |---|---|---|---|---|---|---|
@@ -315,7 +317,7 @@ are 0.6 um (signals) and 0.8 um (supplies) tall.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, shared by the analog blocks and the logic |
 | IPD | analog input | photodiode cathode and integration node (the photocurrent flows out of the pin) |
-| IBIAS | analog input | 5 uA reference current, sunk while PD is low. The macro holds the pin at 1.03 to 1.22 V while PD is low. It must never rise above VDD, in power-down too, so the source's compliance must lie between 1.22 V and VDD |
+| IBIAS | analog input | 5 uA reference current, sunk while PD is low. The macro holds the pin at 1.03 to 1.22 V while PD is low. It must never rise above VDD, in power-down too, so the source's compliance must lie between 1.22 V and VDD. A source with a few pF on the pin, such as a pad, lengthens the first period after PD falls beyond the 2% wake-up row |
 | PD | digital input | power-down, active high and asynchronous, also resets the logic |
 | CLK | digital input | window clock, 1 to 50 MHz, stopped inside the macro while PD is high |
 | WSEL[1:0] | digital input | static window select, 2^(6+3*WSEL) CLK cycles (64, 512, 4096 or 32768) |
