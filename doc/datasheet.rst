@@ -192,33 +192,27 @@ Electrical characteristics
 
 Every figure comes from one of these runs:
 
-- **Run G**: CI on a clean clone of commit 6ee3092 (``.ci/run``, which calls ``make test``). It
-  exited 0 in 1663 s on 8 cores with SIGNOFF PASS on all five configurations, and its four
-  planted faults were caught. Loop and wake-up rows simulate the extracted core, bias and output
-  buffer, joined by the top level with the wiring of the drawn macro. Rows with mismatch ran 10
-  fixed-seed samples at each corner.
-- **Run K**: CI on a clean clone of commit 30a3234, which holds the model's block decks as they
-  now are. It exited 0 in 1557 s on 8 cores with SIGNOFF PASS on all five configurations and
-  the four faults caught. The other rows of this table were read against run K and gave run
-  G's figures.
-- **Run N**: CI on a clean clone of commit 85e7226, the present circuit with the low-light range,
-  the one-shot that waits for the precharge in RANGE = 1 and the redrawn core. It exited 0 in
-  1894 s on 8 cores with SIGNOFF PASS on the five drawn configurations and the macro, and SIGNOFF
-  OPEN on ``signoff/petlux.toml`` (64 of 65 rows, the open one being the RANGE = 1 monotonic row
-  listed in ``signoff/pending``), with the six planted faults caught. Its RANGE = 0 figures
-  differ from the table's by the circuit's changes since run G: rate at 1 uA 12.81 to 13.30 MHz
-  at ss, 17.09 to 17.89 at tt and 25.15 to 26.80 at ff; compression at 1 uA at most 13.26% (ff);
-  second pulse after PD falls 79 ns (ff), 115 ns (tt) and 153 ns (ss); dark power-down current
-  at most 0.60 nA (ff); active current at 100 nA 4.93 uA (tt); the model within 0.10% at 1 nA,
-  100 nA and 1 uA at every corner. The rest of this table was not re-read against it.
+- **Run O**: CI on a clean clone of commit 2043986 (``.ci/run`` with ``CI=true`` and an empty
+  HOME, which calls ``make test``). Its circuit is that of commit 85e7226, the present one with
+  the low-light range. It exited 0 in 2145 s on 8 cores with SIGNOFF PASS on the five drawn
+  configurations and the macro, and SIGNOFF OPEN on ``signoff/petlux.toml`` (64 of 65 rows, the
+  open one being the RANGE = 1 monotonic row listed in ``signoff/pending``), with the six
+  planted faults caught. Loop and wake-up rows simulate the extracted core, bias and output
+  buffer, joined by the analog top level with its drawn wiring, and the window count rows add
+  the logic's RTL in Icarus. Rows with mismatch ran 10 fixed-seed samples at each corner. The
+  table below is this run.
+- **Run N**: CI on a clean clone of commit 85e7226, the same circuit. It exited 0 in 1894 s on
+  8 cores with the same verdicts. Every figure that its record holds is run O's to the last
+  digit: the rate at 1 uA, the compression at ff, the second pulse after PD falls, the dark
+  power-down current at ff, the active current, the model's largest error, and the RANGE = 1
+  figures under "Low-light range", which come from it.
 - **Run M**: CI on a clean clone of commit 829c7fc, the first with the delivered macro's
-  clock tree as it now is. It exited 0 in 1466 s on 8 cores with SIGNOFF PASS on all six
-  configurations, the whole macro's among them, and the five faults caught. The analog rows of
-  this table gave run G's and run K's figures again; the flow, logic and whole-macro figures
-  come from it.
+  clock tree as it now is, before the low-light range. It exited 0 in 1466 s on 8 cores with
+  SIGNOFF PASS on all six configurations, the whole macro's among them, and the five faults
+  caught. The whole macro's power-down figures under "Supply current" come from it.
 - **Run J**: ``make characterise`` on commit 0f72226, on the extracted macro (the blocks'
-  extractions joined by the top's wiring). Its first part compares the model with the loop from
-  100 pA to 10 uA at the three corners, records the wake-up trace and the supply current, and
+  extractions joined by the top's wiring) before the low-light range. Its first part compares
+  the model with the loop from 100 pA to 10 uA at the three corners, records the wake-up trace and the supply current, and
   ends with SIGNOFF PASS. Its grid part (``characterise/petlux_grid.toml``) takes the model's
   parameters and the loop's gain at 25 points of process, temperature and supply, with tables
   up to 1 uA, and ends with SIGNOFF PASS. The off-grid part (``characterise/petlux_off_grid.toml``)
@@ -247,104 +241,105 @@ and cap). "Worst" is the worst corner or mismatch sample against the limit.
    * - Pulse rate
      - 1 uA
      - at least 12 MHz
-     - 18.3 to 18.9 MHz
-     - 13.73 MHz (ss, sample 7)
-     - extracted macro, run G
+     - 17.09 to 17.89 MHz
+     - 12.81 MHz (ss, sample 5)
+     - extracted macro, run O
    * - Rate compression, before correction
      - 1 uA against the 10 nA slope
      - at most 15%
-     - 9.9 to 10.5%
-     - 12.85% (ff, sample 5)
-     - extracted macro, run G
+     - 9.89 to 10.93%
+     - 13.26% (ff, sample 8)
+     - extracted macro, run O
    * - Monotonic transfer, least ratio of successive rates
      - 1 nA to 10 uA sweep
      - at least 1
-     - 2.41
-     - 2.29 (ff)
-     - extracted macro, run G
+     - 2.38
+     - 2.28 (ff)
+     - extracted macro, run O
    * - Leakage at the integration node
      - zero input, over the swing
      - at most 50 pA
-     - 0.006 pA
-     - 0.89 pA (ff)
-     - schematic, run G
+     - 0.005 pA
+     - 0.79 pA (ff)
+     - schematic, run O
    * - Second pulse after PD falls
      - 1 uA
      - at most 1000 ns
-     - 108 ns
-     - 143 ns (ss)
-     - extracted macro, run G
+     - 115 ns
+     - 153 ns (ss)
+     - extracted macro, run O
    * - First full period against the settled one
      - 1 uA, after PD falls
      - at most 2%
-     - 0.001%
-     - 0.008% (ff)
-     - extracted macro, run G
+     - 0.003%
+     - 0.004% (ss)
+     - extracted macro, run O
    * - Second pulse after the supply ramp
      - 1 uA, PD low
      - at most 5 us
-     - 0.64 us
-     - 0.75 us (ss)
-     - extracted macro, run G
+     - 0.69 us
+     - 0.81 us (ss)
+     - extracted macro, run O
    * - Supply current, power-down
      - dark, PD high
      - at most 100 nA
-     - 0.07 nA
-     - 0.24 nA (ff)
-     - extracted macro, run G
+     - 0.16 nA
+     - 0.60 nA (ff)
+     - extracted macro, run O
    * - Supply current, active
      - 100 nA input
      - at most 30 uA
-     - 4.74 uA
-     - 4.74 uA (tt only)
-     - extracted macro, run G
+     - 4.93 uA
+     - 4.93 uA (tt only)
+     - extracted macro, run O
    * - Window count error, whole circuit with its logic
      - after wake-up, WSEL = 0
      - at most 1 LSB
      - 0 LSB
      - 0 LSB
-     - extracted macro and RTL of 02bbe2a, ``signoff sim``
+     - extracted macro and RTL, run O
    * - Model against the transistors, rate
      - 1 nA
      - within 3%
-     - 0.001%
-     - 0.14% (ff)
-     - model and extracted macro, run K
+     - 0.004%
+     - 0.098% (ff)
+     - model and extracted macro, run O
    * - Model against the transistors, rate
      - 100 nA
      - within 3%
      - 0.037%
-     - 0.094% (ff)
-     - model and extracted macro, run K
+     - 0.071% (ff)
+     - model and extracted macro, run O
    * - Model against the transistors, rate
      - 1 uA
      - within 3%
-     - 0.058%
-     - 0.081% (ff)
-     - model and extracted macro, run K
+     - 0.064%
+     - 0.064% (tt)
+     - model and extracted macro, run O
    * - Linearity after the model's correction (stretch)
      - 7 currents, 1 nA to 1 uA
      - within 0.5%
-     - 0.035%
-     - 0.091% (ff)
-     - model and extracted macro, run K
+     - 0.044%
+     - 0.088% (ss)
+     - model and extracted macro, run O
    * - Period jitter (stretch, an estimate from .noise)
      - 1 uA
      - below 1%
      - 0.08%
      - 0.12% (ff)
-     - schematic, run G
+     - schematic, run O
    * - PULSE rise and fall time
      - 10 to 90%, 100 fF
      - at most 0.5 ns
      - 0.22 ns rise, 0.18 ns fall
      - 0.31 ns rise (ss)
-     - extracted buffer, run G
+     - extracted buffer, run O
 
 The macro also sinks the 5 uA IBIAS reference while PD is low. Under bright light at ff,
-1.98 V and 0 C the least PULSE period is 2.49 ns at 100 uA and 1.94 ns at 1 mA, with high times
-of 1.32 and 1.30 ns and low times of 1.18 and 0.64 ns (extracted macro, run G). The window
-counter is timed for these with 15% room. The jitter estimate covers the kT/C noise of the reset and the
+1.98 V and 0 C the least PULSE period is 2.79 ns at 100 uA and 2.23 ns at 1 mA, with high times
+of 1.44 and 1.43 ns and low times of 1.35 and 0.80 ns (extracted macro, run O). The window
+counter is timed for a PULSE clock of 1.58 ns with 1.05 ns high, which these exceed by more
+than 15%. The jitter estimate covers the kT/C noise of the reset and the
 detector's input-referred noise up to its own bandwidth. The photocurrent's own shot noise,
 1/sqrt(N) for the N electrons of a packet, belongs to the input and adds 0.14 to 0.20% of a
 period at 1 uA (model, run C on commit 9556fc3).
@@ -670,7 +665,7 @@ figure is missed by 2.9 uA and listed in ``signoff/pending``; ``doc/failures.rst
 tree undid the clock gating") has the four attempts.
 
 The split at tt below takes the analog part from its own benches (``supply`` bench, run J, and
-``pd_current``, run G) and the logic as the rest. The figures at 1 MHz are not simulated: the
+``pd_current``, run O) and the logic as the rest. The figures at 1 MHz are not simulated: the
 logic's part at 50 MHz is scaled by 1/50, which holds because every edge of the 64-cycle frame
 costs the same energy at either rate, and the logic's leakage (the power-down figure with CLK
 stopped) is far below it.
@@ -691,20 +686,20 @@ stopped) is far below it.
      - 0.56 uA
      - 5.3 uA
    * - Power-down, CLK at 50 MHz
-     - 0.07 nA
+     - 0.16 nA
      - 0.79 uA
      - 0.79 uA
    * - Power-down, CLK at 1 MHz (scaled)
-     - 0.07 nA
+     - 0.16 nA
      - 0.024 uA
      - 0.024 uA
    * - Power-down, CLK stopped
-     - 0.07 nA
+     - 0.16 nA
      - 0.009 uA
      - 0.009 uA
 
 In power-down the run gate stops CLK at the macro's pin, so the logic draws its leakage and the
-gate's own clock pin, and the analog part 0.24 nA or less at every corner.
+gate's own clock pin, and the analog part 0.60 nA or less at every corner (run O).
 
 Design note: the detector's bias and the coefficient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1109,8 +1104,8 @@ Not met and not built
 - Above the 30 uA photocurrent rating IPD falls below VSS, to -0.87 to -0.92 V at 1 mA, which
   puts up to 2.9 V across the detector's lvt gate oxide (absmax characterisation on commit
   18f838a). Reliability under such overload was not assessed.
-- In RANGE = 1 the least ratio of successive rates from 10 pA to 10 uA is 0.99996 at ss against
-  at least 1: above the saturation current the rate is flat to within the simulation's
+- In RANGE = 1 the least ratio of successive rates from 10 pA to 10 uA is 0.99957 at tt against
+  at least 1 (runs N and O): above the saturation current the rate is flat to within the simulation's
   period-to-period spread. Three attempts are recorded in ``doc/failures.rst``, and the row is
   listed in ``signoff/pending``.
 - The least photocurrent at which the first RANGE = 1 window is exact is an estimate from the

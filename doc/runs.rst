@@ -44,6 +44,16 @@ macro (the blocks' extractions joined by the top level's wiring).
      - 829c7fc
      - SIGNOFF PASS on six configurations
      - 1466 s (24.4 min)
+   * - N
+     - ``.ci/run`` with ``CI=true`` and an empty HOME
+     - 85e7226
+     - SIGNOFF PASS on five configurations, SIGNOFF OPEN on ``signoff/petlux.toml``
+     - 1894 s (31.6 min)
+   * - O
+     - ``.ci/run`` with ``CI=true`` and an empty HOME
+     - 2043986 (circuit of 85e7226)
+     - SIGNOFF PASS on five configurations, SIGNOFF OPEN on ``signoff/petlux.toml``
+     - 2145 s (35.8 min)
    * - grid
      - ``signoff run -j 2 characterise/petlux_grid.toml``, the grid stage of ``make grid``
      - e90b84a
@@ -194,6 +204,53 @@ figures are its own. The README's results table is this run.
    * - core's fullscale
      - 3
      - 434 s
+
+Run N
+~~~~~
+
+Run N was the first CI run on the present circuit, with the low-light range, the one-shot that
+waits for the precharge in RANGE = 1 and the redrawn core. ``signoff/petlux.toml`` met 64 of 65
+rows, the open one being the RANGE = 1 monotonic row listed in ``signoff/pending``, and caught
+the six planted faults. The other five configurations passed. The main configuration took
+1583 s. Its longest benches, in minutes of simulation, were transfer (52.5 in 30 runs),
+fullscale (25.5 in 30), range_monotonic (24.6 in 3), model (16.3) and packet (12.9). Its record
+holds the RANGE = 1 figures of the datasheet's "Low-light range" and, for RANGE = 0, the rate at
+1 uA, the compression at ff, the second pulse after PD falls, the dark power-down current at
+ff, the active current and the model's largest error. Run O gave each of these to the last
+digit.
+
+Run O
+~~~~~
+
+Run O is CI on commit 2043986, which changes only documents against 85e7226, with nothing else
+on the machine. Its verdicts are run N's. The main configuration's rows took 1794 s and its
+planted faults 300 s. The README's results table and the datasheet's electrical
+characteristics come from it.
+
+The project's own rows were all met:
+
+- no pulse without its own trip crossing at 1 uA and 10 nA on every mismatch sample, and no
+  internal reset while PD is high
+- at least 0.12 nA out of the supply in power-down, against no more than 1 nA back into it
+- recovery at 1 uA within 0.0005% after 100 uA, and PULSE still toggling at 188 MHz or more at
+  100 uA
+- under bright light at ff, 1.98 V and 0 C, least PULSE periods of 2.79 ns at 100 uA and
+  2.23 ns at 1 mA, high times of 1.44 and 1.43 ns and low times of 1.35 and 0.80 ns
+- trip swing 0.40 V (ff) to 0.75 V (ss), ramp pedestal -0.44 to -1.61 mV, reset settled to
+  0.21 mV (0.24 mV at ff with 1.62 V), footer current settled in 31.2 ns or less, PULSE edges
+  of 0.31 ns or less
+
+The six planted faults were caught. The prescaler whose states off the cycle never return
+failed 8 testbench cases, and the window sum left uncleared at the first window failed 5957
+checks. The one-shot's timing resistor drawn 7 um long left the node 1.95 to 3.87 mV short of
+VDD when the switch opened. The integration node routed beside RSTB without its shield moved
+the pedestal to 12.4 to 15.2 mV, and the dummy driven by RSTB moved it to 57 to 102 mV. Without
+their interlock the packet and precharge switches overlapped by 436 to 455 ps at ff.
+
+The whole macro's configuration gave a dark power-down current of 0.010, 0.007 and 0.050 uA with
+CLK stopped and 0.79, 0.57 and 0.88 uA with CLK at 50 MHz at tt, ss and ff. The README and the
+datasheet still give run M's figures for these rows, on the macro before the low-light range.
+The analog part's own configuration gave 12.97 MHz at 1 uA at ss.
 
 Runs outside CI
 ---------------

@@ -45,52 +45,48 @@ below the 32 to 35 uA at which IPD leaves VSS - 0.3 V at ss, 1.62 V and 0 C (ext
 
 ## Results
 
-The latest run is run N: `.ci/run` with `CI=true` and an empty HOME on a clean clone of commit
-85e7226, the present circuit. It exited 0 in 1894 s, above the 30 minutes that CI aims at (listed
-in `signoff/pending`), with SIGNOFF PASS on the four drawn analog levels and the whole macro and
-SIGNOFF OPEN on `signoff/petlux.toml`: 64 of 65 rows met, the RANGE = 1 monotonic row open as
-listed, and the six planted faults caught. Its RANGE = 0 figures that moved since run M are
-listed in the datasheet under run N (rate at 1 uA at least 12.81 MHz at ss, compression at most
-13.26% at ff, second pulse after PD at most 153 ns), and its RANGE = 1 rows are in the
-datasheet's "Low-light range". The table below is run M's and was not re-read against run N.
+The figures below come from run O: `.ci/run` with `CI=true` and an empty HOME on a clean clone of
+commit 2043986, whose circuit is that of 85e7226, the present one with the low-light range. It
+exited 0 in 2145 s, above the 30 minutes that CI aims at (listed in `signoff/pending`), with
+SIGNOFF PASS on the four drawn analog levels and the whole macro (DRC, LVS, extraction, LEF and
+its two power-down rows) and SIGNOFF OPEN on `signoff/petlux.toml`: 64 of 65 rows met, the
+RANGE = 1 monotonic row open as listed, and the six planted faults caught. Run N, CI on 85e7226
+itself, gave the same figures wherever its record holds them. The RANGE = 1 rows are in the
+datasheet's "Low-light range".
 
-The figures below come from run M: `.ci/run` with `CI=true` and an empty HOME on a clean clone
-of commit 829c7fc, with nothing else on the machine. It exited 0 in 1466 s (24.4 min) with
-SIGNOFF PASS on all six configurations: `signoff/petlux.toml` (51 of 51 rows, the five planted
-faults caught), the four drawn analog levels and the whole macro (DRC, LVS, extraction, LEF and
-its two power-down rows). Every bench of the whole converter simulates the extracted core, bias
-and buffer (Magic, capacitance only), joined by the analog top level's extracted wiring. Benches
-that hold a part of the core alone (leak, trip, jitter) stay on the schematic. Rows with
-mismatch run 10 fixed-seed samples at each corner. The corners are tt 1.8 V 27 C, ss 1.62 V 0 C
-with high res and cap, and ff 1.98 V 70 C with low res and cap. The earlier runs, the figures
-that only they record and the longest benches of each run are in [doc/runs.rst](doc/runs.rst).
+Every bench of the whole converter simulates the extracted core, bias and buffer (Magic,
+capacitance only), joined by the analog top level's extracted wiring. Benches that hold a part
+of the core alone (leak, trip, jitter) stay on the schematic. Rows with mismatch run 10
+fixed-seed samples at each corner. The corners are tt 1.8 V 27 C, ss 1.62 V 0 C with high res
+and cap, and ff 1.98 V 70 C with low res and cap. The earlier runs, the figures that only they
+record and the longest benches of each run are in [doc/runs.rst](doc/runs.rst).
 
 | Row | Limit | Worst | Where | Typical (tt) | Netlist | Status |
 |---|---|---|---|---|---|---|
-| rate_1u, pulse rate at 1 uA | at least 12 MHz | 13.73 MHz | ss, sample 7 | 18.3 to 18.9 MHz | extracted macro | met, 14% margin |
-| macro_rate_1u, the same on the macro's own configuration | at least 12 MHz | 13.79 MHz | ss | 18.4 MHz | extracted macro, flat | met |
-| compression_1u, at 1 uA against the 10 nA slope | at most 15% | 12.85% | ff, sample 5 | 9.9 to 10.5% | extracted macro | met, 2.15 points margin |
-| leak_int, integration node leakage | at most 50 pA | 0.89 pA | ff | 0.006 pA | schematic | met |
-| wake_second_pulse, after PD falls at 1 uA | at most 1000 ns | 143 ns | ss | 108 ns | extracted macro | met |
-| wake_first_period, against the settled period | at most 2% | 0.008% | ff | 0.001% | extracted macro | met |
-| pd_current, dark, PD high | at most 100 nA | 0.24 nA | ff | 0.07 nA | extracted macro | met |
+| rate_1u, pulse rate at 1 uA | at least 12 MHz | 12.81 MHz | ss, sample 5 | 17.09 to 17.89 MHz | extracted macro | met, 6.8% margin |
+| macro_rate_1u, the same on the analog part's own configuration | at least 12 MHz | 12.97 MHz | ss | 17.34 MHz | extracted analog part, flat | met |
+| compression_1u, at 1 uA against the 10 nA slope | at most 15% | 13.26% | ff, sample 8 | 9.89 to 10.93% | extracted macro | met, 1.74 points margin |
+| leak_int, integration node leakage | at most 50 pA | 0.79 pA | ff | 0.005 pA | schematic | met |
+| wake_second_pulse, after PD falls at 1 uA | at most 1000 ns | 153 ns | ss | 115 ns | extracted macro | met |
+| wake_first_period, against the settled period | at most 2% | 0.004% | ss | 0.003% | extracted macro | met |
+| pd_current, dark, PD high | at most 100 nA | 0.60 nA | ff | 0.16 nA | extracted macro | met |
 | pd_no_pulse, at 1 uA and 10 uA with PD high | 0 pulses | 0 | all | 0 | extracted macro | met |
-| active_current at 100 nA | at most 30 uA | 4.74 uA | tt | 4.74 uA | extracted macro | met |
+| active_current at 100 nA | at most 30 uA | 4.93 uA | tt | 4.93 uA | extracted macro | met |
 | function_tt and function, window count error | at most 1 LSB | 0 LSB | all | 0 LSB | extracted macro, logic in Icarus | met |
-| monotonic, least ratio of successive rates, 1 nA to 10 uA | at least 1 | 2.29 | ff | 2.41 | extracted macro | met |
-| startup, second pulse after the supply ramp | at most 5 us | 0.75 us | ss | 0.64 us | extracted macro | met |
+| monotonic, least ratio of successive rates, 1 nA to 10 uA | at least 1 | 2.28 | ff | 2.38 | extracted macro | met |
+| startup, second pulse after the supply ramp | at most 5 us | 0.81 us | ss | 0.69 us | extracted macro | met |
 | logic_bench, self-checking testbench | 0 failures | 0 |  | 0 failures, with the prescaler upset cases | RTL | met |
 | logic_reset, unknown outputs after reset | 0 | 0 |  | 0 | RTL | met |
 | jitter, estimated from .noise (stretch) | below 1% | 0.12% | ff | 0.08% | schematic, estimate | met |
-| model_1n, model against the loop at 1 nA | within 3% | 0.14% | ff | 0.001% | model and extracted macro | met |
-| model_100n, at 100 nA | within 3% | 0.094% | ff | 0.037% | model and extracted macro | met |
-| model_1u, at 1 uA | within 3% | 0.081% | ff | 0.058% | model and extracted macro | met |
-| linearity after correction, 7 currents from 1 nA to 1 uA (stretch) | within 0.5% | 0.091% | ff | 0.035% | model and extracted macro | met |
+| model_1n, model against the loop at 1 nA | within 3% | 0.098% | ff | 0.004% | model and extracted macro | met |
+| model_100n, at 100 nA | within 3% | 0.071% | ff | 0.037% | model and extracted macro | met |
+| model_1u, at 1 uA | within 3% | 0.064% | tt | 0.064% | model and extracted macro | met |
+| linearity after correction, 7 currents from 1 nA to 1 uA (stretch) | within 0.5% | 0.088% | ss | 0.044% | model and extracted macro | met |
 | flow_routed, route and antenna violations | 0 | 0 |  |  | stock flow | met |
-| slack_slow, slack_fast, 5% derate | at least 0 ns | 0.033 and 0.153 ns |  |  | stock flow | met, 33 ps at the slow corner |
+| slack_slow, slack_fast, 5% derate | at least 0 ns | 0.021 and 0.106 ns |  |  | stock flow | met, 21 ps at the slow corner |
 
 The rate at ss and the compression at ff move against each other through the integration
-capacitor, so both keep margin on the extracted macro: 14% on the rate and 2.15 points on
+capacitor, so both keep margin on the extracted macro: 6.8% on the rate and 1.74 points on
 compression. The macro also sinks the 5 uA IBIAS reference while awake. The jitter estimate
 integrates the detector's input-referred noise up to the detector's own -3 dB bandwidth at the
 trip, adds the kT/C reset noise of the node, and is 0.08% at tt. The photocurrent's own shot
@@ -98,8 +94,7 @@ noise, 1/sqrt(N) for the N electrons of a packet, is 0.18% of a period at tt (0.
 the corners). It belongs to the input and is not part of the estimate.
 
 The project's own rows (pulse integrity, resets, recovery and the bright-light periods) and the
-planted faults' effects were recorded in run G, and [doc/runs.rst](doc/runs.rst) lists their
-figures. The whole macro's rows are in "Layout" below.
+planted faults' effects are listed for run O in [doc/runs.rst](doc/runs.rst). The whole macro's rows are in "Layout" below.
 
 The model rows run `model/bench.py` at each corner. It takes the model's parameters from block
 decks on the extracted blocks (`benches/model`: a forced trip sweep, open-loop ramps for the
@@ -223,11 +218,11 @@ reach the edge.
 |---|---|---|---|
 | 100 nA, CLK at 50 MHz | 4.74 uA | 28.2 uA | 32.9 uA |
 | 100 nA, CLK at 1 MHz (scaled, not simulated) | 4.74 uA | 0.56 uA | 5.3 uA |
-| Power-down, CLK at 50 MHz | 0.07 nA | 0.79 uA | 0.79 uA |
-| Power-down, CLK at 1 MHz (scaled, not simulated) | 0.07 nA | 0.024 uA | 0.024 uA |
-| Power-down, CLK stopped | 0.07 nA | 0.009 uA | 0.009 uA |
+| Power-down, CLK at 50 MHz | 0.16 nA | 0.79 uA | 0.79 uA |
+| Power-down, CLK at 1 MHz (scaled, not simulated) | 0.16 nA | 0.024 uA | 0.024 uA |
+| Power-down, CLK stopped | 0.16 nA | 0.009 uA | 0.009 uA |
 
-The analog part's figures are its own benches (`supply`, run J; `pd_current`, run G), and the
+The analog part's figures are its own benches (`supply`, run J; `pd_current`, run O), and the
 logic is the rest. The 1 MHz rows scale the logic's part at 50 MHz by 1/50. The active figure
 misses 30 uA by 2.9 uA and is listed in `signoff/pending`; `doc/failures.rst` has the four
 attempts. With CLK at 50 MHz the logic takes about 1.0 pJ a cycle.
