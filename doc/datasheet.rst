@@ -201,19 +201,17 @@ Every figure comes from one of these runs:
   buffer, joined by the analog top level with its drawn wiring, and the window count rows add
   the logic's RTL in Icarus. Rows with mismatch ran 10 fixed-seed samples at each corner. The
   table below is this run.
-- **Run N**: CI on a clean clone of commit 85e7226, the same circuit. It exited 0 in 1894 s on
-  8 cores with the same verdicts. Every figure that its record holds is run O's to the last
-  digit: the rate at 1 uA, the compression at ff, the second pulse after PD falls, the dark
-  power-down current at ff, the active current, the model's largest error, and the RANGE = 1
-  figures under "Low-light range", which come from it.
+- **Run N**: CI on a clean clone of commit 85e7226, the same circuit, with the same verdicts in
+  1894 s. The RANGE = 1 figures under "Low-light range" come from it. Every figure that its
+  record holds is run O's to the last digit (``doc/runs.rst``).
 - **Run M**: CI on a clean clone of commit 829c7fc, the first with the delivered macro's
   clock tree as it now is, before the low-light range. It exited 0 in 1466 s on 8 cores with
   SIGNOFF PASS on all six configurations, the whole macro's among them, and the five faults
   caught. The whole macro's power-down figures under "Supply current" come from it.
 - **Run J**: ``make characterise`` on commit 0f72226, on the extracted macro (the blocks'
   extractions joined by the top's wiring) before the low-light range. Its first part compares
-  the model with the loop from 100 pA to 10 uA at the three corners, records the wake-up trace and the supply current, and
-  ends with SIGNOFF PASS. Its grid part (``characterise/petlux_grid.toml``) takes the model's
+  the model with the loop from 100 pA to 10 uA at the three corners, records the wake-up trace
+  and the supply current, and ends with SIGNOFF PASS. Its grid part (``characterise/petlux_grid.toml``) takes the model's
   parameters and the loop's gain at 25 points of process, temperature and supply, with tables
   up to 1 uA, and ends with SIGNOFF PASS. The off-grid part (``characterise/petlux_off_grid.toml``)
   ran on commit 7c55df2, which adds that file, and ended with SIGNOFF OPEN on three rows of the
@@ -1105,8 +1103,8 @@ Not met and not built
   puts up to 2.9 V across the detector's lvt gate oxide (absmax characterisation on commit
   18f838a). Reliability under such overload was not assessed.
 - In RANGE = 1 the least ratio of successive rates from 10 pA to 10 uA is 0.99957 at tt against
-  at least 1 (runs N and O): above the saturation current the rate is flat to within the simulation's
-  period-to-period spread. Three attempts are recorded in ``doc/failures.rst``, and the row is
+  at least 1 (runs N and O): above the saturation current the rate is flat to within the
+  simulation's period-to-period spread. Three attempts are recorded in ``doc/failures.rst``, and the row is
   listed in ``signoff/pending``.
 - The least photocurrent at which the first RANGE = 1 window is exact is an estimate from the
   model's parameters (see "Low-light range"), not a simulation.

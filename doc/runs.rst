@@ -222,8 +222,8 @@ digit.
 Run O
 ~~~~~
 
-Run O is CI on commit 2043986, which changes only documents against 85e7226, with nothing else
-on the machine. Its verdicts are run N's. The main configuration's rows took 1794 s and its
+Run O is CI on commit 2043986, whose cells, layouts and benches are those of 85e7226, with
+nothing else on the machine. Its verdicts are run N's. The main configuration's rows took 1794 s and its
 planted faults 300 s. The README's results table and the datasheet's electrical
 characteristics come from it.
 

@@ -94,7 +94,8 @@ noise, 1/sqrt(N) for the N electrons of a packet, is 0.18% of a period at tt (0.
 the corners). It belongs to the input and is not part of the estimate.
 
 The project's own rows (pulse integrity, resets, recovery and the bright-light periods) and the
-planted faults' effects are listed for run O in [doc/runs.rst](doc/runs.rst). The whole macro's rows are in "Layout" below.
+planted faults' effects are listed for run O in [doc/runs.rst](doc/runs.rst). The whole macro's
+rows are in "Layout" below.
 
 The model rows run `model/bench.py` at each corner. It takes the model's parameters from block
 decks on the extracted blocks (`benches/model`: a forced trip sweep, open-loop ramps for the
